@@ -1,0 +1,28 @@
+# festoon-rx build and test
+
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff clean
+
+all: build/rx_ctrl.spice
+
+include flow/ctrl.mk
+
+sim: all
+	signoff sim signoff/festoon_rx.toml main --corner tt
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration runs whole, and the first failure stops make
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+"""IF-chain IIP3 in test mode, with the IM3 slope and the passband flatness."""
+
+import os
+import sys
+
+from festoon import MeasurementError
+from festoon.bench import ac_gains, two_tone_run
+from festoon.iip3 import flatness_db, im3_slope, two_tone_iip3_dbm
+
+LEVELS = (-40.0, -30.0)
+FLATNESS_HZ = (1.85e9, 1.95e9, 2.05e9, 2.15e9)
+
+
+def main(folder):
+    intercepts, flatness = [], []
+    for path in ("i", "q"):
+        lines = {level: two_tone_run(os.path.join(folder, f"tone_{path}_{-level:.0f}.txt"), level)
+                 for level in LEVELS}
+        for level in LEVELS:
+            value = two_tone_iip3_dbm(level, lines[level])
+            intercepts.append(value)
+            print(f"iip3_{path}_{-level:.0f}_dbm = {value:.3f}")
+        for product in ("low", "high"):
+            slope = im3_slope(LEVELS[0], lines[LEVELS[0]][product], LEVELS[1], lines[LEVELS[1]][product])
+            print(f"im3_slope_{path}_{product} = {slope:.3f}")
+        value = flatness_db(ac_gains(os.path.join(folder, f"ac_{path}.txt"), FLATNESS_HZ))
+        flatness.append(value)
+        print(f"flatness_{path}_db = {value:.3f}")
+    print(f"iip3_dbm = {min(intercepts):.3f}")
+    print(f"flatness_db = {max(flatness):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"])
+    except (KeyError, MeasurementError) as error:
+        sys.exit(f"if_iip3_post: {error}")

@@ -1,0 +1,15 @@
+"""Conversion gain of the whole IP at 27 GHz."""
+
+import os
+import sys
+
+from festoon import MeasurementError
+from festoon.bench import emf_of, rf_run
+
+if __name__ == "__main__":
+    try:
+        run = rf_run(os.path.join(os.environ["SIGNOFF_DIR"], "main.txt"), 27e9, 27e9,
+                     emf_of(-40.0, 50.0))
+    except (KeyError, MeasurementError) as error:
+        sys.exit(f"main_post: {error}")
+    print(f"cg_db = {run.cg_db:.3f}")

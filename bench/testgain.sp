@@ -1,0 +1,39 @@
+festoon-rx test gain bench: in-circuit IF gain against test-mode gain
+.include $ROOT/bench/lib/harness.spice
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(rf_emf) v(rf_in) v(if_p) v(if_n) v(xdut.xana.iip) v(xdut.xana.iin) v(xdut.xana.qip) v(xdut.xana.qin)
+
+* normal mode, desired then image tone at 27 GHz
+foreach im 0 1
+  alterparam image = $im
+  reset
+  tran 1p 5n 0 1p
+  set name = normal_{$im}.txt
+  wrdata $name v(if_p) v(if_n) v(xdut.xana.iip) v(xdut.xana.iin) v(xdut.xana.qip) v(xdut.xana.qin)
+end
+
+* test mode with the LO source at zero, I path then Q path, 2 GHz tone
+alterparam image = 0
+alterparam rf_on = 0
+alterparam lo_on = 0
+alterparam test_en = 1
+alterparam ftest1 = 2e9
+save v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
+foreach path i q
+  if $path eq i
+    alterparam path_sel1 = 0
+    alterparam path_sel0 = 1
+  else
+    alterparam path_sel1 = 1
+    alterparam path_sel0 = 0
+  end
+  reset
+  tran 5p 5n 0 5p
+  set name = test_{$path}.txt
+  wrdata $name v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
+end
+.endc
+.end

@@ -1,0 +1,80 @@
+"""Single-bin DFT phasors over a window of whole periods."""
+
+import numpy as np
+
+from festoon import MeasurementError
+
+PERIOD_TOLERANCE = 1e-6
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file as (time, [signal, ...]).
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2 n columns. The time columns must agree.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasurementError(
+            f"{path}: expected {2 * columns} columns of samples, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    for k in range(1, columns):
+        if not np.array_equal(time, data[:, 2 * k]):
+            raise MeasurementError(f"{path}: time columns disagree")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def check_whole_periods(frequencies, duration):
+    """Refuse a window that does not hold whole periods of every frequency."""
+    if duration <= 0:
+        raise MeasurementError("window of zero or negative length")
+    for frequency in frequencies:
+        if frequency <= 0:
+            raise MeasurementError(f"frequency {frequency} is not positive")
+        cycles = frequency * duration
+        if cycles < 1 or abs(cycles - round(cycles)) > PERIOD_TOLERANCE * max(1.0, cycles):
+            raise MeasurementError(
+                f"window of {duration:.6g} s holds {cycles:.6g} periods of "
+                f"{frequency:.6g} Hz, not a whole number")
+
+
+def phasors(time, signal, frequencies, start, stop, points=None):
+    """Complex peak amplitudes of signal at each frequency over [start, stop].
+
+    The record is resampled onto a uniform grid first, because ngspice's
+    transient steps are not uniform. A cosine A cos(2 pi f t + p) gives
+    A exp(j p), with t the simulator's own time.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    if start < time[0] - 1e-18 or stop > time[-1] + 1e-18 or stop <= start:
+        raise MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s lies outside the record "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    duration = stop - start
+    check_whole_periods(frequencies, duration)
+
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if points is None:
+        points = max(inside, 16)
+    highest = max(frequencies)
+    if points < 4 * highest * duration:
+        raise MeasurementError(
+            f"{points} points cannot resolve {highest:.6g} Hz over {duration:.6g} s")
+
+    grid = start + duration * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    result = []
+    for frequency in frequencies:
+        kernel = np.exp(-2j * np.pi * frequency * grid)
+        result.append(2.0 * np.mean(samples * kernel))
+    return np.array(result)

@@ -1,0 +1,143 @@
+* festoon-rx bias generator
+.subckt rx_bias IREF VBM VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF
++ TM2 TM1 TM0 TA2 TA1 TA0 TI2 TI1 TI0 TQ2 TQ1 TQ0 VDD VSS
+
+* auxiliary replica densities in uA/um at the default trim
+.param aux1_density=1.3 aux2_density=0.35 aux3_density=0.09
+
+* Replica currents in uA at the default trim. They are set by the XPA legs
+* below, so change those legs, not these numbers, to move a current.
+.param aux1_current=12 aux2_current=6 aux3_current=4
+.param aux1_fingers={max(1, nint(aux1_current/aux1_density))}
+.param aux2_fingers={max(1, nint(aux2_current/aux2_density))}
+.param aux3_fingers={max(1, nint(aux3_current/aux3_density))}
+.param aux1_finger={nint(aux1_current/aux1_density/aux1_fingers*100)/100}
+.param aux2_finger={nint(aux2_current/aux2_density/aux2_fingers*100)/100}
+.param aux3_finger={nint(aux3_current/aux3_density/aux3_fingers*100)/100}
+
+* reference input
+* 20/1 keeps the IREF pin near 0.4 V, far below VDD at slow_cold
+XMREF IREF IREF VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+* IREF share of the main current, 0.85 x 50 uA
+XMIS psum IREF VSS VSS sg13_lv_nmos w=17u l=1u ng=8
+* start-up sense sink, about 1 uA
+XMSU start_x IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+
+* constant-gm cell, 20 uA a branch
+* 1:1 mirror, long for matching
+XPC1 cg_p cg_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
+XPC2 cg_n cg_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
+* K = 4 at moderate inversion, where the current rises 44 % from -20 to 85 C
+XNC1 cg_n cg_n VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XNC2 cg_p cg_n cg_s VSS sg13_lv_nmos w=16u l=0.5u ng=8
+* about 4.3 kohm, sets 20 uA
+XRC cg_s VSS VSS rppd w=0.5u l=8.2u
+* constant-gm share of the main current, 2.1 x 20 uA, half of it at 27 C
+XNCS psum cg_n VSS VSS sg13_lv_nmos w=8.5u l=0.5u ng=4
+
+* start-up
+* senses a quarter of the cell current against the 1 uA sink
+XPST start_x cg_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4
+* weak injector into the cell, off once start_x is high
+XPSI cg_n start_x VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+
+* summing mirror, 2 uA a finger
+XPSUM psum psum VDD VDD sg13_lv_pmos w=50u l=0.5u ng=50
+
+* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched
+XPM VBM psum VDD VDD sg13_lv_pmos w=38u l=0.5u ng=38
+XPM0 VBM psum main0 VDD sg13_lv_pmos w=3u l=0.5u ng=3
+XPM1 VBM psum main1 VDD sg13_lv_pmos w=6u l=0.5u ng=6
+XPM2 VBM psum main2 VDD sg13_lv_pmos w=12u l=0.5u ng=12
+* source switches four times the leg width, under 0.5 % of the leg lost
+XSM0 main0 tm0_n VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XSM1 main1 tm1_n VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
+
+* main replica, 100 uA at 10 uA/um in 1 um fingers like the IF devices
+XNREP VBM VBM VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XCM VBM VSS cap_cmim w=30u l=30u
+
+* auxiliary master, mirrored from the replica
+* 0.5 um fingers in every leg so that the 0.40, 0.15, 0.30 and 0.60 steps match
+XNA VPAUX VBM auxb VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XNA0 VPAUX VBM aux0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
+XNA1 VPAUX VBM aux1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XNA2 VPAUX VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
+* source switches eight times the leg width, the fixed leg's always on
+XSA auxb VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
+XSA0 aux0 TA0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XSA1 aux1 TA1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XSA2 aux2 TA2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=50u l=0.5u ng=50
+
+* auxiliary replicas
+XPA1 VBA1 VPAUX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
+XPA2 VBA2 VPAUX VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
+XPA3 VBA3 VPAUX VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+XNR1 VBA1 VBA1 VSS VSS sg13_lv_nmos w={aux1_finger*aux1_fingers*1u} l=0.13u ng={aux1_fingers}
+XNR2 VBA2 VBA2 VSS VSS sg13_lv_nmos w={aux2_finger*aux2_fingers*1u} l=0.13u ng={aux2_fingers}
+XNR3 VBA3 VBA3 VSS VSS sg13_lv_nmos w={aux3_finger*aux3_fingers*1u} l=0.13u ng={aux3_fingers}
+* pull-downs, a few mV against the replica current
+XOFF1 VBA1 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XOFF2 VBA2 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XOFF3 VBA3 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCA1 VBA1 VSS cap_cmim w=30u l=30u
+XCA2 VBA2 VSS cap_cmim w=30u l=30u
+XCA3 VBA3 VSS cap_cmim w=30u l=30u
+
+* cascode bias, 20 uA
+XPCAS VBC psum VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
+* 0.3 V above a main-density diode
+XRCAS VBC cas_d VSS rppd w=0.5u l=30u
+XNCAS cas_d cas_d VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+
+* mixer I bias, 4 uA
+XPMI VBMI psum VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+* 0.37 V at this density, the string adds 80 mV at code 100
+XNMI VBMI VBMI mixi_s VSS sg13_lv_nmos w=18u l=0.13u ng=18
+* Segments sit below the diode so that the switches see full gate drive.
+* The diode's body effect adds about a quarter to each IR step.
+XRI0 mixi_s mixi_1 VSS rppd w=0.5u l=8.6u
+XRI1 mixi_1 mixi_2 VSS rppd w=0.5u l=17.2u
+XRI2 mixi_2 VSS VSS rppd w=0.5u l=34.4u
+XSI0 mixi_s ti0_n mixi_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSI1 mixi_1 ti1_n mixi_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSI2 mixi_2 ti2_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XOFFI VBMI MIX_OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCMI VBMI VSS cap_cmim w=30u l=30u
+
+* mixer Q bias, same as I
+XPMQ VBMQ psum VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+XNMQ VBMQ VBMQ mixq_s VSS sg13_lv_nmos w=18u l=0.13u ng=18
+XRQ0 mixq_s mixq_1 VSS rppd w=0.5u l=8.6u
+XRQ1 mixq_1 mixq_2 VSS rppd w=0.5u l=17.2u
+XRQ2 mixq_2 VSS VSS rppd w=0.5u l=34.4u
+XSQ0 mixq_s tq0_n mixq_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSQ1 mixq_1 tq1_n mixq_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSQ2 mixq_2 tq2_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XOFFQ VBMQ MIX_OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCMQ VBMQ VSS cap_cmim w=30u l=30u
+
+* local inverters, static
+XIPM0 tm0_n TM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINM0 tm0_n TM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPM1 tm1_n TM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINM1 tm1_n TM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPM2 tm2_n TM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINM2 tm2_n TM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPI0 ti0_n TI0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINI0 ti0_n TI0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPI1 ti1_n TI1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINI1 ti1_n TI1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPI2 ti2_n TI2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINI2 ti2_n TI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPQ0 tq0_n TQ0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINQ0 tq0_n TQ0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPQ1 tq1_n TQ1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINQ1 tq1_n TQ1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPQ2 tq2_n TQ2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINQ2 tq2_n TQ2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIPA aux_off AUX_ON VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINA aux_off AUX_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends rx_bias

@@ -1,0 +1,25 @@
+* Receiver core: I and Q mixers with both IF stages, Q mirrored from I
+.subckt rx_core RFI RFQ GIP GIN GQP GQN VBMI VBMQ VBM VBA1 VBA2 VBA3 VBC
++ IIP IIN QIP QIN OIP OIN OQP OQN VDD VSS
+
+* I path
+XMIXI RFI GIP GIN VBMI IIP IIN VSS rx_mixer
+XIF1I IIP IIN M1IP M1IN VBM VBA1 VBA2 VBA3 VBC VDD VSS rx_if1
+XIF2I M1IP M1IN OIP OIN VBM VBA1 VBA2 VBA3 VDD VSS rx_if2
+
+* Q path
+XMIXQ RFQ GQP GQN VBMQ QIP QIN VSS rx_mixer
+XIF1Q QIP QIN M1QP M1QN VBM VBA1 VBA2 VBA3 VBC VDD VSS rx_if1
+XIF2Q M1QP M1QN OQP OQN VBM VBA1 VBA2 VBA3 VDD VSS rx_if2
+
+* estimated wire loads, until the core is drawn and extracted
+* IF nodes also carry the test-path wires, hence the larger figure
+XWIIP IIP VSS cparasitic c=15f
+XWIIN IIN VSS cparasitic c=15f
+XWIQP QIP VSS cparasitic c=15f
+XWIQN QIN VSS cparasitic c=15f
+XWMIP M1IP VSS cparasitic c=10f
+XWMIN M1IN VSS cparasitic c=10f
+XWMQP M1QP VSS cparasitic c=10f
+XWMQN M1QN VSS cparasitic c=10f
+.ends rx_core
