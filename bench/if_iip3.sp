@@ -22,7 +22,7 @@ foreach path i q
   foreach level 40 30
     alterparam ptest = -$level
     reset
-    tran 5p 24n 0 5p
+    tran 2p 24n 0 2p
     set name = tone_{$path}_{$level}.txt
     wrdata $name v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
   end

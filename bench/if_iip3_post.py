@@ -1,11 +1,15 @@
 """IF-chain IIP3 in test mode, with the IM3 slope and the passband flatness."""
 
-import os
 import sys
+from pathlib import Path
 
-from festoon import MeasurementError
-from festoon.bench import ac_gains, two_tone_run
-from festoon.iip3 import flatness_db, im3_slope, two_tone_iip3_dbm
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import os
+
+from festoon import MeasurementError  # noqa: E402
+from festoon.bench import ac_gains, two_tone_run  # noqa: E402
+from festoon.iip3 import flatness_db, im3_slope, two_tone_iip3_dbm  # noqa: E402
 
 LEVELS = (-40.0, -30.0)
 FLATNESS_HZ = (1.85e9, 1.95e9, 2.05e9, 2.15e9)

@@ -1,6 +1,6 @@
 festoon-rx main bench: the whole IP from its pins at 27 GHz
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

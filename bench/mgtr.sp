@@ -16,7 +16,7 @@ foreach aux 1 0
   foreach level 40 30
     alterparam ptest = -$level
     reset
-    tran 5p 24n 0 5p
+    tran 2p 24n 0 2p
     set name = aux{$aux}_{$level}.txt
     wrdata $name v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
   end

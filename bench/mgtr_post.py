@@ -1,11 +1,15 @@
 """MGTR improvement: IF-chain IIP3 of the I path with auxiliary gates on less that with them off."""
 
-import os
 import sys
+from pathlib import Path
 
-from festoon import MeasurementError
-from festoon.bench import two_tone_run
-from festoon.iip3 import im3_slope, two_tone_iip3_dbm
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import os
+
+from festoon import MeasurementError  # noqa: E402
+from festoon.bench import two_tone_run  # noqa: E402
+from festoon.iip3 import im3_slope, two_tone_iip3_dbm  # noqa: E402
 
 LEVELS = (-40.0, -30.0)
 

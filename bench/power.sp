@@ -1,6 +1,6 @@
 festoon-rx power bench: normal mode, LO on, no RF
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

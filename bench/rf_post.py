@@ -1,10 +1,14 @@
 """Figures of the RF bench: least CG and IRR, largest S11 over 24, 27 and 30 GHz."""
 
-import os
 import sys
+from pathlib import Path
 
-from festoon import MeasurementError
-from festoon.bench import emf_of, rf_run
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import os
+
+from festoon import MeasurementError  # noqa: E402
+from festoon.bench import emf_of, rf_run  # noqa: E402
 
 DESIRED = (24e9, 27e9, 30e9)
 

@@ -1,6 +1,6 @@
 festoon-rx test gain bench: in-circuit IF gain against test-mode gain
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

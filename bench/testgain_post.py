@@ -1,14 +1,18 @@
 """Test-mode gain against the in-circuit IF gain of each path."""
 
-import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import os
 
 import numpy as np
 
-from festoon import MeasurementError
-from festoon.bench import IF_HZ, RF_WINDOW
-from festoon.phasor import phasors, read_wrdata
-from festoon.rf import largest_abs_difference, path_gains
+from festoon import MeasurementError  # noqa: E402
+from festoon.bench import IF_HZ, RF_WINDOW  # noqa: E402
+from festoon.phasor import phasors, read_wrdata  # noqa: E402
+from festoon.rf import largest_abs_difference, path_gains  # noqa: E402
 
 
 def if_phasor(time, signal):

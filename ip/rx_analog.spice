@@ -15,7 +15,9 @@ XCORE RFI RFQ GIP GIN GQP GQN VBMI VBMQ VBM VBA1 VBA2 VBA3 VBC
 + IIP IIN QIP QIN OIP OIN OQP OQN VDD VSS rx_core
 
 * IF combining
-XHYB OIP OIN OQP OQN IF_P IF_N VSS rx_hybrid
+* With the low-side LO, Q leads I at the IF for the desired tone. The hybrid
+* adds its QP input lagging its IP input, so Q goes to IP to keep the upper sideband.
+XHYB OQP OQN OIP OIN IF_P IF_N VSS rx_hybrid
 
 * bias and test
 XBIAS IREF VBM VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF

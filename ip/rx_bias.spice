@@ -3,7 +3,7 @@
 + TM2 TM1 TM0 TA2 TA1 TA0 TI2 TI1 TI0 TQ2 TQ1 TQ0 VDD VSS
 
 * auxiliary replica densities in uA/um at the default trim
-.param aux1_density=1.3 aux2_density=0.35 aux3_density=0.09
+.param aux1_density=0.96 aux2_density=0.34 aux3_density=0.11
 
 * Replica currents in uA at the default trim. They are set by the XPA legs
 * below, so change those legs, not these numbers, to move a current.

@@ -1,0 +1,67 @@
+* IF1, tuned-cascode MGTR stage
+.subckt rx_if1 INP INN OUTP OUTN VBM VBA1 VBA2 VBA3 VBC VDD VSS
+
+* main devices
+* 125 um in 1 um fingers carries 1.0 mA at VBM (10 uA/um in the bias replica)
+* 1.9 pF couples the input with little loss against the 0.2 pF gate
+XCMP INP gmp cap_cmim w=36u l=36u
+XRMP VBM gmp VSS rppd w=0.5u l=39.1u
+XMMP sp gmp VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
+XCMN INN gmn cap_cmim w=36u l=36u
+XRMN VBM gmn VSS rppd w=0.5u l=39.1u
+XMMN sn gmn VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
+
+* auxiliary devices, P input
+* The drains go to the opposite side. At 10 uA/um the main device still has a
+* positive gm3 in this kit, so the subthreshold auxiliaries must subtract theirs.
+* Widths cancel the third-order term left in circuit, not the static gm3.
+XCA1P INP ga1p cap_cmim w=12u l=12u
+XRA1P VBA1 ga1p VSS rppd w=0.5u l=39.1u
+XMA1P sn ga1p VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XCA2P INP ga2p cap_cmim w=12u l=12u
+XRA2P VBA2 ga2p VSS rppd w=0.5u l=39.1u
+XMA2P sn ga2p VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12
+XCA3P INP ga3p cap_cmim w=12u l=12u
+XRA3P VBA3 ga3p VSS rppd w=0.5u l=39.1u
+XMA3P sn ga3p VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+
+* auxiliary devices, N input
+XCA1N INN ga1n cap_cmim w=12u l=12u
+XRA1N VBA1 ga1n VSS rppd w=0.5u l=39.1u
+XMA1N sp ga1n VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XCA2N INN ga2n cap_cmim w=12u l=12u
+XRA2N VBA2 ga2n VSS rppd w=0.5u l=39.1u
+XMA2N sp ga2n VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12
+XCA3N INN ga3n cap_cmim w=12u l=12u
+XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
+XMA3N sp ga3n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+
+* cascode
+* 200 um sits at 5 uA/um, so VBC = 0.85 V leaves the main device 0.16 V over VDSAT,
+* at 1.08 V too, because VBC does not follow the supply
+XMCP OUTP VBC sp VSS sg13_lv_nmos w=200u l=0.13u ng=200
+XMCN OUTN VBC sn VSS sg13_lv_nmos w=200u l=0.13u ng=200
+* 4 pF right at the gates, with no series resistor, holds VBC at AC ground
+XCBC VBC VSS cap_cmim w=52u l=52u
+
+* tank
+* 9.9 nH resonates at 2 GHz with the IF2 input, the trap capacitors and the drains
+XLP VDD OUTP VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
+XLN VDD OUTN VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
+* 320 ohm de-Q brings the side to about 240 ohm, a loaded Q near 1.9. IF2 runs
+* at Q 1.4, so the chain stays within 0.5 dB from 1.85 to 2.15 GHz.
+XRQP VDD OUTP VSS rppd w=2u l=2.2u
+XRQN VDD OUTN VSS rppd w=2u l=2.2u
+
+* common-mode trap near 4 GHz
+* The IF2 gates see this node. Left at the tank's capacitive common-mode
+* impedance, the second harmonic here mixes with the tones in IF2 and adds a
+* reactive IM3 that no auxiliary can cancel. The trap makes that impedance about
+* 65 ohm and nearly real from 3.9 to 4.1 GHz, so what is left can be cancelled.
+* The 0.2 pF pair also tunes the differential tank. Retune the trap inductor
+* and the 30 ohm damping together.
+XCTP OUTP trap cap_cmim w=11.5u l=11.5u
+XCTN OUTN trap cap_cmim w=11.5u l=11.5u
+XLT trap trapr VSS rx_ind l=4.8n q=12 f0=2e9 cp=10f
+XRT trapr VSS VSS rppd w=10u l=0.88u
+.ends rx_if1

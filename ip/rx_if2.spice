@@ -1,0 +1,46 @@
+* IF2, MGTR gm stage into the hybrid
+.subckt rx_if2 INP INN OUTP OUTN VBM VBA1 VBA2 VBA3 VDD VSS
+
+* main devices
+* 173 um in 1 um fingers carries 2.5 mA at VBM; at VDS = 1.2 V it runs at
+* 14 uA/um, above the replica's 10 uA/um, because of DIBL
+XCMP INP gmp cap_cmim w=36u l=36u
+XRMP VBM gmp VSS rppd w=0.5u l=39.1u
+XMMP OUTP gmp VSS VSS sg13_lv_nmos w=173u l=0.13u ng=173
+XCMN INN gmn cap_cmim w=36u l=36u
+XRMN VBM gmn VSS rppd w=0.5u l=39.1u
+XMMN OUTN gmn VSS VSS sg13_lv_nmos w=173u l=0.13u ng=173
+
+* auxiliary devices, P input
+* Drains cross to the opposite output, as in IF1. The large drain swing already
+* cancels most of the main device's static gm3, so these stay small.
+XCA1P INP ga1p cap_cmim w=12u l=12u
+XRA1P VBA1 ga1p VSS rppd w=0.5u l=39.1u
+XMA1P OUTN ga1p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XCA2P INP ga2p cap_cmim w=12u l=12u
+XRA2P VBA2 ga2p VSS rppd w=0.5u l=39.1u
+XMA2P OUTN ga2p VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XCA3P INP ga3p cap_cmim w=12u l=12u
+XRA3P VBA3 ga3p VSS rppd w=0.5u l=39.1u
+XMA3P OUTN ga3p VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+
+* auxiliary devices, N input
+XCA1N INN ga1n cap_cmim w=12u l=12u
+XRA1N VBA1 ga1n VSS rppd w=0.5u l=39.1u
+XMA1N OUTP ga1n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XCA2N INN ga2n cap_cmim w=12u l=12u
+XRA2N VBA2 ga2n VSS rppd w=0.5u l=39.1u
+XMA2N OUTP ga2n VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XCA3N INN ga3n cap_cmim w=12u l=12u
+XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
+XMA3N OUTP ga3n VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+
+* choke
+* 6.5 nH and 0.79 pF put the load's peak at 1.8 GHz with a loaded Q of 1.4
+* against the 100 ohm hybrid port. The low peak offsets the tilt of IF1 and its
+* input network, so the chain stays within 0.5 dB from 1.85 to 2.15 GHz.
+XLP VDD OUTP VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
+XLN VDD OUTN VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
+XCTP OUTP VSS cap_cmim w=23u l=23u
+XCTN OUTN VSS cap_cmim w=23u l=23u
+.ends rx_if2
