@@ -4,6 +4,17 @@ festoon-rx IF-chain IIP3 bench: test mode, tones at 1.95 and 2.05 GHz
 
 .control
 set num_threads=1
+
+* auxiliary-to-main current ratios of the I path, in percent
+op
+foreach stage 1 2
+  let main = @n.xdut.xana.xcore.xif{$stage}i.xmmp.nsg13_lv_nmos[ids]
+  foreach aux 1 2 3
+    let ratio = 100 * @n.xdut.xana.xcore.xif{$stage}i.xma{$aux}p.nsg13_lv_nmos[ids] / main
+    echo "aux_ratio_if{$stage}_aux{$aux}_pct = $&ratio"
+  end
+end
+
 save v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
 
 * test mode needs the LO source connected at zero amplitude
@@ -11,14 +22,8 @@ alterparam rf_on = 0
 alterparam lo_on = 0
 alterparam test_en = 1
 alterparam test_tones = 1
-foreach path i q
-  if $path eq i
-    alterparam path_sel1 = 0
-    alterparam path_sel0 = 1
-  else
-    alterparam path_sel1 = 1
-    alterparam path_sel0 = 0
-  end
+foreach path 1 2
+  alterparam path = $path
   foreach level 40 30
     alterparam ptest = -$level
     reset

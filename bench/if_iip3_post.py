@@ -17,8 +17,8 @@ FLATNESS_HZ = (1.85e9, 1.95e9, 2.05e9, 2.15e9)
 
 def main(folder):
     intercepts, flatness = [], []
-    for path in ("i", "q"):
-        lines = {level: two_tone_run(os.path.join(folder, f"tone_{path}_{-level:.0f}.txt"), level)
+    for number, path in ((1, "i"), (2, "q")):
+        lines = {level: two_tone_run(os.path.join(folder, f"tone_{number}_{-level:.0f}.txt"), level)
                  for level in LEVELS}
         for level in LEVELS:
             value = two_tone_iip3_dbm(level, lines[level])
@@ -27,7 +27,7 @@ def main(folder):
         for product in ("low", "high"):
             slope = im3_slope(LEVELS[0], lines[LEVELS[0]][product], LEVELS[1], lines[LEVELS[1]][product])
             print(f"im3_slope_{path}_{product} = {slope:.3f}")
-        value = flatness_db(ac_gains(os.path.join(folder, f"ac_{path}.txt"), FLATNESS_HZ))
+        value = flatness_db(ac_gains(os.path.join(folder, f"ac_{number}.txt"), FLATNESS_HZ))
         flatness.append(value)
         print(f"flatness_{path}_db = {value:.3f}")
     print(f"iip3_dbm = {min(intercepts):.3f}")

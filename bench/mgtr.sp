@@ -9,8 +9,7 @@ alterparam rf_on = 0
 alterparam lo_on = 0
 alterparam test_en = 1
 alterparam test_tones = 1
-alterparam path_sel1 = 0
-alterparam path_sel0 = 1
+alterparam path = 1
 foreach aux 1 0
   alterparam aux_en = $aux
   foreach level 40 30

@@ -22,12 +22,11 @@ echo "coupler_loss_db = $&coupler_db"
 alterparam rf_on = 0
 alterparam lo_on = 0
 alterparam test_en = 1
-alterparam path_sel1 = 0
-alterparam path_sel0 = 1
+alterparam path = 1
 reset
 noise v(if_p, if_n) VT1P lin 1 2e9 2e9
 setplot noise1
-let total = onoise_spectrum[0]^2
+let total = onoise_spectrum^2
 setplot const
 
 * same again with the source resistors silent
@@ -35,7 +34,7 @@ alter RTP noisy = 0
 alter RTN noisy = 0
 noise v(if_p, if_n) VT1P lin 1 2e9 2e9
 setplot noise2
-let quiet = onoise_spectrum[0]^2
+let quiet = onoise_spectrum^2
 let source = noise1.total - quiet
 if source <= 0
   echo "error: no output noise from the source resistors"

@@ -22,14 +22,8 @@ alterparam lo_on = 0
 alterparam test_en = 1
 alterparam ftest1 = 2e9
 save v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
-foreach path i q
-  if $path eq i
-    alterparam path_sel1 = 0
-    alterparam path_sel0 = 1
-  else
-    alterparam path_sel1 = 1
-    alterparam path_sel0 = 0
-  end
+foreach path 1 2
+  alterparam path = $path
   reset
   tran 5p 5n 0 5p
   set name = test_{$path}.txt

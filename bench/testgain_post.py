@@ -30,8 +30,8 @@ def main(folder):
     h_i, h_q = path_gains(v_i, v_q, v_out)
 
     differences = []
-    for path, h in (("i", h_i), ("q", h_q)):
-        time, (out_p, out_n, emf_p, emf_n) = read_wrdata(os.path.join(folder, f"test_{path}.txt"), 4)
+    for number, path, h in ((1, "i", h_i), (2, "q", h_q)):
+        time, (out_p, out_n, emf_p, emf_n) = read_wrdata(os.path.join(folder, f"test_{number}.txt"), 4)
         test_gain = abs(if_phasor(time, out_p - out_n)) / abs(if_phasor(time, emf_p - emf_n))
         delta = 20 * np.log10(test_gain / abs(h))
         differences.append(delta)

@@ -43,6 +43,24 @@ Netlist converter
    The Verilog-to-SPICE converter accepted a connection list with a missing
    comma. The connection check was tightened and a test case added.
 
+Integration
+-----------
+
+Sideband of the IF hybrid
+   The first whole-IP run gave -11 dB of conversion gain at every corner.
+   With the low-side LO, Q leads I by about 90 degrees at the IF for the
+   desired tone, while the hybrid adds its QP input lagging its IP input, so
+   the desired tone landed in the hybrid's null and the image came through
+   (the image run gave +10.4 dB). The Q path now drives the hybrid's IP port
+   and the I path its QP port, which gave 10.2 dB in the main bench at tt.
+
+Path selection in the decks
+   A deck looped over the paths as ``foreach path i q`` and tested
+   ``if $path eq i``. ngspice reads ``i`` and ``q`` there as vector names, so
+   the Q pass stopped with "vector q is not available". The bench harness now
+   takes a numeric ``path`` parameter (0 both, 1 I only, 2 Q only) from which
+   it sets the two PATH_SEL pins.
+
 Integration and run time
 ------------------------
 

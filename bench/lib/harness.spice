@@ -13,7 +13,10 @@
 * low-side LO; the image tone sits 4 GHz below the desired one
 .param flo={fdes-2e9} frf={fdes-4e9*image}
 .param ptest=-40 ftest1=1.95e9 ftest2=2.05e9 test_tones=0
-.param rst_n=1 test_en=0 path_sel1=0 path_sel0=0 aux_en=1
+.param rst_n=1 test_en=0 aux_en=1
+* test path: 0 both chains, 1 I only, 2 Q only
+.param path=0
+.param path_sel1={path == 2 ? 1 : 0} path_sel0={path == 1 ? 1 : 0}
 .param mon_sel2=0 mon_sel1=0 mon_sel0=0
 
 * EMF of a source of available power P behind R: sqrt(8 R P)
