@@ -32,6 +32,74 @@ Monitor switches
    of a gate are near threshold at mid-rail on 1.08 V. At 16/32 um it is
    0.9 mV.
 
+RF input and mixers
+-------------------
+
+Coupler detuned by its odd-mode loss
+   A textbook even/odd coupler centred at 24 GHz lost 1.0 dB at 27 GHz and
+   sat at 97 degrees, because the odd mode's Q is only about Q (1 - k) = 4.4 at
+   Q 15. The lumped values were fitted numerically with the loss included,
+   with different capacitors at the two ends.
+
+Coupler balance with the mixers on its ports
+   The coupler fitted for 50 ohm loads gave 1.2 to 1.7 dB of I/Q amplitude
+   error once the mixers were on (image share 0.042 to 0.047 at 20 GHz),
+   because the mixers reflect strongly (|Gamma| about 0.52) and the through
+   to coupled isolation is only about -17 dB. It was refitted with the
+   mixers' measured RF and image-band impedances as its loads. In 50 ohm it
+   is now unbalanced by design (95 to 105 degrees), so a model of the
+   receiver must present about 35 - j50 ohm at RF and 85 - j15 ohm in the
+   image band at the coupler's ports. The image share at the 20 GHz image is
+   still 0.036, over the 0.03 budget. Two other fits reached 0.031 to 0.033
+   but let S11 at 30 GHz rise to -11.5 to -12.8 dB.
+
+Hold capacitor
+   A 0.25 pF hold capacitor lost 0.5 dB against 0.2 pF. With about 0.4 pF on
+   the node the two-path band falls below the 2 GHz IF. The hold capacitor is
+   0.2 pF, which also leaves room under the 0.5 pF node budget for IF1's
+   coupling capacitors and the test switch.
+
+rhigh width
+   The IF-node resistors came out at 21.9 kohm instead of 20 kohm, because
+   the rhigh model narrows the drawn width by 0.08 um. They are now
+   l = 6.08 um at w = 0.5 um, which gives 20.0 kohm.
+
+ngspice parameters
+   ``pi`` is not defined in numparam expressions inside a subcircuit, so the
+   inductor model writes 2 pi as a number.
+
+IF stages
+---------
+
+Sign of the main device's gm3
+   At 10 uA/um and L 0.13 um the main device's gm3 is positive in this kit,
+   and it only crosses zero at VGS 0.61 to 0.67 V (30 to 50 uA/um). Lower
+   biased auxiliaries on the same output add gm3 instead of cancelling it.
+   Each auxiliary's drain goes to the opposite side's output, so its gm3
+   subtracts from the main device's. Each auxiliary keeps its own coupling
+   capacitor and its own 20 kohm gate resistor.
+
+Second harmonic at IF2
+   Without a common-mode path at IF1's output, the second harmonic at IF2's
+   gates mixed with the tones and left an IM3 in quadrature that no
+   auxiliary can cancel, and the MGTR improvement stayed at 0 to 4 dB. IF1
+   has a common-mode trap (0.2 pF from each output to a shared node, then
+   4.8 nH and 30 ohm to VSS). A small, sharp trap made the two IM3 products
+   unequal. The larger trap with series damping fixed that.
+
+Static gm3 against the chain
+   Auxiliary widths that flatten the static gm3 over-cancel in circuit (the
+   chain's IIP3 fell from -3.2 to -7.1 dBm), because the drain swing already
+   removes part of the main device's gm3. The widths were tuned with the
+   chain's two-tone run. The auxiliaries carry 1.2, 0.36 and 0.08 % of the
+   main current in IF1 and about 0.25 % each in IF2.
+
+Tanks
+   IF1 uses 9.9 nH at a loaded Q of 1.9 (about 240 ohm a side), because the
+   trap capacitors take part of the tuning. IF2 uses 6.5 nH with a 0.79 pF
+   MIM, peaking at 1.79 GHz with a loaded Q of 1.4. IF2 runs 2.5 mA a side
+   rather than 2.2 for gain.
+
 Controller netlist
 ------------------
 
@@ -92,3 +160,18 @@ Tolerance of the single-tone runs
    74 s at reltol 1e-3, with conversion gains 0.02 dB apart, and the
    trapezoidal rule at reltol 1e-3 gave 0.2 dB less in 70 s. The single-tone
    benches (rf, main, testgain, power) use gear at reltol 1e-3.
+
+Conversion gain at slow_cold
+----------------------------
+
+The cg row (at least 8 dB from 24 to 30 GHz, every corner) is missed at
+slow_cold on the schematic. The least gain is at 30 GHz in every corner. The
+IF chain carries most of the spread over process: its in-circuit gain
+(testgain, I path) is 4.0 dB at slow_cold, 7.2 dB at tt and 9.6 dB at
+fast_cold, because the constant-gm share is only about half of the main
+current and the other half is IREF, which holds current rather than gm.
+
+Attempt 1, the first cut
+   ``signoff run signoff/festoon_rx.toml`` on the first-cut schematic: 11.05
+   dB at tt, 8.19 dB at slow_hot, 7.90 dB at slow_cold and 13.72 dB at
+   fast_cold, each at 30 GHz.

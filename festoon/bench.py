@@ -3,8 +3,11 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from festoon import MeasurementError
 from festoon.phasor import phasors, read_wrdata
+from festoon.records import load_wrdata
 from festoon.rf import conversion_gain_db, s11_db
 
 IF_HZ = 2e9
@@ -71,17 +74,10 @@ def two_tone_run(path, p_in_dbm, tester_ohm=100.0):
 
 def ac_gains(path, frequencies):
     """Complex gains from an AC record of real and imaginary parts."""
-    import numpy as np
-
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: expected 4 finite columns, got shape {data.shape}")
+    frequency_column, data = load_wrdata(path, 2, 2, "frequency")
     gains = {}
     for frequency in frequencies:
-        rows = np.flatnonzero(np.isclose(data[:, 0], frequency, rtol=1e-6))
+        rows = np.flatnonzero(np.isclose(frequency_column, frequency, rtol=1e-6))
         if rows.size != 1:
             raise MeasurementError(f"{path}: no single point at {frequency:g} Hz")
         row = data[rows[0]]

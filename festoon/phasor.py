@@ -3,6 +3,7 @@
 import numpy as np
 
 from festoon import MeasurementError
+from festoon.records import load_wrdata
 
 PERIOD_TOLERANCE = 1e-6
 
@@ -13,21 +14,7 @@ def read_wrdata(path, columns):
     wrdata writes a time column before every vector, so a file of n vectors
     has 2 n columns. The time columns must agree.
     """
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasurementError(
-            f"{path}: expected {2 * columns} columns of samples, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
-    time = data[:, 0]
-    for k in range(1, columns):
-        if not np.array_equal(time, data[:, 2 * k]):
-            raise MeasurementError(f"{path}: time columns disagree")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    time, data = load_wrdata(path, columns, 2, "time")
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 

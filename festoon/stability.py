@@ -3,6 +3,7 @@
 import numpy as np
 
 from festoon import MeasurementError
+from festoon.records import load_wrdata
 
 # Single-ended ports 1 and 2 form the input pair, 3 and 4 the output pair.
 # Rows of the transform give d1, d2, c1, c2 from the single-ended waves.
@@ -74,21 +75,8 @@ def read_sparameters(path, ports):
     each as three columns (frequency, real, imaginary). Returns the
     frequencies and a stack of ports x ports matrices.
     """
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    count = ports * ports
-    if data.shape[0] < 2 or data.shape[1] != 3 * count:
-        raise MeasurementError(
-            f"{path}: expected {3 * count} columns for {count} S-parameters, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
-    frequency = data[:, 0]
-    for k in range(1, count):
-        if not np.array_equal(frequency, data[:, 3 * k]):
-            raise MeasurementError(f"{path}: frequency columns disagree")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequency is not positive and rising")
+    frequency, data = load_wrdata(path, ports * ports, 3, "frequency")
+    if np.any(frequency <= 0):
+        raise MeasurementError(f"{path}: frequency is not positive")
     values = data[:, 1::3] + 1j * data[:, 2::3]
     return frequency, values.reshape(-1, ports, ports)
