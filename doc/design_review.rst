@@ -51,7 +51,8 @@ list (signoff/pending) until it lands.
      - Serious
      - Loaded Q at most 1.5 a stage, gain at the IM3 frequencies within
        0.5 dB of the tones'.
-     - if_iip3 prints flatness_db at every corner.
+     - if_iip3 prints flatness_db at every corner. The first cut misses the
+       rule on the Q path (about 1 dB), so it stands on the pending list.
    * - R6
      - A signed "larger of the two paths" picks -0.5 over a failing -2.0.
      - Serious
@@ -109,7 +110,10 @@ list (signoff/pending) until it lands.
      - Settling is measured against a solved operating point whose
        constant-gm branch is checked to carry its design current, and a bias
        that ends the run more than 1 % away fails the bench.
-     - startup, and ``tests/test_settle.py``.
+     - startup with its own row startup_cgm (the constant-gm branch current
+       of the reference operating point, 10 to 32 uA), and
+       ``tests/test_settle.py``. A copy with the cell held off made the
+       bench exit with "vbm: record ends 0.0436 away from its reference".
    * - S2
      - The model's mixer a3 comes from one frequency while the switches see
        a band of LO drive, so the band-wide receiver IIP3 can read 2 dB high

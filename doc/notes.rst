@@ -150,6 +150,14 @@ Time step of the two-tone runs
    The two-tone benches use gear at 2 ps, within 0.7 dB of the 1 ps run at
    half its cost. KLU gave no useful speed-up on the RF runs.
 
+Run time of the whole sign-off
+   ``signoff run signoff/festoon_rx.toml`` at commit 6a0d906 took 32.7 min on
+   8 cores (243 CPU minutes). The rf bench is most of it: 24 decks (four
+   corners, each nominal and five mismatch samples) of six RF runs, about
+   7 to 10 min a deck. At tt alone, one thread a deck: main 70 s, power 70 s,
+   rf 8 min, testgain 4 min, if_iip3 10 min, mgtr 10 min, noise, stability,
+   startup and modes about a minute each.
+
 Cost of a time point
    A whole-IP transient costs about 14 ms a time point on one thread, and an
    RF run of 5 ns needs 5,000 to 7,000 points (70 to 120 s). The step is set
@@ -172,6 +180,17 @@ fast_cold, because the constant-gm share is only about half of the main
 current and the other half is IREF, which holds current rather than gm.
 
 Attempt 1, the first cut
-   ``signoff run signoff/festoon_rx.toml`` on the first-cut schematic: 11.05
-   dB at tt, 8.19 dB at slow_hot, 7.90 dB at slow_cold and 13.72 dB at
-   fast_cold, each at 30 GHz.
+   ``signoff run signoff/festoon_rx.toml`` on the first-cut schematic (commit
+   dfa5c43): 11.05 dB at tt, 8.19 dB at slow_hot, 7.90 dB at slow_cold and
+   13.72 dB at fast_cold, each at 30 GHz.
+
+Attempt 2, IF1 load raised
+   IF1 gain costs no current, so the de-Q resistor of IF1's tank went from
+   320 to 380 ohm (about 240 to 275 ohm a side, loaded Q 1.9 to 2.2).
+   ``signoff run signoff/festoon_rx.toml`` at commit 6a0d906: 12.10 dB at tt,
+   9.22 dB at slow_hot, 8.92 dB at slow_cold and 14.81 dB at fast_cold, so
+   the row is met at every corner. The same change raised the MGTR
+   improvement at tt from 6.03 to 7.36 dB, because IF2, which has the larger
+   MGTR benefit, now sets more of the chain's IIP3. It cost passband
+   flatness (the Q path went from 0.93 to 1.06 dB at tt) and some image
+   rejection margin (least sample 20.6 dB at slow_cold, from 21.0 dB).
