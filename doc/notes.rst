@@ -2,7 +2,10 @@ Design notes
 ============
 
 Short notes on each design failure met so far, with its cause and fix, and
-the run times of the benches. Figures name the run that made them.
+the run times of the benches. Figures in the notes on the blocks come from
+scratch design runs of one block at tt, whose decks were not kept in the
+repository. Figures from the project's own benches name the sign-off run and
+commit that made them.
 
 Bias generator
 --------------
@@ -100,6 +103,21 @@ Tanks
    MIM, peaking at 1.79 GHz with a loaded Q of 1.4. IF2 runs 2.5 mA a side
    rather than 2.2 for gain.
 
+IF hybrid
+---------
+
+Port impedances
+   IF2 delivers more power into a higher load, so the hybrid's inputs sit
+   at 100 ohm a side while the load is 100 ohm differential. The hybrid is
+   two coupled-inductor couplers (one a side) at 100 ohm a side, sized
+   numerically for a 3 dB quadrature split at 2 GHz with the Q 12 loss
+   included (9.76 nH, k 0.8, 470 fF across the ends), followed by a
+   high-pass L-match from 100 to 50 ohm a side. Its shunt inductor also
+   returns the through line to VSS, and its series MIM keeps DC off the
+   pins. The isolation port is terminated in 100 ohm a side of rppd, the
+   coupler's own impedance, rather than the 2 x 50 ohm of the first plan,
+   so it needs no second match.
+
 Controller netlist
 ------------------
 
@@ -115,12 +133,16 @@ Integration
 -----------
 
 Sideband of the IF hybrid
-   The first whole-IP run gave -11 dB of conversion gain at every corner.
-   With the low-side LO, Q leads I by about 90 degrees at the IF for the
-   desired tone, while the hybrid adds its QP input lagging its IP input, so
+   The first whole-IP run (``signoff sim signoff/festoon_rx.toml main`` on
+   the working tree after commit aff4b8e, with the first drafts of the RF
+   blocks) gave -11 dB of conversion gain at every corner. With the
+   low-side LO, Q leads I by about 90 degrees at the IF for the desired
+   tone, while the hybrid adds its QP input lagging its IP input, so
    the desired tone landed in the hybrid's null and the image came through
-   (the image run gave +10.4 dB). The Q path now drives the hybrid's IP port
-   and the I path its QP port, which gave 10.2 dB in the main bench at tt.
+   (a scratch copy of that deck with the image tone gave +10.4 dB). The Q
+   path now drives the hybrid's IP port
+   and the I path its QP port, which gave 10.2 dB in the main bench at tt
+   (the same command, committed as 26b547d).
 
 Path selection in the decks
    A deck looped over the paths as ``foreach path i q`` and tested
@@ -135,8 +157,10 @@ Integration and run time
 Time step of the two-tone runs
    A 5 ps step left a numerical IM3 floor of -88 to -91 dBc, as large as the
    product itself with the auxiliaries on at -40 dBm a tone. One -40 dBm run
-   of the I path in test mode at tt (whole IP, 24 ns) was compared across
-   settings, with IM3 of the lower and upper product and the IIP3 it gives:
+   of the I path in test mode at tt (whole IP, 24 ns, the deck that signoff
+   generated for the main bench at commit 26b547d with its control block
+   replaced) was compared across settings, with IM3 of the lower and upper
+   product and the IIP3 it gives:
 
    ==========================  =======  =====================  =========
    setting                     CPU      IM3 (dBc)              IIP3
@@ -157,6 +181,12 @@ Run time of the whole sign-off
    7 to 10 min a deck. At tt alone, one thread a deck: main 70 s, power 70 s,
    rf 8 min, testgain 4 min, if_iip3 10 min, mgtr 10 min, noise, stability,
    startup and modes about a minute each.
+
+CI
+   ``bash .ci/run`` in a fresh clone of commit 1f1c13f, with an empty HOME,
+   took 1841 s of wall time (31 min, 231 CPU minutes), of which the sign-off
+   run was 30 min. It ended in SIGNOFF OPEN with every failure on the
+   pending list.
 
 Cost of a time point
    A whole-IP transient costs about 14 ms a time point on one thread, and an
@@ -194,3 +224,20 @@ Attempt 2, IF1 load raised
    MGTR benefit, now sets more of the chain's IIP3. It cost passband
    flatness (the Q path went from 0.93 to 1.06 dB at tt) and some image
    rejection margin (least sample 20.6 dB at slow_cold, from 21.0 dB).
+
+Open findings
+-------------
+
+Gain over mismatch
+   The rf bench's mismatch samples (``signoff run`` at commit 6a0d906) give
+   conversion gains from 1.2 dB below to 2.7 dB above nominal at every
+   corner, for example 7.70 to 12.14 dB at slow_cold against 8.92 dB
+   nominal. The cg row is judged at nominal, but a spread this size points
+   at the bias generator's mirrors (the main replica feeds 12.5 and 17 times
+   its width), which the corner work must look at first.
+
+Thin margins
+   Image rejection's least sample is 20.6 dB at slow_cold, and the IF1
+   stability bench's least mu is 1.007 (at the top of the band, about
+   60 GHz). The coupler's image share at the 20 GHz image is 0.036 against
+   a budget of 0.03.
