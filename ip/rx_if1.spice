@@ -48,8 +48,9 @@ XCBC VBC VSS cap_cmim w=52u l=52u
 * 9.9 nH resonates at 2 GHz with the IF2 input, the trap capacitors and the drains
 XLP VDD OUTP VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
 XLN VDD OUTN VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
-* 380 ohm de-Q brings the side to about 275 ohm, a loaded Q near 2.2. IF2 runs
-* at Q 1.4, so the chain stays within 0.5 dB from 1.85 to 2.15 GHz.
+* 380 ohm de-Q brings the side to about 275 ohm, a loaded Q near 2.2, for gain
+* at the slow corners. It costs passband flatness, which IF2's low peak only
+* partly offsets.
 XRQP VDD OUTP VSS rppd w=2u l=2.65u
 XRQN VDD OUTN VSS rppd w=2u l=2.65u
 

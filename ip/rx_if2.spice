@@ -37,8 +37,8 @@ XMA3N OUTP ga3n VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
 
 * choke
 * 6.5 nH and 0.79 pF put the load's peak at 1.8 GHz with a loaded Q of 1.4
-* against the 100 ohm hybrid port. The low peak offsets the tilt of IF1 and its
-* input network, so the chain stays within 0.5 dB from 1.85 to 2.15 GHz.
+* against the 100 ohm hybrid port. The low peak offsets part of the tilt of IF1
+* and its input network across 1.85 to 2.15 GHz.
 XLP VDD OUTP VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
 XLN VDD OUTN VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
 XCTP OUTP VSS cap_cmim w=23u l=23u
