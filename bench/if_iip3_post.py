@@ -1,11 +1,10 @@
 """IF-chain IIP3 in test mode, with the IM3 slope and the passband flatness."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import os
 
 from festoon import MeasurementError  # noqa: E402
 from festoon.bench import ac_gains, two_tone_run  # noqa: E402

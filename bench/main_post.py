@@ -1,11 +1,10 @@
 """Conversion gain of the whole IP at 27 GHz."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import os
 
 from festoon import MeasurementError  # noqa: E402
 from festoon.bench import emf_of, rf_run  # noqa: E402

@@ -1,11 +1,10 @@
 """MGTR improvement: IF-chain IIP3 of the I path with auxiliary gates on less that with them off."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import os
 
 from festoon import MeasurementError  # noqa: E402
 from festoon.bench import two_tone_run  # noqa: E402

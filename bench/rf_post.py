@@ -1,11 +1,10 @@
 """Figures of the RF bench: least CG and IRR, largest S11 over 24, 27 and 30 GHz."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import os
 
 from festoon import MeasurementError  # noqa: E402
 from festoon.bench import emf_of, rf_run  # noqa: E402

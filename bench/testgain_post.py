@@ -1,11 +1,10 @@
 """Test-mode gain against the in-circuit IF gain of each path."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import os
 
 import numpy as np
 

@@ -3,7 +3,7 @@
 
 * main devices
 * 125 um in 1 um fingers carries 1.0 mA at VBM (10 uA/um in the bias replica)
-* 1.9 pF couples the input with little loss against the 0.2 pF gate
+* 1.9 pF couples the input with little loss against the 0.2 pF gate, 20 kohm feeds VBM
 XCMP INP gmp cap_cmim w=36u l=36u
 XRMP VBM gmp VSS rppd w=0.5u l=39.1u
 XMMP sp gmp VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
@@ -12,6 +12,8 @@ XRMN VBM gmn VSS rppd w=0.5u l=39.1u
 XMMN sn gmn VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
 
 * auxiliary devices, P input
+* Each gets its own 0.22 pF, far above its few fF of gate, and its own 20 kohm
+* rppd, whose time constant with the coupling MIM sits far below the IF.
 * The drains go to the opposite side. At 10 uA/um the main device still has a
 * positive gm3 in this kit, so the subthreshold auxiliaries must subtract theirs.
 * Widths cancel the third-order term left in circuit, not the static gm3.

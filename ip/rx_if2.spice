@@ -2,6 +2,7 @@
 .subckt rx_if2 INP INN OUTP OUTN VBM VBA1 VBA2 VBA3 VDD VSS
 
 * main devices
+* 1.9 pF couples the input with little loss against the gate, 20 kohm feeds VBM
 * 173 um in 1 um fingers carries 2.5 mA at VBM; at VDS = 1.2 V it runs at
 * 14 uA/um, above the replica's 10 uA/um, because of DIBL
 XCMP INP gmp cap_cmim w=36u l=36u
@@ -12,6 +13,8 @@ XRMN VBM gmn VSS rppd w=0.5u l=39.1u
 XMMN OUTN gmn VSS VSS sg13_lv_nmos w=173u l=0.13u ng=173
 
 * auxiliary devices, P input
+* Each gets its own 0.22 pF, far above its few fF of gate, and its own 20 kohm
+* rppd, whose time constant with the coupling MIM sits far below the IF.
 * Drains cross to the opposite output, as in IF1. The large drain swing already
 * cancels most of the main device's static gm3, so these stay small.
 XCA1P INP ga1p cap_cmim w=12u l=12u
