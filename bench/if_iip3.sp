@@ -5,15 +5,25 @@ festoon-rx IF-chain IIP3 bench: test mode, tones at 1.95 and 2.05 GHz
 .control
 set num_threads=1
 
-* auxiliary-to-main current ratios of the I path, in percent
+* auxiliary share of each I-path stage's current, in percent
+* Read from the coils in rx_ifload, AUX_EN 1 against 0, because probes of
+* devices inside the core do not survive extraction. IF1's coil also carries
+* the de-Q resistor's few tens of uA.
 op
-foreach stage 1 2
-  let main = @n.xdut.xana.xcore.xif{$stage}i.xmmp.nsg13_lv_nmos[ids]
-  foreach aux 1 2 3
-    let ratio = 100 * @n.xdut.xana.xcore.xif{$stage}i.xma{$aux}p.nsg13_lv_nmos[ids] / main
-    echo "aux_ratio_if{$stage}_aux{$aux}_pct = $&ratio"
-  end
-end
+let coil1 = @l.xdut.xana.xload.xl1ip.l1[i] + @l.xdut.xana.xload.xl1in.l1[i]
+let coil2 = @l.xdut.xana.xload.xl2ip.l1[i] + @l.xdut.xana.xload.xl2in.l1[i]
+set if1_on = "$&coil1"
+set if2_on = "$&coil2"
+alterparam aux_en = 0
+reset
+op
+let coil1 = @l.xdut.xana.xload.xl1ip.l1[i] + @l.xdut.xana.xload.xl1in.l1[i]
+let coil2 = @l.xdut.xana.xload.xl2ip.l1[i] + @l.xdut.xana.xload.xl2in.l1[i]
+let share1 = 100 * ($if1_on - coil1) / coil1
+let share2 = 100 * ($if2_on - coil2) / coil2
+echo "aux_share_if1_pct = $&share1"
+echo "aux_share_if2_pct = $&share2"
+alterparam aux_en = 1
 
 save v(if_p) v(if_n) v(test_p_emf) v(test_n_emf)
 

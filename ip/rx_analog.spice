@@ -12,7 +12,8 @@ XLON LO_N GIN GQN VSS rx_lo
 
 * mixers and IF stages
 XCORE RFI RFQ GIP GIN GQP GQN VBMI VBMQ VBM VBA1 VBA2 VBA3 VBC
-+ IIP IIN QIP QIN OIP OIN OQP OQN VDD VSS rx_core
++ IIP IIN QIP QIN M1IP M1IN M1QP M1QN TRAPI TRAPRI TRAPQ TRAPRQ OIP OIN OQP OQN VDD VSS rx_core
+XLOAD M1IP M1IN TRAPI TRAPRI OIP OIN M1QP M1QN TRAPQ TRAPRQ OQP OQN VDD VSS rx_ifload
 
 * IF combining
 * With the low-side LO, Q leads I at the IF for the desired tone. The hybrid

@@ -1,15 +1,25 @@
 * IF1, tuned-cascode MGTR stage
-.subckt rx_if1 INP INN OUTP OUTN VBM VBA1 VBA2 VBA3 VBC VDD VSS
+.subckt rx_if1 INP INN OUTP OUTN TRAP TRAPR VBM VBA1 VBA2 VBA3 VBC VDD VSS
 
 * main devices
 * 125 um in 1 um fingers carries 1.0 mA at VBM (10 uA/um in the bias replica)
+* Five units of 25 fingers a side, interleaved in the layout. The kit draws
+* one length and threshold shift per instance, so units average like drawn fingers.
 * 1.9 pF couples the input with little loss against the 0.2 pF gate, 20 kohm feeds VBM
 XCMP INP gmp cap_cmim w=36u l=36u
 XRMP VBM gmp VSS rppd w=0.5u l=39.1u
-XMMP sp gmp VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
+XMMP1 sp gmp VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMP2 sp gmp VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMP3 sp gmp VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMP4 sp gmp VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMP5 sp gmp VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
 XCMN INN gmn cap_cmim w=36u l=36u
 XRMN VBM gmn VSS rppd w=0.5u l=39.1u
-XMMN sn gmn VSS VSS sg13_lv_nmos w=125u l=0.13u ng=125
+XMMN1 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMN2 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMN3 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMN4 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XMMN5 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
 
 * auxiliary devices, P input
 * Each gets its own 0.22 pF, far above its few fF of gate, and its own 20 kohm
@@ -47,9 +57,7 @@ XMCN OUTN VBC sn VSS sg13_lv_nmos w=200u l=0.13u ng=200
 XCBC VBC VSS cap_cmim w=52u l=52u
 
 * tank
-* 9.9 nH resonates at 2 GHz with the IF2 input, the trap capacitors and the drains
-XLP VDD OUTP VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
-XLN VDD OUTN VSS rx_ind l=9.9n q=12 f0=2e9 cp=40f
+* The 9.9 nH coils sit outside the core, in rx_ifload, between VDD and the outputs.
 * 380 ohm de-Q brings the side to about 275 ohm, a loaded Q near 2.2, for gain
 * at the slow corners. It costs passband flatness, which IF2's low peak only
 * partly offsets.
@@ -63,8 +71,8 @@ XRQN VDD OUTN VSS rppd w=2u l=2.65u
 * 65 ohm and nearly real from 3.9 to 4.1 GHz, so what is left can be cancelled.
 * The 0.2 pF pair also tunes the differential tank. Retune the trap inductor
 * and the 30 ohm damping together.
-XCTP OUTP trap cap_cmim w=11.5u l=11.5u
-XCTN OUTN trap cap_cmim w=11.5u l=11.5u
-XLT trap trapr VSS rx_ind l=4.8n q=12 f0=2e9 cp=10f
-XRT trapr VSS VSS rppd w=10u l=0.88u
+XCTP OUTP TRAP cap_cmim w=11.5u l=11.5u
+XCTN OUTN TRAP cap_cmim w=11.5u l=11.5u
+* trap coil in rx_ifload, from TRAP to TRAPR
+XRT TRAPR VSS VSS rppd w=10u l=0.88u
 .ends rx_if1

@@ -3,14 +3,21 @@
 
 * main devices
 * 1.9 pF couples the input with little loss against the gate, 20 kohm feeds VBM
-* 173 um in 1 um fingers carries 2.5 mA at VBM; at VDS = 1.2 V it runs at
+* 172 um in 1 um fingers carries 2.5 mA at VBM; at VDS = 1.2 V it runs at
 * 14 uA/um, above the replica's 10 uA/um, because of DIBL
+* Four units of 43 fingers a side, interleaved in the layout
 XCMP INP gmp cap_cmim w=36u l=36u
 XRMP VBM gmp VSS rppd w=0.5u l=39.1u
-XMMP OUTP gmp VSS VSS sg13_lv_nmos w=173u l=0.13u ng=173
+XMMP1 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMP2 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMP3 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMP4 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XCMN INN gmn cap_cmim w=36u l=36u
 XRMN VBM gmn VSS rppd w=0.5u l=39.1u
-XMMN OUTN gmn VSS VSS sg13_lv_nmos w=173u l=0.13u ng=173
+XMMN1 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMN2 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMN3 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
+XMMN4 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 
 * auxiliary devices, P input
 * Each gets its own 0.22 pF, far above its few fF of gate, and its own 20 kohm
@@ -38,12 +45,10 @@ XCA3N INN ga3n cap_cmim w=12u l=12u
 XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
 XMA3N OUTP ga3n VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
 
-* choke
-* 6.5 nH and 0.79 pF put the load's peak at 1.8 GHz with a loaded Q of 1.4
-* against the 100 ohm hybrid port. The low peak offsets part of the tilt of IF1
-* and its input network across 1.85 to 2.15 GHz.
-XLP VDD OUTP VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
-XLN VDD OUTN VSS rx_ind l=6.5n q=12 f0=2e9 cp=20f
+* tank capacitors
+* With the 6.5 nH chokes of rx_ifload, 0.79 pF puts the load's peak at 1.8 GHz
+* with a loaded Q of 1.4 against the 100 ohm hybrid port. The low peak offsets
+* part of the tilt of IF1 and its input network across 1.85 to 2.15 GHz.
 XCTP OUTP VSS cap_cmim w=23u l=23u
 XCTN OUTN VSS cap_cmim w=23u l=23u
 .ends rx_if2

@@ -2,9 +2,15 @@
 
 .subckt rx_mixer RF GP GN VB IFP IFN VSS
 
-* switches, 24 um as 12 fingers of 2 um
-XMP IFP GP RF VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XMN IFN GN RF VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* switches, 24 um a side as four units of three 2 um fingers
+XMP1 IFP GP RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMP2 IFP GP RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMP3 IFP GP RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMP4 IFP GP RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMN1 IFN GN RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMN2 IFN GN RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMN3 IFN GN RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XMN4 IFN GN RF VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * gate bias, 5 kohm settles the tee in about 1.5 ns with the LO coupling MIM
 XRBP VB GP VSS rppd w=0.5u l=9.57u
