@@ -10,7 +10,7 @@ from festoon import MeasurementError  # noqa: E402
 from festoon.phasor import read_wrdata  # noqa: E402
 from festoon.settle import check_within, latest_settle, read_print  # noqa: E402
 
-BIASES = ["vbm", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq"]
+BIASES = ["vbm", "vbm2", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq"]
 RAMP_END = 10e-6
 RUN_END = 60e-6
 

@@ -1,5 +1,5 @@
 * festoon-rx bias generator
-.subckt rx_bias IREF VBM VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF
+.subckt rx_bias IREF VBM VBM2 VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF
 + TM2 TM1 TM0 TA2 TA1 TA0 TI2 TI1 TI0 TQ2 TQ1 TQ0 VDD VSS
 
 * auxiliary replica densities in uA/um at the default trim
@@ -57,6 +57,14 @@ XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
 * main replica, 100 uA at 10 uA/um in 1 um fingers like the IF devices
 XNREP VBM VBM VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10
 XCM VBM VSS cap_cmim w=30u l=30u
+
+* IF2 main bias, its own leg and replica with the same trims
+XPB2 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=0.5u ng=38
+XPB20 VBM2 psum main0 VDD sg13_lv_pmos w=3u l=0.5u ng=3
+XPB21 VBM2 psum main1 VDD sg13_lv_pmos w=6u l=0.5u ng=6
+XPB22 VBM2 psum main2 VDD sg13_lv_pmos w=12u l=0.5u ng=12
+XNREP2 VBM2 VBM2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XCM2 VBM2 VSS cap_cmim w=30u l=30u
 
 * auxiliary master, mirrored from the replica
 * 0.5 um fingers in every leg so that the 0.40, 0.15, 0.30 and 0.60 steps match

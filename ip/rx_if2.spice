@@ -1,19 +1,19 @@
 * IF2, MGTR gm stage into the hybrid
-.subckt rx_if2 INP INN OUTP OUTN VBM VBA1 VBA2 VBA3 VDD VSS
+.subckt rx_if2 INP INN OUTP OUTN VBM2 VBA1 VBA2 VBA3 VDD VSS
 
 * main devices
-* 1.9 pF couples the input with little loss against the gate, 20 kohm feeds VBM
-* 172 um in 1 um fingers carries 2.5 mA at VBM; at VDS = 1.2 V it runs at
+* 1.9 pF couples the input with little loss against the gate, 20 kohm feeds VBM2
+* 172 um in 1 um fingers carries 2.5 mA at VBM2; at VDS = 1.2 V it runs at
 * 14 uA/um, above the replica's 10 uA/um, because of DIBL
 * Four units of 43 fingers a side, interleaved in the layout
 XCMP INP gmp cap_cmim w=36u l=36u
-XRMP VBM gmp VSS rppd w=0.5u l=39.1u
+XRMP VBM2 gmp VSS rppd w=0.5u l=39.1u
 XMMP1 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XMMP2 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XMMP3 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XMMP4 OUTP gmp VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XCMN INN gmn cap_cmim w=36u l=36u
-XRMN VBM gmn VSS rppd w=0.5u l=39.1u
+XRMN VBM2 gmn VSS rppd w=0.5u l=39.1u
 XMMN1 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XMMN2 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
 XMMN3 OUTN gmn VSS VSS sg13_lv_nmos w=43u l=0.13u ng=43
