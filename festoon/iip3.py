@@ -30,6 +30,28 @@ def two_tone_iip3_dbm(p_in_dbm, lines):
                iip3_dbm(p_in_dbm, lines["f2"], lines["high"]))
 
 
+def referred_iip3_dbm(p_in_dbm, lines, gain_at):
+    """Lowest IIP3 of both IM3 products, each line referred to the input.
+
+    gain_at maps the four frequencies 2 f1 - f2, f1, f2 and 2 f2 - f1, in
+    ascending order, to the chain's gain. A passband that attenuates the
+    products more than the tones lowers this figure by half the difference,
+    where the plain one would rise by as much.
+    """
+    missing = {"f1", "f2", "low", "high"} - set(lines)
+    if missing:
+        raise MeasurementError(f"two-tone record lacks {sorted(missing)}")
+    if len(gain_at) != 4:
+        raise MeasurementError("referring needs the gains at four frequencies")
+    low_hz, f1_hz, f2_hz, high_hz = sorted(gain_at)
+    gains = {name: gain_at[hz] for name, hz in
+             (("low", low_hz), ("f1", f1_hz), ("f2", f2_hz), ("high", high_hz))}
+    for name, gain in gains.items():
+        _db20(gain, f"gain at the {name} line")
+    referred = {name: lines[name] / gains[name] for name in gains}
+    return two_tone_iip3_dbm(p_in_dbm, referred)
+
+
 def im3_slope(p_in_low_dbm, im3_low, p_in_high_dbm, im3_high):
     """dB of IM3 per dB of input between two levels (3 for a cubic product)."""
     step = p_in_high_dbm - p_in_low_dbm

@@ -63,6 +63,22 @@ def path_gains(v_i, v_q, v_out):
     return complex(gains[0]), complex(gains[1])
 
 
+def iq_share(v_i, v_q):
+    """Image share left by unequal I and Q paths, with their gain and phase error.
+
+    Through an ideal quadrature hybrid the desired tone adds H_I + H_Q and the
+    image H_I - H_Q, so the share is |V_Q - V_I| / |V_Q + V_I| for equal
+    drives. Returns (share, Q over I in dB, Q less I in degrees).
+    """
+    scale = _magnitude(v_i, "I output") + _magnitude(v_q, "Q output")
+    total = _magnitude(v_q + v_i, "sum of the paths")
+    if total < 1e-6 * scale:
+        raise MeasurementError("the paths cancel, so one of them is crossed or dead")
+    ratio = v_q / v_i
+    return (float(abs(v_q - v_i) / total), float(20.0 * np.log10(abs(ratio))),
+            float(np.degrees(np.angle(ratio))))
+
+
 def largest_abs_difference(differences):
     """The entry of largest magnitude, as a magnitude (for delta and errors)."""
     values = np.asarray(list(differences), dtype=float)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from festoon import MeasurementError
-from festoon.iip3 import flatness_db, im3_slope, iip3_dbm, two_tone_iip3_dbm
+from festoon.iip3 import flatness_db, im3_slope, iip3_dbm, referred_iip3_dbm, two_tone_iip3_dbm
 from festoon.phasor import phasors
 
 F1, F2 = 1.95e9, 2.05e9
@@ -62,3 +62,40 @@ def test_flatness_both_orders(low, high, expected):
 def test_flatness_needs_four_points():
     with pytest.raises(MeasurementError):
         flatness_db({1.95e9: 1.0, 2.05e9: 1.0})
+
+
+def flat_gains(low=1.0, high=1.0):
+    return {1.85e9: low, 1.95e9: 1.0, 2.05e9: 1.0, 2.15e9: high}
+
+
+def test_flat_passband_refers_to_the_plain_figure():
+    lines = two_tone_record(-40.0)
+    assert referred_iip3_dbm(-30.0, lines, flat_gains()) == pytest.approx(-10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(10 ** (-2.0 / 20), 1.0), (1.0, 10 ** (-2.0 / 20))])
+def test_attenuated_product_lowers_the_figure_by_half(low, high):
+    lines = two_tone_record(-40.0)
+    plain = two_tone_iip3_dbm(-30.0, lines)
+    referred = referred_iip3_dbm(-30.0, lines, flat_gains(low, high))
+    assert referred == pytest.approx(plain - 1.0, abs=0.05)
+
+
+def test_attenuated_tones_raise_the_referred_figure():
+    lines = two_tone_record(-40.0)
+    gains = {1.85e9: 1.0, 1.95e9: 10 ** (-2.0 / 20), 2.05e9: 10 ** (-2.0 / 20), 2.15e9: 1.0}
+    assert referred_iip3_dbm(-30.0, lines, gains) == pytest.approx(-9.0, abs=0.05)
+
+
+def test_referring_with_gain_in_phase_only_changes_nothing():
+    lines = two_tone_record(-40.0)
+    gains = {hz: np.exp(1j * phase) for hz, phase in zip(flat_gains(), (0.3, -1.0, 2.0, 0.7))}
+    assert referred_iip3_dbm(-30.0, lines, gains) == pytest.approx(-10.0, abs=0.1)
+
+
+def test_referring_refuses_a_zero_or_missing_gain():
+    lines = two_tone_record(-40.0)
+    with pytest.raises(MeasurementError):
+        referred_iip3_dbm(-30.0, lines, flat_gains(low=0.0))
+    with pytest.raises(MeasurementError):
+        referred_iip3_dbm(-30.0, lines, {1.95e9: 1.0, 2.05e9: 1.0, 2.15e9: 1.0})

@@ -144,7 +144,7 @@ def run_post(path):
 
 
 def test_post_prints_mu_of_a_pad_pair(tmp_path):
-    frequency = np.geomspace(1e8, 6.3e10, 5)
+    frequency = np.geomspace(1e8, 3.16e11, 5)
     matrices = np.array([straight_lines(0.5, 0.5)] * 5)
     path = tmp_path / "pads.dat"
     write_sparameters(path, frequency, matrices)
@@ -159,7 +159,7 @@ def test_post_prints_mu_of_a_pad_pair(tmp_path):
 def test_post_takes_the_worse_mode(tmp_path):
     # Crossed pads of 0.5 and straight pads of 0.25 leave a differential gain
     # of 0.25 and a common-mode gain of 0.75, so the common mode decides.
-    frequency = np.geomspace(1e8, 6.3e10, 5)
+    frequency = np.geomspace(1e8, 3.16e11, 5)
     s = straight_lines(0.25, 0.25)
     s[3, 0] = s[0, 3] = 0.5
     s[2, 1] = s[1, 2] = 0.5
@@ -171,6 +171,29 @@ def test_post_takes_the_worse_mode(tmp_path):
     assert float(figures["mu_min_dm"]) == pytest.approx(16.0, rel=1e-3)
     assert float(figures["mu_min_cm"]) == pytest.approx(1 / 0.75 ** 2, rel=1e-3)
     assert float(figures["mu_min"]) == pytest.approx(1 / 0.75 ** 2, rel=1e-3)
+
+
+def test_post_names_where_the_least_mu_sits(tmp_path):
+    # Matched pads of 0.5 give mu 4, and 0.8 at the middle point gives 1.5625.
+    frequency = np.geomspace(1e8, 3.16e11, 5)
+    gains = [0.5, 0.5, 0.8, 0.5, 0.5]
+    path = tmp_path / "middle.dat"
+    write_sparameters(path, frequency, np.array([straight_lines(g, g) for g in gains]))
+    result = run_post(path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["mu_min"]) == pytest.approx(1 / 0.8 ** 2, rel=1e-3)
+    assert float(figures["mu_min_ghz"]) == pytest.approx(frequency[2] / 1e9, rel=1e-3)
+    assert float(figures["mu_min_s21_db"]) == pytest.approx(20 * np.log10(0.8), abs=0.01)
+
+
+def test_post_refuses_a_sweep_that_stops_at_60_ghz(tmp_path):
+    frequency = np.geomspace(1e8, 6.4e10, 5)
+    path = tmp_path / "old.dat"
+    write_sparameters(path, frequency, np.array([straight_lines(0.5, 0.5)] * 5))
+    result = run_post(path)
+    assert result.returncode != 0
+    assert "mu_min" not in result.stdout
 
 
 def test_post_refuses_a_short_sweep(tmp_path):
