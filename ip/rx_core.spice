@@ -12,15 +12,4 @@ XIF2I M1IP M1IN OIP OIN VBM2 VBA1 VBA2 VBA3 VDD VSS rx_if2
 XMIXQ RFQ GQP GQN VBMQ QIP QIN VSS rx_mixer
 XIF1Q QIP QIN M1QP M1QN TRAPQ TRAPRQ VBM VBA1 VBA2 VBA3 VBC VDD VSS rx_if1
 XIF2Q M1QP M1QN OQP OQN VBM2 VBA1 VBA2 VBA3 VDD VSS rx_if2
-
-* estimated wire loads, until the core is drawn and extracted
-* IF nodes also carry the test-path wires, hence the larger figure
-XWIIP IIP VSS cparasitic c=15f
-XWIIN IIN VSS cparasitic c=15f
-XWIQP QIP VSS cparasitic c=15f
-XWIQN QIN VSS cparasitic c=15f
-XWMIP M1IP VSS cparasitic c=10f
-XWMIN M1IN VSS cparasitic c=10f
-XWMQP M1QP VSS cparasitic c=10f
-XWMQN M1QN VSS cparasitic c=10f
 .ends rx_core

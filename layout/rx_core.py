@@ -1,0 +1,626 @@
+#!/usr/bin/env python3
+# Drawn receiver core rx_core, written to build/rx_core.gds
+import os
+import sys
+
+KIT = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import pya  # noqa: F401  (the kit's PCell library imports it)
+import sg13g2_pycell_lib  # noqa: F401
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build/rx_core.gds")
+SCHEMATICS = ["ip/rx_core.spice", "ip/rx_mixer.spice", "ip/rx_if1.spice", "ip/rx_if2.spice"]
+
+
+# Placement table
+
+# Blocks from the centre line outwards. Unit orders give the interleaving
+# (ABBA for four a side, ABBAABBAAB for five). Strap levels run from the
+# bottom up, a level's nets each spanning the units that use them.
+BLOCKS = [
+    dict(
+        key="mix", instance="XMIX", gap=4.0,
+        rows=[dict(
+            units=["XMP1", "XMN1", "XMN2", "XMP2", "XMP3", "XMN3", "XMN4", "XMP4"],
+            gates=["GP", "GN"], gate_width=1.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
+            wide={"RF": 1.5}, risers={"RF": "none"}, default_riser="right",
+            inner={"GP", "GN", "RF"},
+        )],
+        resistors=["XRBP", "XRBN", "XRDP", "XRDN"],
+        caps=[["XCHP", "XCVB", "XCHN"]],
+    ),
+    dict(
+        key="if1", instance="XIF1", gap=6.0,
+        rows=[
+            dict(
+                units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
+                risers={"OUTP": "left", "sp": "left", "OUTN": "right", "sn": "right"},
+            ),
+            dict(
+                units=["XMA3P", "XMA2P", "XMA1P", None,
+                       "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3",
+                       "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
+                       None, "XMA1N", "XMA2N", "XMA3N"],
+                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]],
+                risers={"gmp": "left", "gmn": "right"},
+            ),
+        ],
+        resistors=["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N",
+                   "XRQP", "XRQN", "XRT"],
+        caps=[["XCA3P", "XCA2P", "XCA1P", "XCTP", "XCTN", "XCA1N", "XCA2N", "XCA3N"],
+              ["XCMP", "XCBC", "XCMN"]],
+    ),
+    dict(
+        key="if2", instance="XIF2", gap=6.0,
+        rows=[dict(
+            units=["XMA3P", "XMA2P", "XMA1P", None,
+                   "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "XMMN3", "XMMN4", "XMMP4",
+                   None, "XMA1N", "XMA2N", "XMA3N"],
+            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]],
+            risers={"gmp": "left", "gmn": "right"},
+        )],
+        resistors=["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"],
+        caps=[["XCA3P", "XCA2P", "XCA1P", "XCA1N", "XCA2N", "XCA3N"],
+              ["XCMP", "XCTP", "XCTN", "XCMN"]],
+    ),
+]
+
+# Channel lanes, bottom up, named as the I path's nets. The first group runs
+# to the centre line and joins the Q path there; local lanes share rows.
+SHARED_LANES = ["VSS", "VDD", "VBA1", "VBA2", "VBA3", "VBM", "VBM2", "VBC"]
+PATH_LANES = ["IIP", "IIN", "M1IP", "M1IN"]
+LOCAL_LANES = {
+    "mix": ["GIP", "GIN", "VBMI"],
+    "if1": ["if1.gmp", "if1.gmn", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga1n", "if1.ga2n",
+            "if1.ga3n", "if1.sp", "if1.sn", "TRAPI", "TRAPRI"],
+    "if2": ["if2.gmp", "if2.gmn", "if2.ga1p", "if2.ga2p", "if2.ga3p", "if2.ga1n", "if2.ga2n",
+            "if2.ga3n", "OIP", "OIN"],
+}
+
+
+# Kit layers and rules used here
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+PAD = {"Metal1": (0.31, 0.31), "Metal2": (0.4, 0.4), "Metal3": (0.3, 0.5), "Metal4": (0.4, 0.4),
+       "Metal5": (0.62, 0.62), "TopMetal1": (1.64, 1.64)}
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+
+# M3 columns: risers from the transistors sit on the even grid, drops from the
+# passives on the odd one, so the two kinds never touch.
+COLUMN = 1.2
+WIRE3 = 0.3
+LANE_PITCH = 1.0
+LANE_WIDTH = 0.5
+STRAP_WIDTH = 0.8
+STRAP_PITCH = 1.4
+GATE_STRAP_WIDTH = 0.4
+GATE_STRAP_PITCH = 0.8
+UNIT_GAP = 1.0
+GROUP_GAP = 3.6
+CAP_GAP = 4.0
+CAP_ROW_GAP = 5.0
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def microns(text):
+    scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+    text = text.strip().lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+# Schematic
+
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in open(os.path.join(ROOT, path)):
+            line = raw.rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "devices": {}}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                current["devices"][words[0]] = {"nodes": plain[:-1], "model": plain[-1], "params": params}
+    return subckts
+
+
+SUBCKTS = read_subckts(SCHEMATICS)
+CORE = SUBCKTS["rx_core"]
+
+
+def block_nets(block, path):
+    """Local net name to core net name, for one block of the I or Q path."""
+    line = CORE["devices"][block["instance"] + path]
+    ports = SUBCKTS[line["model"]]["ports"]
+    return dict(zip(ports, line["nodes"]))
+
+
+def block_devices(block):
+    return SUBCKTS[CORE["devices"][block["instance"] + "I"]["model"]]["devices"]
+
+
+def net_name(block, local):
+    """A block's net as named in the path cell: core nets as in the I path."""
+    mapping = block_nets(block, "I")
+    return mapping.get(local, block["key"] + "." + local)
+
+
+# Layout
+
+LANE_Y = {}
+layout = db.Layout()
+layout.dbu = 0.001
+library = db.Library.library_by_name("SG13_dev")
+LAYERS = {name: layout.layer(*spec) for name, spec in LAYER.items()}
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("no PCell " + name)
+    return cell
+
+
+def shapes_of(cell, layer):
+    boxes = []
+    for shape in cell.shapes(LAYERS[layer]).each():
+        boxes.append(shape.bbox().to_dtype(layout.dbu))
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+class Canvas:
+    """Shapes of one cell, with the M3 columns taken so far."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.columns = []
+        self.lane_points = {}
+        self.pins = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(LAYERS[layer]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hwire(self, layer, y, x1, x2, width):
+        self.box(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+    def stack(self, x, y, bottom, top, pads=True):
+        """Vias from metal bottom to metal top at one point, with landing pads."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for index in range(low, high):
+            via = VIAS[index]
+            self.centred(via, x, y, VIA_SIZE[via], VIA_SIZE[via])
+        if pads:
+            for metal in METALS[low:high + 1]:
+                self.centred(metal, x, y, *PAD[metal])
+
+    # M3 columns
+
+    def free(self, x, y1, y2):
+        low, high = min(y1, y2) - 0.8, max(y1, y2) + 0.8
+        return all(abs(x - other) > COLUMN / 2 - 0.01 or high < lo or low > hi
+                   for other, lo, hi in self.columns)
+
+    def column(self, start, step, y1, y2, limit=None):
+        """The first free column from start, walking by step (a multiple of COLUMN)."""
+        x = start
+        while not self.free(x, y1, y2):
+            x += step
+            if limit is not None and (x - limit) * step > 0:
+                raise RuntimeError("no free column near %.2f" % start)
+        return x
+
+    def take(self, x, y1, y2):
+        self.columns.append((x, min(y1, y2), max(y1, y2)))
+
+    def to_lane(self, net, x, y):
+        """M3 from (x, y) to the net's lane, with its via."""
+        lane = LANE_Y[net]
+        end = lane + (0.145 if lane > y else -0.145)
+        self.vwire("Metal3", x, y, end, WIRE3)
+        self.centred("Via3", x, lane, 0.19, 0.19)
+        self.take(x, y, lane)
+        self.lane_points.setdefault(net, []).append(x)
+
+    def pin(self, net, metal, x, y):
+        self.pins.append((net, metal, x, y))
+
+
+def up_grid(x, direction=1):
+    """Nearest riser column at or beyond x in the given direction."""
+    k = (x / COLUMN)
+    k = int(-(-k // 1)) if direction > 0 else int(k // 1)
+    return round(k * COLUMN, 3)
+
+
+def down_grid(x, direction=1):
+    return round(up_grid(x - COLUMN / 2, direction) + COLUMN / 2, 3)
+
+
+# Transistor rows
+
+def mos_unit(device):
+    params = device["params"]
+    width, fingers = microns(params["w"]), int(params["ng"])
+    finger = width / fingers
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError("finger width %.4f um is not a whole 10 nm step" % finger)
+    cell = pcell("nmos", model="sg13_lv_nmos", w=params["w"], l=params["l"], ng=params["ng"])
+    active = db.DBox()
+    for box in shapes_of(cell, "Activ"):
+        active += box
+    stripes = [box for box in shapes_of(cell, "Metal1") if box.bottom >= -0.001 and box.top <= active.top + 0.001]
+    gates = [box for box in shapes_of(cell, "GatPoly")]
+    return dict(cell=cell, active=active, stripes=[box.center().x for box in stripes],
+                gates=[(box.left, box.right) for box in gates])
+
+
+def plan_row(block, row, x0, y0):
+    """Where the units, straps and gate bars of one row go."""
+    devices = block_devices(block)
+    units = []
+    x = x0
+    for name in row["units"]:
+        if name is None:
+            x += GROUP_GAP - UNIT_GAP
+            continue
+        unit = mos_unit(devices[name])
+        unit.update(name=name, x=x, nodes=devices[name]["nodes"])
+        units.append(unit)
+        x += unit["active"].width() + UNIT_GAP
+    plan = dict(units=units, x0=x0, y0=y0, x_end=x - UNIT_GAP)
+
+    # strap levels from the bottom up
+    levels = row["levels"]
+    wide = row.get("wide", {})
+    plan["ptap"] = levels[0] == ["VSS"]
+    level_y = []
+    y = y0 + (0.5 if plan["ptap"] else 0.4) - STRAP_WIDTH / 2
+    for level in levels:
+        width = max(wide.get(net, STRAP_WIDTH) for net in level)
+        level_y.append(y + width / 2)
+        y += width + STRAP_PITCH - STRAP_WIDTH
+    plan["level_y"] = level_y
+    plan["y_active"] = y_active = y + 0.4
+    plan["finger"] = finger = max(unit["active"].height() for unit in units)
+
+    # gate bar and gate straps above
+    plan["gate_y0"] = gate_y0 = y_active + finger + 0.25
+    gate_width = row.get("gate_width", GATE_STRAP_WIDTH)
+    gate_pitch = gate_width + GATE_STRAP_PITCH - GATE_STRAP_WIDTH
+    plan["gate_width"] = gate_width
+    plan["gate_strap_y"] = {net: gate_y0 + 0.6 + gate_width / 2 + k * gate_pitch
+                            for k, net in enumerate(row["gates"])}
+    plan["top"] = gate_y0 + 0.6 + len(row["gates"]) * gate_pitch
+    return plan
+
+
+def mos_row(canvas, block, row, x0, y0):
+    """One row of units: ptap and S/D straps below, gate bar and straps above."""
+    plan = plan_row(block, row, x0, y0)
+    units, levels, level_y = plan["units"], row["levels"], plan["level_y"]
+    y_active, finger, gate_y0 = plan["y_active"], plan["finger"], plan["gate_y0"]
+    x_end = plan["x_end"]
+    wide = row.get("wide", {})
+    for unit in units:
+        canvas.place(unit["cell"], unit["x"], y_active)
+
+    # ptap under the VSS strap
+    strap_span = {}
+    if plan["ptap"]:
+        tap = pcell("ptap1", w="%gu" % round(x_end - x0, 2), l="1u")
+        canvas.place(tap, x0, y0)
+        strap_span["VSS"] = (x0 + 0.5, x_end - 0.5)
+
+    # S/D stripes down to their straps
+    for unit in units:
+        drain, source = unit["nodes"][0], unit["nodes"][2]
+        for index, stripe in enumerate(unit["stripes"]):
+            net = source if index % 2 == 0 else drain
+            level = next(k for k, nets in enumerate(levels) if net in nets)
+            sx = unit["x"] + stripe
+            strap = level_y[level]
+            canvas.box("Metal1", sx - 0.105, strap - 0.145, sx + 0.105, y_active + 0.2)
+            canvas.centred("Via1", sx, strap, 0.19, 0.19)
+            left, right = strap_span.get(net, (sx, sx))
+            strap_span[net] = (min(left, sx), max(right, sx))
+
+    # ptap vias clear of the stripes' own
+    if plan["ptap"]:
+        taken = [unit["x"] + stripe for unit in units for stripe in unit["stripes"][::2]
+                 if unit["nodes"][2] == "VSS"]
+        for k in range(int(x_end - x0 - 1.0) + 1):
+            via_x = x0 + 0.5 + k
+            if all(abs(via_x - other) > 0.45 for other in taken):
+                canvas.centred("Via1", via_x, y0 + 0.5, 0.19, 0.19)
+
+    # gate bars and tabs
+    gate_strap_y = plan["gate_strap_y"]
+    gate_span = {}
+    own_gates = []
+    for unit in units:
+        ux, gate_net = unit["x"], unit["nodes"][1]
+        first, last = unit["gates"][0], unit["gates"][-1]
+        for left, right in unit["gates"]:
+            canvas.box("GatPoly", ux + left, y_active + finger, ux + right, gate_y0 + 0.3)
+            canvas.centred("Cont", ux + (left + right) / 2, gate_y0 + 0.15, 0.16, 0.16)
+        canvas.box("GatPoly", ux + first[0] - 0.1, gate_y0, ux + last[1] + 0.1, gate_y0 + 0.3)
+        bar_left = ux + (first[0] + first[1]) / 2 - 0.13
+        bar_right = ux + (last[0] + last[1]) / 2 + 0.13
+        canvas.box("Metal1", bar_left, gate_y0 + 0.02, bar_right, gate_y0 + 0.28)
+        if gate_net in gate_strap_y:
+            strap = gate_strap_y[gate_net]
+            tabs = max(1, int(round((bar_right - bar_left) / 6.0)))
+            for k in range(tabs):
+                tab_x = snap(bar_left + (k + 0.5) * (bar_right - bar_left) / tabs)
+                canvas.box("Metal1", tab_x - 0.155, gate_y0 + 0.1, tab_x + 0.155, strap + 0.155)
+                canvas.centred("Via1", tab_x, strap, 0.19, 0.19)
+            left, right = gate_span.get(gate_net, (bar_left, bar_right))
+            gate_span[gate_net] = (min(left, bar_left), max(right, bar_right))
+        else:
+            own_gates.append((gate_net, bar_left, bar_right))
+
+    # straps and their risers to the lanes
+    sides = row.get("risers", {})
+    inner = row.get("inner", set())
+    straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), strap_span[net])
+              for k, nets in enumerate(levels) for net in nets]
+    straps += [(net, gate_strap_y[net], plan["gate_width"], gate_span[net]) for net in row["gates"]]
+    for net, y, width, (left, right) in straps:
+        core = net_name(block, net)
+        side = sides.get(net, row.get("default_riser", "both"))
+        ends = [left - 0.2, right + 0.2]
+        directions = {"both": [-1, 1], "left": [-1], "right": [1], "none": []}[side]
+        for direction in directions:
+            edge = left - 0.5 if direction < 0 else right + 0.5
+            x = canvas.column(up_grid(edge, direction), direction * COLUMN, y, LANE_Y[core])
+            canvas.centred("Via2", x, y, 0.19, 0.19)
+            canvas.to_lane(core, x, y - 0.145)
+            ends.append(x - 0.2 if direction < 0 else x + 0.2)
+        if net in inner:
+            ends.append(0.6)
+            canvas.pin(core, "Metal2", 1.0, y)
+        canvas.hwire("Metal2", y, min(ends), max(ends), width)
+
+    # aux gates rise on their own columns
+    for gate_net, left, right in own_gates:
+        core = net_name(block, gate_net)
+        x = up_grid(left + 0.2, 1)
+        x = canvas.column(x, COLUMN, gate_y0 + 0.15, LANE_Y[core], limit=right - 0.2)
+        canvas.stack(x, gate_y0 + 0.15, "Metal1", "Metal2")
+        canvas.centred("Via2", x, gate_y0 + 0.15, 0.19, 0.19)
+        canvas.to_lane(core, x, gate_y0 + 0.15 - 0.145)
+    return plan["top"], x_end
+
+
+def row_width(block, row):
+    devices = block_devices(block)
+    width = 0.0
+    for name in row["units"]:
+        if name is None:
+            width += GROUP_GAP - UNIT_GAP
+            continue
+        params = devices[name]["params"]
+        fingers = int(params["ng"])
+        width += fingers * (microns(params["l"]) + 0.38) + 0.3 - 0.38 + 0.38 + UNIT_GAP
+    return width
+
+
+# Passives
+
+def resistor_row(canvas, block, x0, y0):
+    devices = block_devices(block)
+    x = x0
+    for name in block["resistors"]:
+        device = devices[name]
+        params = device["params"]
+        width, length = microns(params["w"]), microns(params["l"])
+        kind = device["model"]
+        cell = pcell(kind, model="res_" + kind, w=params["w"], l=params["l"], b="0")
+        column = down_grid(x + 0.25)
+        left = column - 0.25
+        canvas.place(cell, left, y0)
+        low, high = net_name(block, device["nodes"][0]), net_name(block, device["nodes"][1])
+        bottom, top = y0 - 0.28, y0 + length + 0.28
+        canvas.stack(column, bottom, "Metal1", "Metal3")
+        canvas.to_lane(low, column, bottom)
+        if width >= 1.7:
+            canvas.stack(column + COLUMN, top, "Metal1", "Metal3")
+        else:
+            canvas.centred("Via1", column, top, 0.19, 0.19)
+            canvas.hwire("Metal2", top, column - 0.2, column + COLUMN + 0.2, 0.4)
+            canvas.centred("Via2", column + COLUMN, top, 0.19, 0.19)
+            canvas.centred("Metal3", column + COLUMN, top, *PAD["Metal3"])
+        canvas.to_lane(high, column + COLUMN, top)
+        x = max(left + width, column + COLUMN + 0.2) + 1.2
+    return x
+
+
+def cap_row(canvas, block, index, x0, y0):
+    devices = block_devices(block)
+    x = x0
+    for name in block["caps"][index]:
+        device = devices[name]
+        params = device["params"]
+        width = microns(params["w"])
+        cell = pcell("cmim", model="cap_cmim", w=params["w"], l=params["l"])
+        plate = shapes_of(cell, "TopMetal1")[0]
+        mim_x = x + 0.6
+        canvas.place(cell, mim_x, y0)
+        top_net, bottom_net = net_name(block, device["nodes"][0]), net_name(block, device["nodes"][1])
+
+        # top plate: TopMetal1 tab down to an island below the plate
+        island_y = y0 - 1.51
+        island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, LANE_Y[top_net],
+                               limit=mim_x + width - 4.0)
+        canvas.vwire("TopMetal1", island, y0 + plate.bottom + 0.5, island_y - 0.82, 1.64)
+        canvas.stack(island, island_y, "Metal3", "TopMetal1")
+        canvas.to_lane(top_net, island, island_y)
+
+        # bottom plate: Metal5 tab
+        tab_y = y0 - 1.3
+        tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, LANE_Y[bottom_net],
+                            limit=mim_x + width - 0.6)
+        canvas.vwire("Metal5", tab, y0 - 0.3, y0 - 1.6, 0.6)
+        canvas.stack(tab, tab_y, "Metal3", "Metal5", pads=False)
+        canvas.centred("Metal4", tab, tab_y, *PAD["Metal4"])
+        canvas.centred("Metal3", tab, tab_y, *PAD["Metal3"])
+        canvas.to_lane(bottom_net, tab, tab_y)
+        x = mim_x + width + 0.6 + CAP_GAP
+    return x
+
+
+def cap_row_width(block, index):
+    devices = block_devices(block)
+    return sum(microns(devices[name]["params"]["w"]) + 1.2 + CAP_GAP for name in block["caps"][index])
+
+
+# Floorplan
+
+def stack_height(block):
+    height = 0.0
+    for row in block["rows"]:
+        height += plan_row(block, row, 0.0, 0.0)["top"] + 1.2
+    return height - 1.2
+
+
+def build_path():
+    """One receive path, drawn outwards from the centre line at x = 0."""
+    cell = layout.create_cell("rx_core_path")
+    canvas = Canvas(cell)
+
+    # channel lanes over the tallest transistor stack
+    band = max(stack_height(block) for block in BLOCKS)
+    shared = SHARED_LANES + PATH_LANES
+    channel = band + 1.5
+    for index, net in enumerate(shared):
+        LANE_Y[net] = channel + index * LANE_PITCH
+    for lanes in LOCAL_LANES.values():
+        for index, net in enumerate(lanes):
+            LANE_Y[net] = channel + (len(shared) + index) * LANE_PITCH
+    channel_top = max(LANE_Y.values())
+
+    # passive rows above
+    resistor_y = channel_top + 2.0
+    longest = max(microns(block_devices(block)[name]["params"]["l"])
+                  for block in BLOCKS for name in block["resistors"])
+    cap_y = [snap(resistor_y + longest + 4.0)]
+    tallest = max(microns(block_devices(block)[name]["params"]["l"])
+                  for block in BLOCKS for name in block["caps"][0])
+    cap_y.append(snap(cap_y[0] + tallest + 1.2 + CAP_ROW_GAP))
+
+    # blocks side by side
+    x = 2.0
+    for block in BLOCKS:
+        widths = [row_width(block, row) for row in block["rows"]]
+        widths += [cap_row_width(block, k) for k in range(len(block["caps"]))]
+        span = snap(max(widths) + 2 * block["gap"])
+        y = band - stack_height(block)
+        for row in block["rows"]:
+            width = row_width(block, row)
+            if block["key"] == "mix":
+                start = x + 1.0
+            else:
+                start = x + (span - width) / 2
+            top, _ = mos_row(canvas, block, row, snap(start), snap(y))
+            y = top + 1.2
+        resistor_row(canvas, block, x + block["gap"], resistor_y)
+        for k in range(len(block["caps"])):
+            cap_row(canvas, block, k, x + block["gap"], cap_y[k])
+        x += span
+
+    # lanes
+    drawn = []
+    for net, points in canvas.lane_points.items():
+        left, right = min(points) - 0.3, max(points) + 0.3
+        if net in SHARED_LANES:
+            left = 0.0
+        for other, y, a, b in drawn:
+            if y == LANE_Y[net] and left < b + 0.6 and right > a - 0.6:
+                raise RuntimeError("lanes %s and %s overlap" % (net, other))
+        drawn.append((net, LANE_Y[net], left, right))
+        canvas.hwire("Metal4", LANE_Y[net], left, right, LANE_WIDTH)
+        if net in SHARED_LANES:
+            canvas.pin(net, "Metal4", 0.3, LANE_Y[net])
+        elif "." not in net:
+            canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
+    return cell, canvas
+
+
+def q_name(net):
+    """The Q path's name for a core net of the I path."""
+    for block in BLOCKS:
+        inet, qnet = block_nets(block, "I"), block_nets(block, "Q")
+        for port, name in inet.items():
+            if name == net:
+                return qnet[port]
+    return net
+
+
+def main():
+    path, canvas = build_path()
+    top = layout.create_cell("rx_core")
+
+    # Q is the I path mirrored about the centre line
+    top.insert(db.DCellInstArray(path.cell_index(), db.DTrans(db.DTrans.M90)))
+    top.insert(db.DCellInstArray(path.cell_index(), db.DTrans()))
+
+    # pins in the top cell
+    pins = set(CORE["ports"])
+    labelled = set()
+    for net, metal, x, y in canvas.pins:
+        for name, px in ((net, -x), (q_name(net), x)):
+            if name not in pins or name in labelled:
+                continue
+            number = LAYER[metal][0]
+            top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans(db.DVector(px, y))))
+            top.shapes(layout.layer(number, 2)).insert(db.DBox(px - 0.1, y - 0.1, px + 0.1, y + 0.1))
+            labelled.add(name)
+    missing = pins - labelled
+    if missing:
+        raise RuntimeError("pins without a label: " + " ".join(sorted(missing)))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print("rx_core: %.1f x %.1f um" % (box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    main()
