@@ -5,9 +5,10 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: build/rx_ctrl.spice
+all: build/rx_ctrl.spice build/rx_core.gds
 
 include flow/ctrl.mk
+include layout/layout.mk
 
 sim: all
 	signoff sim signoff/festoon_rx.toml main --corner tt

@@ -1,0 +1,9 @@
+# Drawn receiver core
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_SCHEMATICS := ip/rx_core.spice ip/rx_mixer.spice ip/rx_if1.spice ip/rx_if2.spice
+
+build/rx_core.gds: layout/rx_core.py $(CORE_SCHEMATICS) layout/layout.mk
+	mkdir -p build
+	KLAYOUT_PATH=$(LAYOUT_KIT) $(PYTHON_EXE) layout/rx_core.py
