@@ -68,14 +68,15 @@ BLOCKS = [
     ),
 ]
 
-# Channel lanes, bottom up, named as the I path's nets. The first group runs
-# to the centre line and joins the Q path there; local lanes share rows.
-SHARED_LANES = ["VSS", "VDD", "VBA1", "VBA2", "VBA3", "VBM", "VBM2", "VBC"]
-PATH_LANES = ["IIP", "IIN", "M1IP", "M1IN"]
+# Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
+# the IF inputs and outputs, and the LO lanes stay off the IF ones.
+PATH_LANES = ["VSS", "M1IP", "M1IN", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2",
+              "IIP", "IIN"]
+SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
 LOCAL_LANES = {
-    "mix": ["GIP", "GIN", "VBMI"],
+    "mix": ["VBMI", "GIP", "GIN"],
     "if1": ["if1.gmp", "if1.gmn", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga1n", "if1.ga2n",
-            "if1.ga3n", "if1.sp", "if1.sn", "TRAPI", "TRAPRI"],
+            "if1.ga3n", "TRAPRI", "TRAPI", "if1.sp", "if1.sn"],
     "if2": ["if2.gmp", "if2.gmn", "if2.ga1p", "if2.ga2p", "if2.ga3p", "if2.ga1n", "if2.ga2n",
             "if2.ga3n", "OIP", "OIN"],
 }
@@ -527,13 +528,12 @@ def build_path():
 
     # channel lanes over the tallest transistor stack
     band = max(stack_height(block) for block in BLOCKS)
-    shared = SHARED_LANES + PATH_LANES
     channel = band + 1.5
-    for index, net in enumerate(shared):
+    for index, net in enumerate(PATH_LANES):
         LANE_Y[net] = channel + index * LANE_PITCH
     for lanes in LOCAL_LANES.values():
         for index, net in enumerate(lanes):
-            LANE_Y[net] = channel + (len(shared) + index) * LANE_PITCH
+            LANE_Y[net] = channel + (len(PATH_LANES) + index) * LANE_PITCH
     channel_top = max(LANE_Y.values())
 
     # passive rows above
@@ -569,14 +569,14 @@ def build_path():
     drawn = []
     for net, points in canvas.lane_points.items():
         left, right = min(points) - 0.3, max(points) + 0.3
-        if net in SHARED_LANES:
+        if net in SHARED:
             left = 0.0
         for other, y, a, b in drawn:
             if y == LANE_Y[net] and left < b + 0.6 and right > a - 0.6:
                 raise RuntimeError("lanes %s and %s overlap" % (net, other))
         drawn.append((net, LANE_Y[net], left, right))
         canvas.hwire("Metal4", LANE_Y[net], left, right, LANE_WIDTH)
-        if net in SHARED_LANES:
+        if net in SHARED:
             canvas.pin(net, "Metal4", 0.3, LANE_Y[net])
         elif "." not in net:
             canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
