@@ -18,14 +18,17 @@ SCHEMATICS = ["ip/rx_core.spice", "ip/rx_mixer.spice", "ip/rx_if1.spice", "ip/rx
 # Placement table
 
 # Blocks from the centre line outwards. Unit orders give the interleaving
-# (ABBA for four a side, ABBAABBAAB for five). Strap levels run from the
-# bottom up, a level's nets each spanning the units that use them.
+# (ABBA for four a side, ABBAABBAAB for five); "+" is a gap between groups.
+# Strap levels run from the bottom up, a level's nets each spanning the units
+# that use them. A twisted pair swaps levels at "x", so that both nets see the
+# same stripe lengths and neighbours.
 BLOCKS = [
     dict(
         key="mix", instance="XMIX", gap=4.0,
         rows=[dict(
-            units=["XMP1", "XMN1", "XMN2", "XMP2", "XMP3", "XMN3", "XMN4", "XMP4"],
+            units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMP3", "XMN3", "XMN4", "XMP4"],
             gates=["GP", "GN"], gate_width=1.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
+            twist=("IFP", "IFN"),
             wide={"RF": 1.5}, risers={"RF": "none"}, default_riser="right",
             inner={"GP", "GN", "RF"},
         )],
@@ -40,11 +43,11 @@ BLOCKS = [
                 risers={"OUTP": "left", "sp": "left", "OUTN": "right", "sn": "right"},
             ),
             dict(
-                units=["XMA3P", "XMA2P", "XMA1P", None,
-                       "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3",
+                units=["XMA3P", "XMA2P", "XMA1P", "+",
+                       "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
-                       None, "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]],
+                       "+", "XMA1N", "XMA2N", "XMA3N"],
+                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]], twist=("sp", "sn"),
                 risers={"gmp": "left", "gmn": "right"},
             ),
         ],
@@ -56,10 +59,10 @@ BLOCKS = [
     dict(
         key="if2", instance="XIF2", gap=6.0,
         rows=[dict(
-            units=["XMA3P", "XMA2P", "XMA1P", None,
-                   "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "XMMN3", "XMMN4", "XMMP4",
-                   None, "XMA1N", "XMA2N", "XMA3N"],
-            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]],
+            units=["XMA3P", "XMA2P", "XMA1P", "+",
+                   "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMP3", "XMMN3", "XMMN4", "XMMP4",
+                   "+", "XMA1N", "XMA2N", "XMA3N"],
+            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], twist=("OUTP", "OUTN"),
             risers={"gmp": "left", "gmn": "right"},
         )],
         resistors=["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"],
@@ -69,7 +72,8 @@ BLOCKS = [
 ]
 
 # Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
-# the IF inputs and outputs, and the LO lanes stay off the IF ones.
+# the IF inputs and outputs, the LO lanes stay off the IF ones, and an empty
+# lane keeps IF2's outputs off its gates.
 PATH_LANES = ["VSS", "M1IP", "M1IN", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2",
               "IIP", "IIN"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
@@ -77,8 +81,8 @@ LOCAL_LANES = {
     "mix": ["VBMI", "GIP", "GIN"],
     "if1": ["if1.gmp", "if1.gmn", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga1n", "if1.ga2n",
             "if1.ga3n", "TRAPRI", "TRAPI", "if1.sp", "if1.sn"],
-    "if2": ["if2.gmp", "if2.gmn", "if2.ga1p", "if2.ga2p", "if2.ga3p", "if2.ga1n", "if2.ga2n",
-            "if2.ga3n", "OIP", "OIN"],
+    "if2": ["OIP", "OIN", None, "if2.gmp", "if2.gmn", "if2.ga1p", "if2.ga2p", "if2.ga3p",
+            "if2.ga1n", "if2.ga2n", "if2.ga3n"],
 }
 
 
@@ -107,7 +111,7 @@ STRAP_PITCH = 1.4
 GATE_STRAP_WIDTH = 0.4
 GATE_STRAP_PITCH = 0.8
 UNIT_GAP = 1.0
-GROUP_GAP = 3.6
+GAPS = {"+": 3.6, "x": 4.8}
 CAP_GAP = 4.0
 CAP_ROW_GAP = 5.0
 
@@ -297,15 +301,18 @@ def plan_row(block, row, x0, y0):
     devices = block_devices(block)
     units = []
     x = x0
+    twist_x = None
     for name in row["units"]:
-        if name is None:
-            x += GROUP_GAP - UNIT_GAP
+        if name in GAPS:
+            if name == "x":
+                twist_x = x - UNIT_GAP + GAPS[name] / 2
+            x += GAPS[name] - UNIT_GAP
             continue
         unit = mos_unit(devices[name])
         unit.update(name=name, x=x, nodes=devices[name]["nodes"])
         units.append(unit)
         x += unit["active"].width() + UNIT_GAP
-    plan = dict(units=units, x0=x0, y0=y0, x_end=x - UNIT_GAP)
+    plan = dict(units=units, x0=x0, y0=y0, x_end=x - UNIT_GAP, twist_x=twist_x)
 
     # strap levels from the bottom up
     levels = row["levels"]
@@ -332,6 +339,32 @@ def plan_row(block, row, x0, y0):
     return plan
 
 
+def twist_crossing(canvas, plan, twist, level_y, level_of):
+    """Swap a pair's strap levels in the gap at the row's middle. The first
+    net steps across on Metal3, the second hops over it on Metal4. Returns
+    how far each net's left and right segments must reach."""
+    first, second = twist
+    y_first, y_second = level_y[level_of[first]], level_y[level_of[second]]
+    bottom, top = min(y_first, y_second) - 0.145, max(y_first, y_second) + 0.145
+    middle = up_grid(plan["twist_x"], -1)
+    before, after = middle - COLUMN, middle + COLUMN
+
+    canvas.centred("Via2", middle, y_first, 0.19, 0.19)
+    canvas.centred("Via2", middle, y_second, 0.19, 0.19)
+    canvas.vwire("Metal3", middle, bottom, top, WIRE3)
+
+    canvas.stack(before, y_second, "Metal2", "Metal4", pads=False)
+    canvas.centred("Metal3", before, y_second, *PAD["Metal3"])
+    canvas.hwire("Metal4", y_second, before - 0.2, after + 0.2, 0.4)
+    canvas.centred("Via3", after, y_second, 0.19, 0.19)
+    canvas.vwire("Metal3", after, bottom, top, WIRE3)
+    canvas.centred("Via2", after, y_first, 0.19, 0.19)
+    for x in (before, middle, after):
+        canvas.take(x, bottom, top)
+    return {(first, True): middle + 0.2, (first, False): middle - 0.2,
+            (second, True): before + 0.2, (second, False): after - 0.2}
+
+
 def mos_row(canvas, block, row, x0, y0):
     """One row of units: ptap and S/D straps below, gate bar and straps above."""
     plan = plan_row(block, row, x0, y0)
@@ -347,20 +380,25 @@ def mos_row(canvas, block, row, x0, y0):
     if plan["ptap"]:
         tap = pcell("ptap1", w="%gu" % round(x_end - x0, 2), l="1u")
         canvas.place(tap, x0, y0)
-        strap_span["VSS"] = (x0 + 0.5, x_end - 0.5)
+        strap_span[("VSS", 0)] = (x0 + 0.5, x_end - 0.5)
 
     # S/D stripes down to their straps
+    level_of = {net: k for k, nets in enumerate(levels) for net in nets}
+    twist = row.get("twist", ())
     for unit in units:
         drain, source = unit["nodes"][0], unit["nodes"][2]
+        swapped = twist and unit["x"] > plan["twist_x"]
         for index, stripe in enumerate(unit["stripes"]):
             net = source if index % 2 == 0 else drain
-            level = next(k for k, nets in enumerate(levels) if net in nets)
+            level = level_of[net]
+            if swapped and net in twist:
+                level = level_of[twist[1 - twist.index(net)]]
             sx = unit["x"] + stripe
             strap = level_y[level]
             canvas.box("Metal1", sx - 0.105, strap - 0.145, sx + 0.105, y_active + 0.2)
             canvas.centred("Via1", sx, strap, 0.19, 0.19)
-            left, right = strap_span.get(net, (sx, sx))
-            strap_span[net] = (min(left, sx), max(right, sx))
+            left, right = strap_span.get((net, level), (sx, sx))
+            strap_span[(net, level)] = (min(left, sx), max(right, sx))
 
     # ptap vias clear of the stripes' own
     if plan["ptap"]:
@@ -400,14 +438,19 @@ def mos_row(canvas, block, row, x0, y0):
     # straps and their risers to the lanes
     sides = row.get("risers", {})
     inner = row.get("inner", set())
-    straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), strap_span[net])
-              for k, nets in enumerate(levels) for net in nets]
+    straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), span)
+              for (net, k), span in sorted(strap_span.items())]
     straps += [(net, gate_strap_y[net], plan["gate_width"], gate_span[net]) for net in row["gates"]]
+    crossing = twist_crossing(canvas, plan, twist, level_y, level_of) if twist else {}
     for net, y, width, (left, right) in straps:
         core = net_name(block, net)
         side = sides.get(net, row.get("default_riser", "both"))
         ends = [left - 0.2, right + 0.2]
         directions = {"both": [-1, 1], "left": [-1], "right": [1], "none": []}[side]
+        if net in twist:
+            on_left = right < plan["twist_x"]
+            directions = [d for d in directions if (d < 0) == on_left]
+            ends.append(crossing[(net, on_left)])
         for direction in directions:
             edge = left - 0.5 if direction < 0 else right + 0.5
             x = canvas.column(up_grid(edge, direction), direction * COLUMN, y, LANE_Y[core])
@@ -434,8 +477,8 @@ def row_width(block, row):
     devices = block_devices(block)
     width = 0.0
     for name in row["units"]:
-        if name is None:
-            width += GROUP_GAP - UNIT_GAP
+        if name in GAPS:
+            width += GAPS[name] - UNIT_GAP
             continue
         params = devices[name]["params"]
         fingers = int(params["ng"])
@@ -533,7 +576,8 @@ def build_path():
         LANE_Y[net] = channel + index * LANE_PITCH
     for lanes in LOCAL_LANES.values():
         for index, net in enumerate(lanes):
-            LANE_Y[net] = channel + (len(PATH_LANES) + index) * LANE_PITCH
+            if net:
+                LANE_Y[net] = channel + (len(PATH_LANES) + index) * LANE_PITCH
     channel_top = max(LANE_Y.values())
 
     # passive rows above
