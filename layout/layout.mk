@@ -7,3 +7,9 @@ CORE_SCHEMATICS := ip/rx_core.spice ip/rx_mixer.spice ip/rx_if1.spice ip/rx_if2.
 build/rx_core.gds: layout/rx_core.py $(CORE_SCHEMATICS) layout/layout.mk
 	mkdir -p build
 	KLAYOUT_PATH=$(LAYOUT_KIT) $(PYTHON_EXE) layout/rx_core.py
+
+.PHONY: plot
+plot: doc/rx_core.png
+
+doc/rx_core.png: build/rx_core.gds layout/plot_core.py
+	KLAYOUT_PATH=$(LAYOUT_KIT) $(PYTHON_EXE) layout/plot_core.py

@@ -32,8 +32,8 @@ BLOCKS = [
             wide={"RF": 1.5}, risers={"RF": "none"}, default_riser="right",
             inner={"GP", "GN", "RF"},
         )],
-        resistors=["XRBP", "XRBN", "XRDP", "XRDN"],
-        caps=[["XCHP", "XCVB", "XCHN"]],
+        passives=[("resistors", ["XRBP", "XRBN", "XRDP", "XRDN"]), ("caps", ["XCVB"]),
+                  ("caps", ["XCHP", "XCHN"])],
     ),
     dict(
         key="if1", instance="XIF1", gap=6.0,
@@ -51,10 +51,10 @@ BLOCKS = [
                 risers={"gmp": "left", "gmn": "right"},
             ),
         ],
-        resistors=["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N",
-                   "XRQP", "XRQN", "XRT"],
-        caps=[["XCA3P", "XCA2P", "XCA1P", "XCTP", "XCTN", "XCA1N", "XCA2N", "XCA3N"],
-              ["XCMP", "XCBC", "XCMN"]],
+        passives=[("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
+                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"]),
+                  ("caps", ["XCMN"]), ("caps", ["XCA1N", "XCA2N", "XCA3N"]), ("caps", ["XCBC"]),
+                  ("caps", ["XCTP", "XCTN"]), ("resistors", ["XRQP", "XRQN", "XRT"])],
     ),
     dict(
         key="if2", instance="XIF2", gap=6.0,
@@ -65,9 +65,9 @@ BLOCKS = [
             gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], twist=("OUTP", "OUTN"),
             risers={"gmp": "left", "gmn": "right"},
         )],
-        resistors=["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"],
-        caps=[["XCA3P", "XCA2P", "XCA1P", "XCA1N", "XCA2N", "XCA3N"],
-              ["XCMP", "XCTP", "XCTN", "XCMN"]],
+        passives=[("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
+                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"]),
+                  ("caps", ["XCMN"]), ("caps", ["XCA1N", "XCA2N", "XCA3N"]), ("caps", ["XCTP", "XCTN"])],
     ),
 ]
 
@@ -112,8 +112,9 @@ GATE_STRAP_WIDTH = 0.4
 GATE_STRAP_PITCH = 0.8
 UNIT_GAP = 1.0
 GAPS = {"+": 3.6, "x": 4.8}
-CAP_GAP = 4.0
-CAP_ROW_GAP = 5.0
+ROW_GAP = 1.2
+PASSIVE_GAP = 4.0
+CAP_STACK_GAP = 5.0
 
 
 def snap(value, grid=0.005):
@@ -474,36 +475,36 @@ def mos_row(canvas, block, row, x0, y0):
 
 
 def row_width(block, row):
-    devices = block_devices(block)
-    width = 0.0
-    for name in row["units"]:
-        if name in GAPS:
-            width += GAPS[name] - UNIT_GAP
-            continue
-        params = devices[name]["params"]
-        fingers = int(params["ng"])
-        width += fingers * (microns(params["l"]) + 0.38) + 0.3 - 0.38 + 0.38 + UNIT_GAP
-    return width
+    plan = plan_row(block, row, 0.0, 0.0)
+    return plan["x_end"]
+
+
+def stack_height(block):
+    return sum(plan_row(block, row, 0.0, 0.0)["top"] + ROW_GAP for row in block["rows"]) - ROW_GAP
 
 
 # Passives
 
-def resistor_row(canvas, block, x0, y0):
+def resistor_group(canvas, block, names, x0, y0):
+    """Resistors side by side, bodies from y0 up, both ends dropped to the lanes."""
     devices = block_devices(block)
     x = x0
-    for name in block["resistors"]:
+    for name in names:
         device = devices[name]
-        params = device["params"]
-        width, length = microns(params["w"]), microns(params["l"])
+        width, length = microns(device["params"]["w"]), microns(device["params"]["l"])
         kind = device["model"]
-        cell = pcell(kind, model="res_" + kind, w=params["w"], l=params["l"], b="0")
+        cell = pcell(kind, model="res_" + kind, w=device["params"]["w"], l=device["params"]["l"], b="0")
         column = down_grid(x + 0.25)
         left = column - 0.25
         canvas.place(cell, left, y0)
         low, high = net_name(block, device["nodes"][0]), net_name(block, device["nodes"][1])
+
+        # lower end straight down
         bottom, top = y0 - 0.28, y0 + length + 0.28
         canvas.stack(column, bottom, "Metal1", "Metal3")
         canvas.to_lane(low, column, bottom)
+
+        # upper end on the next column, over the body where it is wide enough
         if width >= 1.7:
             canvas.stack(column + COLUMN, top, "Metal1", "Metal3")
         else:
@@ -513,56 +514,68 @@ def resistor_row(canvas, block, x0, y0):
             canvas.centred("Metal3", column + COLUMN, top, *PAD["Metal3"])
         canvas.to_lane(high, column + COLUMN, top)
         x = max(left + width, column + COLUMN + 0.2) + 1.2
-    return x
+    return x - 1.2
 
 
-def cap_row(canvas, block, index, x0, y0):
+def cap_stack(canvas, block, names, x0, y0):
+    """MIMs stacked from y0 up, each plate dropped to its lane on its own column."""
     devices = block_devices(block)
-    x = x0
-    for name in block["caps"][index]:
-        device = devices[name]
-        params = device["params"]
-        width = microns(params["w"])
+    y = y0
+    right = x0
+    for name in names:
+        params = devices[name]["params"]
+        nodes = devices[name]["nodes"]
+        width, length = microns(params["w"]), microns(params["l"])
         cell = pcell("cmim", model="cap_cmim", w=params["w"], l=params["l"])
         plate = shapes_of(cell, "TopMetal1")[0]
-        mim_x = x + 0.6
-        canvas.place(cell, mim_x, y0)
-        top_net, bottom_net = net_name(block, device["nodes"][0]), net_name(block, device["nodes"][1])
+        mim_x = x0 + 0.6
+        canvas.place(cell, mim_x, y)
+        top_net, bottom_net = net_name(block, nodes[0]), net_name(block, nodes[1])
 
-        # top plate: TopMetal1 tab down to an island below the plate
-        island_y = y0 - 1.51
+        # top plate: TopMetal1 tab down to an island below the Metal5 plate
+        island_y = y - 1.51
         island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, LANE_Y[top_net],
                                limit=mim_x + width - 4.0)
-        canvas.vwire("TopMetal1", island, y0 + plate.bottom + 0.5, island_y - 0.82, 1.64)
+        canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
         canvas.stack(island, island_y, "Metal3", "TopMetal1")
         canvas.to_lane(top_net, island, island_y)
 
         # bottom plate: Metal5 tab
-        tab_y = y0 - 1.3
+        tab_y = y - 1.3
         tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, LANE_Y[bottom_net],
                             limit=mim_x + width - 0.6)
-        canvas.vwire("Metal5", tab, y0 - 0.3, y0 - 1.6, 0.6)
+        canvas.vwire("Metal5", tab, y - 0.3, y - 1.6, 0.6)
         canvas.stack(tab, tab_y, "Metal3", "Metal5", pads=False)
         canvas.centred("Metal4", tab, tab_y, *PAD["Metal4"])
         canvas.centred("Metal3", tab, tab_y, *PAD["Metal3"])
         canvas.to_lane(bottom_net, tab, tab_y)
-        x = mim_x + width + 0.6 + CAP_GAP
-    return x
+
+        y += length + 1.2 + CAP_STACK_GAP
+        right = max(right, mim_x + width + 0.6)
+    return right
 
 
-def cap_row_width(block, index):
-    devices = block_devices(block)
-    return sum(microns(devices[name]["params"]["w"]) + 1.2 + CAP_GAP for name in block["caps"][index])
+def passive_band(canvas, block, x0, y0):
+    """Resistor groups and MIM stacks side by side; returns the band's right end."""
+    x = x0
+    for kind, names in block["passives"]:
+        if kind == "resistors":
+            x = resistor_group(canvas, block, names, x, y0 + 0.5)
+        else:
+            x = cap_stack(canvas, block, names, x, y0 + 2.5)
+        x += PASSIVE_GAP
+    return x - PASSIVE_GAP
+
+
+def band_width(block):
+    """The passive band's width, drawn once on a scratch cell."""
+    scratch = Canvas(layout.create_cell("scratch"))
+    width = passive_band(scratch, block, 0.0, 0.0)
+    layout.delete_cell(scratch.cell.cell_index())
+    return width
 
 
 # Floorplan
-
-def stack_height(block):
-    height = 0.0
-    for row in block["rows"]:
-        height += plan_row(block, row, 0.0, 0.0)["top"] + 1.2
-    return height - 1.2
-
 
 def build_path():
     """One receive path, drawn outwards from the centre line at x = 0."""
@@ -578,35 +591,23 @@ def build_path():
         for index, net in enumerate(lanes):
             if net:
                 LANE_Y[net] = channel + (len(PATH_LANES) + index) * LANE_PITCH
-    channel_top = max(LANE_Y.values())
+    passives_y = max(LANE_Y.values()) + 2.0
 
-    # passive rows above
-    resistor_y = channel_top + 2.0
-    longest = max(microns(block_devices(block)[name]["params"]["l"])
-                  for block in BLOCKS for name in block["resistors"])
-    cap_y = [snap(resistor_y + longest + 4.0)]
-    tallest = max(microns(block_devices(block)[name]["params"]["l"])
-                  for block in BLOCKS for name in block["caps"][0])
-    cap_y.append(snap(cap_y[0] + tallest + 1.2 + CAP_ROW_GAP))
-
-    # blocks side by side
+    # blocks side by side, transistor rows centred under the passives
     x = 2.0
     for block in BLOCKS:
-        widths = [row_width(block, row) for row in block["rows"]]
-        widths += [cap_row_width(block, k) for k in range(len(block["caps"]))]
-        span = snap(max(widths) + 2 * block["gap"])
+        rows = max(row_width(block, row) for row in block["rows"])
+        passives = band_width(block)
+        span = snap(max(rows, passives) + 2 * block["gap"])
         y = band - stack_height(block)
         for row in block["rows"]:
-            width = row_width(block, row)
             if block["key"] == "mix":
                 start = x + 1.0
             else:
-                start = x + (span - width) / 2
+                start = x + (span - row_width(block, row)) / 2
             top, _ = mos_row(canvas, block, row, snap(start), snap(y))
-            y = top + 1.2
-        resistor_row(canvas, block, x + block["gap"], resistor_y)
-        for k in range(len(block["caps"])):
-            cap_row(canvas, block, k, x + block["gap"], cap_y[k])
+            y = top + ROW_GAP
+        passive_band(canvas, block, snap(x + (span - passives) / 2), passives_y)
         x += span
 
     # lanes
