@@ -73,10 +73,13 @@ BLOCKS = [
 
 # Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
 # the IF inputs and outputs, the LO lanes stay off the IF ones, and an empty
-# lane keeps IF2's outputs off its gates.
-PATH_LANES = ["VSS", "M1IP", "M1IN", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2",
-              "IIP", "IIN"]
+# lane keeps IF2's outputs off its gates. A shield is a VSS lane as long as
+# the pair beside it, so that both nets of an IF pair see the same neighbours.
+PATH_LANES = ["VSS", "M1IP", "M1IN", "shield", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM",
+              "VBM2", "shield", "IIP", "IIN", "shield"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
+PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("GIP", "GIN"), ("if1.gmp", "if1.gmn"),
+         ("if2.gmp", "if2.gmn"), ("if1.sp", "if1.sn")]
 LOCAL_LANES = {
     "mix": ["VBMI", "GIP", "GIN"],
     "if1": ["if1.gmp", "if1.gmn", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga1n", "if1.ga2n",
@@ -585,8 +588,15 @@ def build_path():
     # channel lanes over the tallest transistor stack
     band = max(stack_height(block) for block in BLOCKS)
     channel = band + 1.5
+    shields = []
     for index, net in enumerate(PATH_LANES):
-        LANE_Y[net] = channel + index * LANE_PITCH
+        if net == "shield":
+            pair = [PATH_LANES[index - 2], PATH_LANES[index - 1]]
+            if PATH_LANES[index - 1] in SHARED:
+                pair = PATH_LANES[index + 1:index + 3]
+            shields.append((channel + index * LANE_PITCH, pair))
+        else:
+            LANE_Y[net] = channel + index * LANE_PITCH
     for lanes in LOCAL_LANES.values():
         for index, net in enumerate(lanes):
             if net:
@@ -610,10 +620,13 @@ def build_path():
         passive_band(canvas, block, snap(x + (span - passives) / 2), passives_y)
         x += span
 
-    # lanes
+    # lanes, the two of a pair equally long
+    spans = {net: (min(points) - 0.3, max(points) + 0.3) for net, points in canvas.lane_points.items()}
+    for pair in PAIRS:
+        both = (min(spans[net][0] for net in pair), max(spans[net][1] for net in pair))
+        spans.update({net: both for net in pair})
     drawn = []
-    for net, points in canvas.lane_points.items():
-        left, right = min(points) - 0.3, max(points) + 0.3
+    for net, (left, right) in spans.items():
         if net in SHARED:
             left = 0.0
         for other, y, a, b in drawn:
@@ -625,6 +638,19 @@ def build_path():
             canvas.pin(net, "Metal4", 0.3, LANE_Y[net])
         elif "." not in net:
             canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
+
+    # shields, tied to the VSS lane at both ends
+    spans = {net: (left, right) for net, _, left, right in drawn}
+    for y, pair in shields:
+        left = min(spans[net][0] for net in pair)
+        right = max(spans[net][1] for net in pair)
+        canvas.hwire("Metal4", y, left, right, LANE_WIDTH)
+        for start, step in ((up_grid(left + 0.3), COLUMN), (up_grid(right - 0.3, -1), -COLUMN)):
+            x = canvas.column(start, step, LANE_Y["VSS"], y)
+            canvas.vwire("Metal3", x, LANE_Y["VSS"] - 0.145, y + 0.145, WIRE3)
+            canvas.centred("Via3", x, y, 0.19, 0.19)
+            canvas.centred("Via3", x, LANE_Y["VSS"], 0.19, 0.19)
+            canvas.take(x, LANE_Y["VSS"], y)
     return cell, canvas
 
 
