@@ -3,7 +3,7 @@
 import os
 import sys
 
-KIT = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+KIT = os.environ.get("KLAYOUT_PATH", "").split(":")[0] or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
 
 import klayout.db as db
@@ -186,7 +186,6 @@ def net_name(block, local):
 LANE_Y = {}
 layout = db.Layout()
 layout.dbu = 0.001
-library = db.Library.library_by_name("SG13_dev")
 LAYERS = {name: layout.layer(*spec) for name, spec in LAYER.items()}
 
 
@@ -288,7 +287,7 @@ def mos_unit(device):
     params = device["params"]
     width, fingers = microns(params["w"]), int(params["ng"])
     finger = width / fingers
-    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
         raise ValueError("finger width %.4f um is not a whole 10 nm step" % finger)
     cell = pcell("nmos", model="sg13_lv_nmos", w=params["w"], l=params["l"], ng=params["ng"])
     active = db.DBox()
@@ -474,7 +473,7 @@ def mos_row(canvas, block, row, x0, y0):
         canvas.stack(x, gate_y0 + 0.15, "Metal1", "Metal2")
         canvas.centred("Via2", x, gate_y0 + 0.15, 0.19, 0.19)
         canvas.to_lane(core, x, gate_y0 + 0.15 - 0.145)
-    return plan["top"], x_end
+    return plan["top"]
 
 
 def row_width(block, row):
@@ -615,7 +614,7 @@ def build_path():
                 start = x + 1.0
             else:
                 start = x + (span - row_width(block, row)) / 2
-            top, _ = mos_row(canvas, block, row, snap(start), snap(y))
+            top = mos_row(canvas, block, row, snap(start), snap(y))
             y = top + ROW_GAP
         passive_band(canvas, block, snap(x + (span - passives) / 2), passives_y)
         x += span
@@ -665,10 +664,17 @@ def q_name(net):
 
 
 def main():
+    for block in BLOCKS:
+        models = {CORE["devices"][block["instance"] + side]["model"] for side in "IQ"}
+        if len(models) != 1:
+            raise RuntimeError("I and Q differ in " + block["instance"])
+    for net in SHARED:
+        if q_name(net) != net:
+            raise RuntimeError(net + " is not shared by I and Q")
     path, canvas = build_path()
     top = layout.create_cell("rx_core")
 
-    # Q is the I path mirrored about the centre line
+    # one path cell, mirrored about the centre line for I
     top.insert(db.DCellInstArray(path.cell_index(), db.DTrans(db.DTrans.M90)))
     top.insert(db.DCellInstArray(path.cell_index(), db.DTrans()))
 
