@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: build/rx_ctrl.spice build/rx_core.gds
+all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice
 
 include flow/ctrl.mk
 include layout/layout.mk

@@ -1,4 +1,4 @@
-"""Balance of rx_core's I and Q paths, as the image share it leaves."""
+"""Balance of rx_core's matched halves: I against Q, and P against N in each path."""
 
 import os
 import sys
@@ -9,18 +9,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from festoon import MeasurementError  # noqa: E402
 from festoon.bench import IF_HZ, RF_WINDOW  # noqa: E402
 from festoon.phasor import phasors, read_wrdata  # noqa: E402
-from festoon.rf import iq_share  # noqa: E402
+from festoon.rf import pair_share  # noqa: E402
 
 
 def main(folder):
     time, (oip, oin, oqp, oqn) = read_wrdata(os.path.join(folder, "core_balance.txt"), 4)
     start, stop = RF_WINDOW
-    (v_i,) = phasors(time, oip - oin, [IF_HZ], start, stop)
-    (v_q,) = phasors(time, oqp - oqn, [IF_HZ], start, stop)
-    share, amplitude_db, phase_deg = iq_share(v_i, v_q)
+    p_i, n_i = phasors(time, oip, [IF_HZ], start, stop)[0], phasors(time, oin, [IF_HZ], start, stop)[0]
+    p_q, n_q = phasors(time, oqp, [IF_HZ], start, stop)[0], phasors(time, oqn, [IF_HZ], start, stop)[0]
+    share, amplitude_db, phase_deg = pair_share(p_i - n_i, p_q - n_q)
     print(f"iq_amplitude_db = {amplitude_db:.4f}")
     print(f"iq_phase_deg = {phase_deg:.4f}")
     print(f"iq_share = {share:.5f}")
+
+    # the N side is negated, so equal sides leave no share
+    shares = [share]
+    for path, positive, negative in (("i", p_i, n_i), ("q", p_q, n_q)):
+        side_share, _, _ = pair_share(positive, -negative)
+        shares.append(side_share)
+        print(f"pn_share_{path} = {side_share:.5f}")
+    print(f"share = {max(shares):.5f}")
 
 
 if __name__ == "__main__":

@@ -63,14 +63,17 @@ def path_gains(v_i, v_q, v_out):
     return complex(gains[0]), complex(gains[1])
 
 
-def iq_share(v_i, v_q):
-    """Image share left by unequal I and Q paths, with their gain and phase error.
+def pair_share(v_a, v_b):
+    """Share left by two matched paths of equal drive, with their gain and phase error.
 
     Through an ideal quadrature hybrid the desired tone adds H_I + H_Q and the
-    image H_I - H_Q, so the share is |V_Q - V_I| / |V_Q + V_I| for equal
-    drives. Returns (share, Q over I in dB, Q less I in degrees).
+    image H_I - H_Q, so the image share of unequal I and Q paths is
+    |V_Q - V_I| / |V_Q + V_I|. The same ratio serves the two sides of a
+    differential output, with one side negated. Returns (share, b over a in
+    dB, b less a in degrees).
     """
-    scale = _magnitude(v_i, "I output") + _magnitude(v_q, "Q output")
+    v_i, v_q = v_a, v_b
+    scale = _magnitude(v_i, "first output") + _magnitude(v_q, "second output")
     total = _magnitude(v_q + v_i, "sum of the paths")
     if total < 1e-6 * scale:
         raise MeasurementError("the paths cancel, so one of them is crossed or dead")

@@ -14,12 +14,12 @@ def run_post(folder):
                           capture_output=True, text=True)
 
 
-def write_record(folder, q_gain, q_phase_deg):
+def write_record(folder, q_gain, q_phase_deg, p_gain_i=1.0, p_gain_q=1.0):
     time = np.linspace(0, 5e-9, 20001)
     i_path = 0.05 * np.cos(2 * np.pi * 2e9 * time + 0.4)
     q_path = q_gain * 0.05 * np.cos(2 * np.pi * 2e9 * time + 0.4 + np.radians(q_phase_deg))
     columns = []
-    for signal in (i_path / 2, -i_path / 2, q_path / 2, -q_path / 2):
+    for signal in (p_gain_i * i_path / 2, -i_path / 2, p_gain_q * q_path / 2, -q_path / 2):
         columns += [time, signal]
     np.savetxt(folder / "core_balance.txt", np.column_stack(columns))
 
@@ -36,6 +36,18 @@ def test_post_reads_a_known_phase_error(tmp_path):
     assert figures["iq_share"] == pytest.approx(np.tan(np.radians(1.0)), rel=1e-3)
     assert figures["iq_phase_deg"] == pytest.approx(2.0, abs=1e-3)
     assert figures["iq_amplitude_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pn_share_i"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["share"] == pytest.approx(figures["iq_share"], abs=1e-6)
+
+
+@pytest.mark.parametrize("p_gain_i, p_gain_q", [(1.04, 1.02), (1.02, 1.04)])
+def test_post_takes_the_worst_side_share_in_either_path(tmp_path, p_gain_i, p_gain_q):
+    # a P side 4 % high leaves a common-mode share of 0.02 / 1.02 on that path
+    write_record(tmp_path, 1.0, 0.0, p_gain_i, p_gain_q)
+    figures = figures_of(run_post(tmp_path))
+    assert figures["pn_share_i"] == pytest.approx((p_gain_i - 1) / (p_gain_i + 1), rel=1e-3)
+    assert figures["pn_share_q"] == pytest.approx((p_gain_q - 1) / (p_gain_q + 1), rel=1e-3)
+    assert figures["share"] == pytest.approx(0.04 / 2.04, rel=1e-3)
 
 
 def test_post_reads_a_known_gain_error(tmp_path):

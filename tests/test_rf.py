@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from festoon import MeasurementError
-from festoon.rf import (conversion_gain_db, image_rejection_db, iq_share,
+from festoon.rf import (conversion_gain_db, image_rejection_db, pair_share,
                         largest_abs_difference, path_gains, s11_db)
 
 
@@ -71,8 +71,8 @@ def test_largest_abs_difference_refuses_bad_input(values):
         largest_abs_difference(values)
 
 
-def test_iq_share_of_equal_paths_is_zero():
-    share, amplitude, phase = iq_share(0.3 - 0.1j, 0.3 - 0.1j)
+def test_pair_share_of_equal_paths_is_zero():
+    share, amplitude, phase = pair_share(0.3 - 0.1j, 0.3 - 0.1j)
     assert share == pytest.approx(0.0, abs=1e-12)
     assert amplitude == pytest.approx(0.0, abs=1e-9)
     assert phase == pytest.approx(0.0, abs=1e-9)
@@ -80,22 +80,22 @@ def test_iq_share_of_equal_paths_is_zero():
 
 @pytest.mark.parametrize("v_i, v_q, amplitude", [(1.0, 1.02, 20 * np.log10(1.02)),
                                                  (1.02, 1.0, -20 * np.log10(1.02))])
-def test_iq_share_of_a_gain_error_in_both_orders(v_i, v_q, amplitude):
-    share, amplitude_db, phase = iq_share(v_i, v_q)
+def test_pair_share_of_a_gain_error_in_both_orders(v_i, v_q, amplitude):
+    share, amplitude_db, phase = pair_share(v_i, v_q)
     assert share == pytest.approx(0.02 / 2.02, rel=1e-6)
     assert amplitude_db == pytest.approx(amplitude, abs=1e-9)
     assert phase == pytest.approx(0.0, abs=1e-9)
 
 
-def test_iq_share_of_a_phase_error_keeps_its_sign():
-    share, _, phase = iq_share(1.0, np.exp(1j * np.radians(2.0)))
+def test_pair_share_of_a_phase_error_keeps_its_sign():
+    share, _, phase = pair_share(1.0, np.exp(1j * np.radians(2.0)))
     assert share == pytest.approx(np.tan(np.radians(1.0)), rel=1e-6)
     assert phase == pytest.approx(2.0, abs=1e-9)
-    _, _, phase = iq_share(np.exp(1j * np.radians(2.0)), 1.0)
+    _, _, phase = pair_share(np.exp(1j * np.radians(2.0)), 1.0)
     assert phase == pytest.approx(-2.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("v_i, v_q", [(0.0, 1.0), (1.0, 0.0), (1.0, -1.0), (np.nan, 1.0)])
-def test_iq_share_refuses_dead_or_cancelling_paths(v_i, v_q):
+def test_pair_share_refuses_dead_or_cancelling_paths(v_i, v_q):
     with pytest.raises(MeasurementError):
-        iq_share(v_i, v_q)
+        pair_share(v_i, v_q)
