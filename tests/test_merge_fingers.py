@@ -36,10 +36,11 @@ def test_four_fingers_become_two_units_with_shared_areas():
     for nodes, params in pairs:
         assert nodes == ["OP", "IP", "xp_tail", "VSS"]
         assert params["w"] == "2u"
-        # three fingers put 0.2p on OP and one, drain and source swapped, 0.1p
-        assert float(params["ad"]) == pytest.approx(0.35e-12)
-        assert float(params["as"]) == pytest.approx(0.25e-12)
-        assert float(params["pd"]) == pytest.approx(2.6e-6)
+        # X1 has drain and source swapped, so its 0.2p still lands on OP
+        assert float(params["ad"]) == pytest.approx(0.4e-12, rel=1e-6)
+        assert float(params["as"]) == pytest.approx(0.2e-12, rel=1e-6)
+        assert float(params["pd"]) == pytest.approx(2.8e-6, rel=1e-6)
+        assert float(params["ps"]) == pytest.approx(2.0e-6, rel=1e-6)
     singles = [params for nodes, params in devices.values() if params["ng"] == "1"]
     assert len(singles) == 1
     assert singles[0]["w"] == "3u"
