@@ -225,6 +225,49 @@ Attempt 2, IF1 load raised
    flatness (the Q path went from 0.93 to 1.06 dB at tt) and some image
    rejection margin (least sample 20.6 dB at slow_cold, from 21.0 dB).
 
+Drawn core
+----------
+
+Core boundary
+   The IF coils (IF1 tanks, the trap coils and IF2's chokes) moved out of
+   rx_if1 and rx_if2 into rx_ifload, so rx_core holds kit devices only and
+   is drawn whole. IF2's main gates got their own bias line, VBM2, so that
+   IF2 can be biased apart from IF1.
+
+Unit instances
+   The kit draws one threshold and one length shift per instance, so a
+   125-finger device mismatches as one device. The IF1 main devices are now
+   five units of 25 fingers a side, IF2's four units of 43 (172 um, 0.6 %
+   under the first cut's 173 um) and each mixer switch four units of three
+   2 um fingers. The layout draws the same units, interleaved ABBA.
+
+One device a finger
+   Magic extracts every gate finger as its own transistor, 2,308 in the
+   core. With that netlist the power bench at tt took 5 min 36 s of CPU
+   against 40 s on the schematic, which would have put the whole sign-off
+   far past its budget. flow/merge_fingers.py merges each group of parallel
+   fingers back into the schematic's units, sharing out their junction areas
+   by finger count and keeping every capacitor, and the receiver's benches
+   simulate that netlist (42 s, power 17.72 mW against 17.67 mW with one
+   device a finger). The core's own configuration still judges Magic's
+   netlist as it is.
+
+Wiring capacitance
+   The first extracted runs (``signoff sim signoff/festoon_rx.toml main
+   testgain --corner tt`` and ``--corner slow_cold`` at commit 5cd60a5) gave
+   7.47 dB at tt and 4.03 dB at slow_cold in the main bench, against 12.4 and
+   9.4 dB on the schematic. The drawn core carries about 87 fF on each IF
+   node, 214 fF on each IF1 tank node and 173 fF on each IF2 output, where
+   the schematic's estimates were 15, 10 and 20 fF. The IF1 tank fell to
+   1.70 GHz. IF1's coils went from 9.9 to 7.4 nH, IF2's tank MIMs from 0.79
+   to 0.6 pF, and the hold capacitors from 0.2 to 0.11 pF, which keeps the
+   IF node's total near the schematic's. That gave 10.53 dB at tt and
+   7.65 dB at slow_cold (same commands at commit 7c3e1b2). Scratch runs of
+   the main bench at tt with groups of the extracted capacitors removed show
+   where the rest goes: the IF nodes 1.1 dB, the IF gates' couplings to
+   each other 1.0 dB and to VSS 0.7 dB, the RF and LO nets 0.6 dB, the IF
+   gates' couplings to the stage outputs 0.2 dB.
+
 Open findings
 -------------
 

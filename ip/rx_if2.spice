@@ -46,9 +46,9 @@ XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
 XMA3N OUTP ga3n VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
 
 * tank capacitors
-* With the 6.5 nH chokes of rx_ifload, 0.79 pF puts the load's peak at 1.8 GHz
-* with a loaded Q of 1.4 against the 100 ohm hybrid port. The low peak offsets
-* part of the tilt of IF1 and its input network across 1.85 to 2.15 GHz.
-XCTP OUTP VSS cap_cmim w=23u l=23u
-XCTN OUTN VSS cap_cmim w=23u l=23u
+* With the 6.5 nH chokes of rx_ifload and the drawn core's 0.17 pF of wiring on
+* each output, 0.6 pF puts the load's peak near 2 GHz with a loaded Q of 1.4
+* against the 100 ohm hybrid port.
+XCTP OUTP VSS cap_cmim w=20u l=20u
+XCTN OUTN VSS cap_cmim w=20u l=20u
 .ends rx_if2
