@@ -262,7 +262,7 @@ Wiring capacitance
    1.70 GHz. IF1's coils went from 9.9 to 7.4 nH, IF2's tank MIMs from 0.79
    to 0.6 pF, and the hold capacitors from 0.2 to 0.11 pF, which keeps the
    IF node's total near the schematic's. That gave 10.53 dB at tt and
-   7.65 dB at slow_cold (same commands at commit 7c3e1b2). Scratch runs of
+   7.65 dB at slow_cold (same commands on the tree committed as d216258). Scratch runs of
    the main bench at tt with groups of the extracted capacitors removed show
    where the rest goes: the IF nodes 1.1 dB, the IF gates' couplings to
    each other 1.0 dB and to VSS 0.7 dB, the RF and LO nets 0.6 dB, the IF
