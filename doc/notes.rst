@@ -54,7 +54,40 @@ Coupler balance with the mixers on its ports
    receiver must present about 35 - j50 ohm at RF and 85 - j15 ohm in the
    image band at the coupler's ports. The image share at the 20 GHz image is
    still 0.036, over the 0.03 budget. Two other fits reached 0.031 to 0.033
-   but let S11 at 30 GHz rise to -11.5 to -12.8 dB.
+   but let S11 at 30 GHz rise to -11.5 to -12.8 dB. These port impedances
+   leave out the mixers' conversion between sidebands, which the refit below
+   had to model.
+
+Coupler refit for image rejection
+   The first-cut coupler left 23.0 dB of image rejection at slow_cold and
+   30 GHz and 23.8 dB at fast_cold and 24 GHz, nominal. Three fits were
+   tried, each checked with the rf bench at every corner:
+
+   1. Fitted to each mixer's measured port impedance at each corner (about
+      28 to 35 - j41 to 50 ohm at RF, 67 to 84 - j13 to 33 ohm in the image
+      band), with equal lines and the 50 ohm termination. The best predicted
+      least IRR was 25.6 dB, because the back end's balance and the coupler's
+      image-band ratio move in opposite directions over the MIM corners.
+   2. The same with the line inductances and the termination free
+      (311/317 pH, k 0.468, 24.6 ohm). Predicted 30.2 dB, measured 26.6 to
+      46 dB, but cg at 30 GHz fell 0.35 to 0.46 dB (slow_cold 8.46 dB).
+      Each mixer returns about a third of its RF current at the other
+      sideband, so its port impedance depends on what the coupler shows it at
+      the other sideband, and a fixed load is wrong once the coupler changes.
+   3. Fitted against a two-sideband model of the two mixers and the IF back
+      end (a 4 x 4 admittance and an output vector a corner and frequency,
+      taken from scratch copies of the rf deck with ammeters at the coupler's
+      ports), with the MIM and rppd corners. Equal lines of 341.5 pH, k 0.576,
+      and a 31 ohm rppd termination. ``signoff sim signoff/festoon_rx.toml rf
+      --corner tt,slow_hot,slow_cold,fast_cold --samples 0`` on the schematic
+      of commit 1e813b3 gave a least nominal IRR of 27.13 dB (slow_hot,
+      24 GHz), S11 at most -16.9 dB, and cg 0.06 to 0.10 dB lower at 30 GHz.
+      The fit puts the coupler's image-band ratio where it cancels part of the
+      back end's own imbalance (the IF chain and hybrid weigh Q against I by
+      1.027 at -90.0 degrees at tt, 1.078 at -89.1 degrees at the slow
+      corners and 1.000 at -92.3 degrees at fast_cold), so a change to the
+      hybrid or the IF stages needs a new fit. A 50 ohm termination with the
+      other values kept costs about 9 dB.
 
 Hold capacitor
    A 0.25 pF hold capacitor lost 0.5 dB against 0.2 pF. With about 0.4 pF on
