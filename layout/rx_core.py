@@ -17,75 +17,76 @@ SCHEMATICS = ["ip/rx_core.spice", "ip/rx_mixer.spice", "ip/rx_if1.spice", "ip/rx
 
 # Placement table
 
-# Blocks from the centre line outwards. Unit orders give the interleaving
-# (ABBA for four a side, ABBAABBAAB for five); "+" is a gap between groups.
-# Strap levels run from the bottom up, a level's nets each spanning the units
-# that use them. A twisted pair swaps levels at "x", so that both nets see the
-# same stripe lengths and neighbours.
+# Every block is drawn as its left half, placed as drawn and mirrored about the
+# block's centre, so each P net and its N twin see mirror images of the same
+# neighbours. Unit orders give the whole row and must read as their own mirror
+# with P and N exchanged (ABBA then BAAB, or ABBAA then BBAAB for five a side);
+# "+" is a gap between groups. Strap levels run from the bottom up. The left
+# half carries a pair's nets on their levels, the mirror carries the twins, so
+# the pair crosses over in the middle of the row. Passives are listed for the
+# left half from the outside in; "centre" ones are drawn once on the centre line.
 BLOCKS = [
     dict(
         key="mix", instance="XMIX", gap=4.0,
         rows=[dict(
-            units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMP3", "XMN3", "XMN4", "XMP4"],
+            units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMN3", "XMP3", "XMP4", "XMN4"],
             gates=["GP", "GN"], gate_width=1.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
-            twist=("IFP", "IFN"),
-            wide={"RF": 1.5}, risers={"RF": "none"}, default_riser="right",
+            wide={"RF": 1.5}, risers={"RF": "none", "GN": "none"},
             inner={"GP", "GN", "RF"},
         )],
-        passives=[("resistors", ["XRBP", "XRBN", "XRDP", "XRDN"]), ("caps", ["XCVB"]),
-                  ("caps", ["XCHP", "XCHN"])],
+        passives=[("resistors", ["XRBP", "XRDP"]), ("caps", ["XCHP"])],
+        centre=[("caps", ["XCVB"])],
     ),
     dict(
         key="if1", instance="XIF1", gap=6.0,
         rows=[
-            dict(
-                units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
-                risers={"OUTP": "left", "sp": "left", "OUTN": "right", "sn": "right"},
-            ),
+            dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]]),
             dict(
                 units=["XMA3P", "XMA2P", "XMA1P", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
                        "+", "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]], twist=("sp", "sn"),
-                risers={"gmp": "left", "gmn": "right"},
+                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]], risers={"gmn": "none"},
             ),
         ],
-        passives=[("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
-                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"]),
-                  ("caps", ["XCMN"]), ("caps", ["XCA1N", "XCA2N", "XCA3N"]), ("caps", ["XCBC"]),
-                  ("caps", ["XCTP", "XCTN"]), ("resistors", ["XRQP", "XRQN", "XRT"])],
+        passives=[("caps", ["XCTP"]), ("resistors", ["XRQP", "XRA3P", "XRA2P", "XRA1P", "XRMP"]),
+                  ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"])],
+        centre=[("resistors", ["XRT"]), ("caps", ["XCBC"])],
     ),
     dict(
         key="if2", instance="XIF2", gap=6.0,
         rows=[dict(
             units=["XMA3P", "XMA2P", "XMA1P", "+",
-                   "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMP3", "XMMN3", "XMMN4", "XMMP4",
+                   "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
                    "+", "XMA1N", "XMA2N", "XMA3N"],
-            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], twist=("OUTP", "OUTN"),
-            risers={"gmp": "left", "gmn": "right"},
+            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
         )],
-        passives=[("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
-                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP", "XRMN", "XRA1N", "XRA2N", "XRA3N"]),
-                  ("caps", ["XCMN"]), ("caps", ["XCA1N", "XCA2N", "XCA3N"]), ("caps", ["XCTP", "XCTN"])],
+        passives=[("caps", ["XCTP"]), ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
+                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP"])],
+        centre=[],
     ),
 ]
 
+# P and N twins among the blocks' own port and net names
+TWINS = {"INP": "INN", "OUTP": "OUTN", "GP": "GN", "IFP": "IFN", "gmp": "gmn", "sp": "sn",
+         "ga1p": "ga1n", "ga2p": "ga2n", "ga3p": "ga3n"}
+TWINS.update({n: p for p, n in list(TWINS.items())})
+
 # Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
-# the IF inputs and outputs, the LO lanes stay off the IF ones, and an empty
-# lane keeps IF2's outputs off its gates. A shield is a VSS lane as long as
-# the pair beside it, so that both nets of an IF pair see the same neighbours.
+# the IF inputs and outputs and the LO lanes stay off the IF ones. A pair that
+# runs from one block to the next takes two tracks, drawn equally long between
+# VSS shields, as does a pair that carries a row's current. A block's other
+# pairs share one track, P left and N right.
 PATH_LANES = ["VSS", "M1IP", "M1IN", "shield", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM",
               "VBM2", "shield", "IIP", "IIN", "shield"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
-PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("GIP", "GIN"), ("if1.gmp", "if1.gmn"),
-         ("if2.gmp", "if2.gmn"), ("if1.sp", "if1.sn")]
+PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
+PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
-    "mix": ["VBMI", "GIP", "GIN"],
-    "if1": ["if1.gmp", "if1.gmn", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga1n", "if1.ga2n",
-            "if1.ga3n", "TRAPRI", "TRAPI", "if1.sp", "if1.sn"],
-    "if2": ["OIP", "OIN", None, "if2.gmp", "if2.gmn", "if2.ga1p", "if2.ga2p", "if2.ga3p",
-            "if2.ga1n", "if2.ga2n", "if2.ga3n"],
+    "mix": ["VBMI", "GIP"],
+    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "if1.sp",
+            "if1.sn", "shield"],
+    "if2": ["OIP", "OIN", "shield", "if2.gmp", "if2.ga1p", "if2.ga2p", "if2.ga3p"],
 }
 
 
@@ -115,6 +116,7 @@ GATE_STRAP_WIDTH = 0.4
 GATE_STRAP_PITCH = 0.8
 UNIT_GAP = 1.0
 GAPS = {"+": 3.6, "x": 4.8}
+CROSS_GAP = 1.0
 ROW_GAP = 1.2
 PASSIVE_GAP = 4.0
 CAP_STACK_GAP = 5.0
@@ -211,6 +213,7 @@ class Canvas:
         self.columns = []
         self.lane_points = {}
         self.pins = []
+        self.split_vias = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(LAYERS[layer]).insert(
@@ -258,16 +261,27 @@ class Canvas:
         self.columns.append((x, min(y1, y2), max(y1, y2)))
 
     def to_lane(self, net, x, y):
-        """M3 from (x, y) to the net's lane, with its via."""
-        lane = LANE_Y[net]
+        """M3 from (x, y) to the net's lane, with its via. A column to a pair on
+        two tracks reaches both, and the via is left to the path, which puts it
+        on the P lane here and on the N lane in the mirror."""
+        lane = reach(net, y)
         end = lane + (0.145 if lane > y else -0.145)
         self.vwire("Metal3", x, y, end, WIRE3)
-        self.centred("Via3", x, lane, 0.19, 0.19)
+        if net in PAIR_TWIN:
+            self.split_vias.append((net, x))
+        else:
+            self.centred("Via3", x, LANE_Y[net], 0.19, 0.19)
         self.take(x, y, lane)
         self.lane_points.setdefault(net, []).append(x)
 
     def pin(self, net, metal, x, y):
         self.pins.append((net, metal, x, y))
+
+
+def reach(net, y):
+    """The lane a column from y must reach for net: for a pair on two tracks, the farther one."""
+    lanes = [LANE_Y[net], LANE_Y[PAIR_TWIN.get(net, net)]]
+    return max(lanes) if max(lanes) > y else min(lanes)
 
 
 def up_grid(x, direction=1):
@@ -304,18 +318,15 @@ def plan_row(block, row, x0, y0):
     devices = block_devices(block)
     units = []
     x = x0
-    twist_x = None
     for name in row["units"]:
         if name in GAPS:
-            if name == "x":
-                twist_x = x - UNIT_GAP + GAPS[name] / 2
             x += GAPS[name] - UNIT_GAP
             continue
         unit = mos_unit(devices[name])
         unit.update(name=name, x=x, nodes=devices[name]["nodes"])
         units.append(unit)
         x += unit["active"].width() + UNIT_GAP
-    plan = dict(units=units, x0=x0, y0=y0, x_end=x - UNIT_GAP, twist_x=twist_x)
+    plan = dict(units=units, x0=x0, y0=y0, x_end=x - UNIT_GAP)
 
     # strap levels from the bottom up
     levels = row["levels"]
@@ -342,19 +353,18 @@ def plan_row(block, row, x0, y0):
     return plan
 
 
-def twist_crossing(canvas, plan, twist, level_y, level_of):
-    """Swap a pair's strap levels in the gap at the row's middle. The first
-    net steps across on Metal3, the second hops over it on Metal4. Returns
-    how far each net's left and right segments must reach."""
-    first, second = twist
-    y_first, y_second = level_y[level_of[first]], level_y[level_of[second]]
+def crossing(canvas, x, y_first, y_second, width_first, width_second):
+    """Cross a pair over in the gap the two halves of a row leave at x. The
+    half's strap at y_first steps across to the mirror's strap at y_second on
+    Metal3, and the half's strap at y_second hops over it on Metal4 to the
+    mirror's at y_first. Both halves stop CROSS_GAP short of x."""
     bottom, top = min(y_first, y_second) - 0.145, max(y_first, y_second) + 0.145
-    middle = up_grid(plan["twist_x"], -1)
-    before, after = middle - COLUMN, middle + COLUMN
-
-    canvas.centred("Via2", middle, y_first, 0.19, 0.19)
-    canvas.centred("Via2", middle, y_second, 0.19, 0.19)
-    canvas.vwire("Metal3", middle, bottom, top, WIRE3)
+    before, after = x - COLUMN, x + COLUMN
+    canvas.hwire("Metal2", y_first, x - CROSS_GAP, x + 0.2, width_first)
+    canvas.hwire("Metal2", y_second, x - 0.2, x + CROSS_GAP, width_second)
+    canvas.centred("Via2", x, y_first, 0.19, 0.19)
+    canvas.centred("Via2", x, y_second, 0.19, 0.19)
+    canvas.vwire("Metal3", x, bottom, top, WIRE3)
 
     canvas.stack(before, y_second, "Metal2", "Metal4", pads=False)
     canvas.centred("Metal3", before, y_second, *PAD["Metal3"])
@@ -362,40 +372,35 @@ def twist_crossing(canvas, plan, twist, level_y, level_of):
     canvas.centred("Via3", after, y_second, 0.19, 0.19)
     canvas.vwire("Metal3", after, bottom, top, WIRE3)
     canvas.centred("Via2", after, y_first, 0.19, 0.19)
-    for x in (before, middle, after):
-        canvas.take(x, bottom, top)
-    return {(first, True): middle + 0.2, (first, False): middle - 0.2,
-            (second, True): before + 0.2, (second, False): after - 0.2}
+    for column in (before, x, after):
+        canvas.take(column, bottom, top)
 
 
-def mos_row(canvas, block, row, x0, y0):
-    """One row of units: ptap and S/D straps below, gate bar and straps above."""
-    plan = plan_row(block, row, x0, y0)
-    units, levels, level_y = plan["units"], row["levels"], plan["level_y"]
+def mos_row(canvas, block, row, y0, centre):
+    """The left half of one row, centred on x = 0 and placed at centre: S/D
+    straps below, gate bar and straps above. Returns the row's top, and its
+    ptap and crossings for the path to draw once. Inner straps run on to the
+    path's centre line, and their mirror images as far the other way, so that
+    both nets of a pair carry the same length on either level."""
+    plan = plan_row(block, row, snap(-row_width(block, row) / 2), y0)
+    units = [unit for unit in plan["units"] if unit["x"] + unit["active"].width() / 2 < 0]
+    levels, level_y = row["levels"], plan["level_y"]
     y_active, finger, gate_y0 = plan["y_active"], plan["finger"], plan["gate_y0"]
-    x_end = plan["x_end"]
+    x0, x_end = plan["x0"], plan["x_end"]
     wide = row.get("wide", {})
     for unit in units:
         canvas.place(unit["cell"], unit["x"], y_active)
 
-    # ptap under the VSS strap
+    # S/D stripes down to their straps
     strap_span = {}
     if plan["ptap"]:
-        tap = pcell("ptap1", w="%gu" % round(x_end - x0, 2), l="1u")
-        canvas.place(tap, x0, y0)
-        strap_span[("VSS", 0)] = (x0 + 0.5, x_end - 0.5)
-
-    # S/D stripes down to their straps
+        strap_span[("VSS", 0)] = (x0 + 0.5, x0 + 0.5)
     level_of = {net: k for k, nets in enumerate(levels) for net in nets}
-    twist = row.get("twist", ())
     for unit in units:
         drain, source = unit["nodes"][0], unit["nodes"][2]
-        swapped = twist and unit["x"] > plan["twist_x"]
         for index, stripe in enumerate(unit["stripes"]):
             net = source if index % 2 == 0 else drain
             level = level_of[net]
-            if swapped and net in twist:
-                level = level_of[twist[1 - twist.index(net)]]
             sx = unit["x"] + stripe
             strap = level_y[level]
             canvas.box("Metal1", sx - 0.105, strap - 0.145, sx + 0.105, y_active + 0.2)
@@ -403,13 +408,13 @@ def mos_row(canvas, block, row, x0, y0):
             left, right = strap_span.get((net, level), (sx, sx))
             strap_span[(net, level)] = (min(left, sx), max(right, sx))
 
-    # ptap vias clear of the stripes' own
+    # ptap vias clear of the stripes' own and of their mirror images
     if plan["ptap"]:
         taken = [unit["x"] + stripe for unit in units for stripe in unit["stripes"][::2]
                  if unit["nodes"][2] == "VSS"]
-        for k in range(int(x_end - x0 - 1.0) + 1):
+        for k in range(int(-x0 - 0.5) + 1):
             via_x = x0 + 0.5 + k
-            if all(abs(via_x - other) > 0.45 for other in taken):
+            if via_x < -0.3 and all(abs(via_x - other) > 0.45 for other in taken):
                 canvas.centred("Via1", via_x, y0 + 0.5, 0.19, 0.19)
 
     # gate bars and tabs
@@ -438,42 +443,55 @@ def mos_row(canvas, block, row, x0, y0):
         else:
             own_gates.append((gate_net, bar_left, bar_right))
 
-    # straps and their risers to the lanes
+    # pairs that cross over on the centre line
+    crossings = []
+    crossed = set()
+    strap_level = {net: k for net, k in strap_span}
+    for net, k in sorted(strap_level.items(), key=lambda item: -item[1]):
+        twin = TWINS.get(net, net)
+        if twin != net and twin in strap_level and net not in crossed:
+            crossings.append((level_y[k], level_y[strap_level[twin]],
+                              wide.get(net, STRAP_WIDTH), wide.get(twin, STRAP_WIDTH)))
+            crossed.update((net, twin))
+    if len(row["gates"]) == 2 and TWINS.get(row["gates"][0]) == row["gates"][1]:
+        crossings.append((gate_strap_y[row["gates"][0]], gate_strap_y[row["gates"][1]],
+                          plan["gate_width"], plan["gate_width"]))
+        crossed.update(row["gates"])
+
+    # straps and their risers, all on the outer side
     sides = row.get("risers", {})
     inner = row.get("inner", set())
     straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), span)
               for (net, k), span in sorted(strap_span.items())]
-    straps += [(net, gate_strap_y[net], plan["gate_width"], gate_span[net]) for net in row["gates"]]
-    crossing = twist_crossing(canvas, plan, twist, level_y, level_of) if twist else {}
+    straps += [(net, gate_strap_y[net], plan["gate_width"], gate_span[net])
+               for net in row["gates"] if net in gate_span]
     for net, y, width, (left, right) in straps:
         core = net_name(block, net)
-        side = sides.get(net, row.get("default_riser", "both"))
         ends = [left - 0.2, right + 0.2]
-        directions = {"both": [-1, 1], "left": [-1], "right": [1], "none": []}[side]
-        if net in twist:
-            on_left = right < plan["twist_x"]
-            directions = [d for d in directions if (d < 0) == on_left]
-            ends.append(crossing[(net, on_left)])
-        for direction in directions:
-            edge = left - 0.5 if direction < 0 else right + 0.5
-            x = canvas.column(up_grid(edge, direction), direction * COLUMN, y, LANE_Y[core])
+        if TWINS.get(net, net) == net:
+            ends.append(0.0)
+        elif net in crossed:
+            ends.append(-CROSS_GAP)
+        if sides.get(net, "left") == "left":
+            x = canvas.column(up_grid(left - 0.5, -1), -COLUMN, y, reach(core, y))
             canvas.centred("Via2", x, y, 0.19, 0.19)
             canvas.to_lane(core, x, y - 0.145)
-            ends.append(x - 0.2 if direction < 0 else x + 0.2)
+            ends.append(x - 0.2)
         if net in inner:
-            ends.append(0.6)
-            canvas.pin(core, "Metal2", 1.0, y)
+            ends.append(0.6 - centre)
+            canvas.pin(core, "Metal2", 1.0 - centre, y)
         canvas.hwire("Metal2", y, min(ends), max(ends), width)
 
     # aux gates rise on their own columns
     for gate_net, left, right in own_gates:
         core = net_name(block, gate_net)
         x = up_grid(left + 0.2, 1)
-        x = canvas.column(x, COLUMN, gate_y0 + 0.15, LANE_Y[core], limit=right - 0.2)
+        x = canvas.column(x, COLUMN, gate_y0 + 0.15, reach(core, gate_y0), limit=right - 0.2)
         canvas.stack(x, gate_y0 + 0.15, "Metal1", "Metal2")
         canvas.centred("Via2", x, gate_y0 + 0.15, 0.19, 0.19)
         canvas.to_lane(core, x, gate_y0 + 0.15 - 0.145)
-    return plan["top"]
+    ptap = (x0, y0, x_end - x0) if plan["ptap"] else None
+    return plan["top"], ptap, crossings
 
 
 def row_width(block, row):
@@ -536,7 +554,7 @@ def cap_stack(canvas, block, names, x0, y0):
 
         # top plate: TopMetal1 tab down to an island below the Metal5 plate
         island_y = y - 1.51
-        island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, LANE_Y[top_net],
+        island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, reach(top_net, island_y),
                                limit=mim_x + width - 4.0)
         canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
         canvas.stack(island, island_y, "Metal3", "TopMetal1")
@@ -544,7 +562,7 @@ def cap_stack(canvas, block, names, x0, y0):
 
         # bottom plate: Metal5 tab
         tab_y = y - 1.3
-        tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, LANE_Y[bottom_net],
+        tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, reach(bottom_net, tab_y),
                             limit=mim_x + width - 0.6)
         canvas.vwire("Metal5", tab, y - 0.3, y - 1.6, 0.6)
         canvas.stack(tab, tab_y, "Metal3", "Metal5", pads=False)
@@ -557,10 +575,10 @@ def cap_stack(canvas, block, names, x0, y0):
     return right
 
 
-def passive_band(canvas, block, x0, y0):
+def passive_band(canvas, block, groups, x0, y0):
     """Resistor groups and MIM stacks side by side; returns the band's right end."""
     x = x0
-    for kind, names in block["passives"]:
+    for kind, names in groups:
         if kind == "resistors":
             x = resistor_group(canvas, block, names, x, y0 + 0.5)
         else:
@@ -569,15 +587,107 @@ def passive_band(canvas, block, x0, y0):
     return x - PASSIVE_GAP
 
 
-def band_width(block):
-    """The passive band's width, drawn once on a scratch cell."""
+def band_width(block, groups):
+    """A band's width, drawn once on a scratch cell."""
+    if not groups:
+        return 0.0
     scratch = Canvas(layout.create_cell("scratch"))
-    width = passive_band(scratch, block, 0.0, 0.0)
+    width = passive_band(scratch, block, groups, 0.0, 0.0)
     layout.delete_cell(scratch.cell.cell_index())
     return width
 
 
 # Floorplan
+
+def twin_nets():
+    """Each core net of a P/N pair in the I path against its twin."""
+    twins = {}
+    for block in BLOCKS:
+        for local, twin in TWINS.items():
+            twins[net_name(block, local)] = net_name(block, twin)
+    return twins
+
+
+TWIN_NET = twin_nets()
+
+
+def check_mirror(block):
+    """The mirror of the left half must hold the twin of every unit and passive."""
+    devices = block_devices(block)
+
+    def twin_of(name, other):
+        mine, theirs = devices[name], devices[other]
+        nodes = [TWINS.get(node, node) for node in mine["nodes"]]
+        if theirs["nodes"] != nodes or theirs["params"] != mine["params"]:
+            raise RuntimeError("%s %s is no twin of %s" % (block["instance"], other, name))
+
+    for row in block["rows"]:
+        for name, other in zip(row["units"], reversed(row["units"])):
+            if name in GAPS or other in GAPS:
+                if name != other:
+                    raise RuntimeError("%s row %s is not symmetric" % (block["instance"], row["units"]))
+            else:
+                twin_of(name, other)
+    placed = set()
+    for _, names in block["passives"]:
+        for name in names:
+            twin_of(name, name[:-1] + "N")
+            placed.update((name, name[:-1] + "N"))
+    for _, names in block["centre"]:
+        for name in names:
+            twin_of(name, name)
+            placed.add(name)
+    passives = {name for name, device in devices.items() if not device["model"].startswith("sg13_")}
+    if placed != passives:
+        raise RuntimeError("%s passives placed: %s" % (block["instance"], " ".join(sorted(placed ^ passives))))
+
+
+def place_block(canvas, block, x, band, passives_y):
+    """One block from x: its left half drawn once and placed twice, the second
+    mirrored about the block's centre, then the parts on the centre line."""
+    rows = max(row_width(block, row) for row in block["rows"])
+    half_band = band_width(block, block["passives"])
+    centre_band = band_width(block, block["centre"])
+    passives = 2 * half_band + (centre_band + 2 * PASSIVE_GAP if block["centre"] else PASSIVE_GAP)
+    span = snap(max(rows, passives) + 2 * block["gap"])
+    centre = snap(x + span / 2)
+
+    half = Canvas(layout.create_cell("rx_core_" + block["key"]))
+    y = band - stack_height(block)
+    ptaps, crossings = [], []
+    for row in block["rows"]:
+        top, ptap, row_crossings = mos_row(half, block, row, snap(y), centre)
+        ptaps += [ptap] if ptap else []
+        crossings += row_crossings
+        y = top + ROW_GAP
+    passive_band(half, block, block["passives"], snap(-passives / 2), passives_y)
+
+    canvas.cell.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans(db.DVector(centre, 0))))
+    canvas.cell.insert(db.DCellInstArray(half.cell.cell_index(),
+                                         db.DTrans(db.DTrans.M90, db.DVector(centre, 0))))
+    for column, low, high in half.columns:
+        canvas.take(centre + column, low, high)
+        canvas.take(centre - column, low, high)
+    for net, points in half.lane_points.items():
+        canvas.lane_points.setdefault(net, []).extend(centre + point for point in points)
+        twin = TWIN_NET.get(net, net)
+        canvas.lane_points.setdefault(twin, []).extend(centre - point for point in points)
+    for net, point in half.split_vias:
+        canvas.centred("Via3", centre + point, LANE_Y[net], 0.19, 0.19)
+        canvas.centred("Via3", centre - point, LANE_Y[PAIR_TWIN[net]], 0.19, 0.19)
+    for net, metal, px, py in half.pins:
+        canvas.pin(net, metal, centre + px, py)
+
+    # ptaps, crossings and the centre passives
+    for tap_x, tap_y, width in ptaps:
+        tap = pcell("ptap1", w="%gu" % round(width, 2), l="1u")
+        canvas.place(tap, centre + tap_x, tap_y)
+    for crossing_args in crossings:
+        crossing(canvas, centre, *crossing_args)
+    if block["centre"]:
+        passive_band(canvas, block, block["centre"], snap(centre - centre_band / 2), passives_y)
+    return x + span
+
 
 def build_path():
     """One receive path, drawn outwards from the centre line at x = 0."""
@@ -590,44 +700,40 @@ def build_path():
     shields = []
     for index, net in enumerate(PATH_LANES):
         if net == "shield":
-            pair = [PATH_LANES[index - 2], PATH_LANES[index - 1]]
-            if PATH_LANES[index - 1] in SHARED:
-                pair = PATH_LANES[index + 1:index + 3]
-            shields.append((channel + index * LANE_PITCH, pair))
+            shields.append((channel + index * LANE_PITCH, None))
         else:
             LANE_Y[net] = channel + index * LANE_PITCH
-    for lanes in LOCAL_LANES.values():
+    for key, lanes in LOCAL_LANES.items():
         for index, net in enumerate(lanes):
-            if net:
-                LANE_Y[net] = channel + (len(PATH_LANES) + index) * LANE_PITCH
+            y = channel + (len(PATH_LANES) + index) * LANE_PITCH
+            if net == "shield":
+                shields.append((y, key))
+            else:
+                LANE_Y[net] = y
+                if net not in PAIR_TWIN:
+                    LANE_Y[TWIN_NET.get(net, net)] = y
     passives_y = max(LANE_Y.values()) + 2.0
 
-    # blocks side by side, transistor rows centred under the passives
+    # blocks side by side
     x = 2.0
+    extents = []
     for block in BLOCKS:
-        rows = max(row_width(block, row) for row in block["rows"])
-        passives = band_width(block)
-        span = snap(max(rows, passives) + 2 * block["gap"])
-        y = band - stack_height(block)
-        for row in block["rows"]:
-            if block["key"] == "mix":
-                start = x + 1.0
-            else:
-                start = x + (span - row_width(block, row)) / 2
-            top = mos_row(canvas, block, row, snap(start), snap(y))
-            y = top + ROW_GAP
-        passive_band(canvas, block, snap(x + (span - passives) / 2), passives_y)
-        x += span
+        end = place_block(canvas, block, x, band, passives_y)
+        extents.append((x + 1.0, end - 1.0))
+        x = end
 
-    # lanes, the two of a pair equally long
+    # lanes, the two of a pair on two tracks equally long
     spans = {net: (min(points) - 0.3, max(points) + 0.3) for net, points in canvas.lane_points.items()}
     for pair in PAIRS:
         both = (min(spans[net][0] for net in pair), max(spans[net][1] for net in pair))
         spans.update({net: both for net in pair})
+
+    # A shared lane runs to the far end of the last block, so that it crosses
+    # the columns of both halves of every block alike.
+    for net in SHARED:
+        spans[net] = (0.0, max(spans[net][1], extents[-1][1] + 0.3))
     drawn = []
     for net, (left, right) in spans.items():
-        if net in SHARED:
-            left = 0.0
         for other, y, a, b in drawn:
             if y == LANE_Y[net] and left < b + 0.6 and right > a - 0.6:
                 raise RuntimeError("lanes %s and %s overlap" % (net, other))
@@ -638,18 +744,27 @@ def build_path():
         elif "." not in net:
             canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
 
-    # shields, tied to the VSS lane at both ends
-    spans = {net: (left, right) for net, _, left, right in drawn}
-    for y, pair in shields:
-        left = min(spans[net][0] for net in pair)
-        right = max(spans[net][1] for net in pair)
+    # shields over the lanes on either side, tied to the VSS lane at both ends
+    block_of = {}
+    for key, lanes in LOCAL_LANES.items():
+        block_of.update({net: key for net in lanes})
+        block_of.update({TWIN_NET[net]: key for net in lanes if net in TWIN_NET})
+    for y, key in shields:
+        beside = [(left, right) for net, lane_y, left, right in drawn
+                  if net not in SHARED and abs(abs(lane_y - y) - LANE_PITCH) < 0.01
+                  and (key is None or block_of.get(net) == key)]
+        left = min(span[0] for span in beside)
+        right = max(span[1] for span in beside)
+
+        # A shield is tied at both ends of every block it passes, in the gaps
+        # between blocks, so that no half has a tie nearer its columns.
+        reached = [extent for extent in extents if extent[0] < right and extent[1] > left]
+        left, right = min(left, reached[0][0] - 0.3), max(right, reached[-1][1] + 0.3)
         canvas.hwire("Metal4", y, left, right, LANE_WIDTH)
-        for start, step in ((up_grid(left + 0.3), COLUMN), (up_grid(right - 0.3, -1), -COLUMN)):
-            x = canvas.column(start, step, LANE_Y["VSS"], y)
+        for x in [end for extent in reached for end in extent]:
             canvas.vwire("Metal3", x, LANE_Y["VSS"] - 0.145, y + 0.145, WIRE3)
             canvas.centred("Via3", x, y, 0.19, 0.19)
             canvas.centred("Via3", x, LANE_Y["VSS"], 0.19, 0.19)
-            canvas.take(x, LANE_Y["VSS"], y)
     return cell, canvas
 
 
@@ -671,6 +786,8 @@ def main():
     for net in SHARED:
         if q_name(net) != net:
             raise RuntimeError(net + " is not shared by I and Q")
+    for block in BLOCKS:
+        check_mirror(block)
     path, canvas = build_path()
     top = layout.create_cell("rx_core")
 
