@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before any design work, by reading and hand arithmetic,
 and later a second reading of the plan and the specification added two cases.
-Each finding below has the test or run that covers it. Where the part that
+The first cut was then read as netlists and waveforms, which gave F1 to F10,
+and its blocks were run at crossed corners (X1). Each finding below has the
+test or run that covers it. Where the part that
 covers it is not built yet, the part is named and it stands on the pending
 list (signoff/pending) until it lands.
 
@@ -51,8 +53,9 @@ list (signoff/pending) until it lands.
      - Serious
      - Loaded Q at most 1.5 a stage, gain at the IM3 frequencies within
        0.5 dB of the tones'.
-     - if_iip3 prints flatness_db at every corner. The first cut misses the
-       rule on the Q path (about 1 dB), so it stands on the pending list.
+     - Replaced by F7: the rule conflicts with the gain margin, and the
+       measurement now refers each product through the passband. if_iip3
+       still prints flatness_db at every corner.
    * - R6
      - A signed "larger of the two paths" picks -0.5 over a failing -2.0.
      - Serious
@@ -82,7 +85,8 @@ list (signoff/pending) until it lands.
      - Serious
      - Hold capacitor at most 0.34 pF, node at most 0.5 pF at wcs, TG at most
        30 ohm at slow_cold.
-     - testgain at slow_cold.
+     - testgain at slow_cold, which also prints each path's IF node
+       capacitance at 2 GHz (cnode_1_ff, cnode_2_ff) from an AC admittance.
    * - R11
      - VB_CAS stacked on VB_MAIN starves at 1.08 V, and a cascode gate fed
        through 20 kohm floats at the IF.
@@ -123,3 +127,84 @@ list (signoff/pending) until it lands.
        corner, and the model sweep uses the a3 of each frequency.
      - Not built yet: the model bench (pending item ``model``, whose entry
        carries this rule).
+   * - F1
+     - Conversion gain moves 2.6 to 3.2 dB with one mismatch sample, because
+       the replica chain and the IF main devices mismatch as single devices.
+     - Serious
+     - Unit instances (at least four, no m) in the replica chain, the IF main
+       devices and the mixer switches, drawn as the same units, and a replica
+       chain sized for 1 dB.
+     - Own row cg_samples (rf.cg_db at least 8 dB at every sample and
+       corner). The operating point of each sample is in the design notes.
+   * - F2
+     - The IF chain's gain spreads 5.6 dB over the corners, leaving slow_cold
+       0.9 dB over the cg limit before layout.
+     - Serious
+     - IF2 biased by its own loop, IF1's load raised, tanks retuned for the
+       drawn core's wiring.
+     - rf cg_db and testgain's if_gain figures at every corner, and the
+       breakdown in the design notes.
+   * - F3
+     - Image rejection has 0.6 dB of margin, and the coupler's image share is
+       over its budget.
+     - Serious
+     - Coupler refitted against a two-sideband model of the mixers, within the
+       S11 stretch row.
+     - rf irr_db at every sample and corner.
+   * - F4
+     - The start-up figure reads 0 us, because the 10 us ramp outlasts the
+       settling.
+     - Moderate
+     - A 100 ns ramp beside the 10 us one, the figure the worse of the two.
+     - startup.
+   * - F5
+     - The least mu sits at the top of the sweep, where the stage is nearly
+       lossless.
+     - Not a fault
+     - Sweep to 316 GHz on the whole core with rx_ifload and rx_hybrid as its
+       loads, printing where the least mu sits and |S21| there.
+     - stability (mu_min_ghz, mu_min_s21_db).
+   * - F6
+     - A normal-mode two-tone run reads a slow gain drift as IM3.
+     - Serious
+     - Normal-mode two-tone runs print the IM3 slope and settle or reject the
+       drift.
+     - Not built yet: rxtone and the model's mixer bench (pending items
+       ``rxtone`` and ``model``).
+   * - F7
+     - IF1 cannot keep its gain at a loaded Q of 1.5, so the passband rule and
+       the gain margin exclude each other.
+     - Serious
+     - if_iip3 refers each IM3 product through the chain's gain at its own
+       frequency and prints the lower of the referred and plain figures.
+     - if_iip3 at every corner, and
+       ``tests/test_iip3.py::test_attenuated_product_lowers_the_figure_by_half``.
+   * - F8
+     - A fault aimed at a row with samples reruns every sample at every
+       corner.
+     - Serious
+     - The circuit fault is aimed at mgtr and the layout fault at rx_core's own
+       row, neither of which has samples.
+     - The recorded CI wall time and bench times in the design notes.
+   * - F9
+     - Once rx_core is the listed leaf, benches that instantiated its children
+       would fall back on the schematic.
+     - Serious
+     - The stability bench and the core's own bench instantiate the whole of
+       rx_core with its ports at the core's pins.
+     - stability and core_balance, both on the extracted core.
+   * - F10
+     - Unit instances break the start-up probe and the auxiliary ratios.
+     - Moderate
+     - The start-up probe sums the units, and the auxiliary shares are read
+       from the coils in rx_ifload, AUX_EN 1 against 0.
+     - startup_cgm, and if_iip3's aux_share_if1_pct and aux_share_if2_pct at
+       every corner.
+   * - X1
+     - Blocks may stop working where supply and temperature, or the passives'
+       corners, cross the transistors' corners.
+     - Moderate
+     - Each block's shortest bench run at ff with 1.08 V and 85 C, ss with
+       1.32 V and -20 C, and the passives crossed against the transistors.
+     - signoff/dev_crossings.toml, run by hand, with the figures in the design
+       notes.
