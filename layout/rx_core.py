@@ -30,7 +30,7 @@ BLOCKS = [
         key="mix", instance="XMIX", gap=4.0,
         rows=[dict(
             units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMN3", "XMP3", "XMP4", "XMN4"],
-            gates=["GP", "GN"], gate_width=1.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
+            gates=["GP", "GN"], gate_width=0.6, gate_gap=2.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
             wide={"RF": 1.5}, risers={"RF": "none", "GN": "none"},
             inner={"GP", "GN", "RF"},
         )],
@@ -46,7 +46,7 @@ BLOCKS = [
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
                        "+", "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]], risers={"gmn": "none"},
+                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], risers={"gmn": "none"},
             ),
         ],
         passives=[("caps", ["XCTP"]), ("resistors", ["XRQP", "XRA3P", "XRA2P", "XRA1P", "XRMP"]),
@@ -59,7 +59,7 @@ BLOCKS = [
             units=["XMA3P", "XMA2P", "XMA1P", "+",
                    "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
                    "+", "XMA1N", "XMA2N", "XMA3N"],
-            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
+            gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
         )],
         passives=[("caps", ["XCTP"]), ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
                   ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP"])],
@@ -77,16 +77,18 @@ TWINS.update({n: p for p, n in list(TWINS.items())})
 # runs from one block to the next takes two tracks, drawn equally long between
 # VSS shields, as does a pair that carries a row's current. A block's other
 # pairs share one track, P left and N right.
-PATH_LANES = ["VSS", "M1IP", "M1IN", "shield", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM",
-              "VBM2", "shield", "IIP", "IIN", "shield"]
+PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD", "VBC", "VBA1",
+              "VBA2", "VBA3", "VBM", "VBM2", "gap", "gap", "IIP", "gap", "gap", "IIN", "gap", "gap",
+              "shield"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
 PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
     "mix": ["VBMI", "GIP"],
-    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "if1.sp",
-            "if1.sn", "shield"],
-    "if2": ["OIP", "OIN", "shield", "if2.gmp", "if2.ga1p", "if2.ga2p", "if2.ga3p"],
+    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "gap",
+            "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
+    "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "if2.gmp", "if2.ga1p", "if2.ga2p",
+            "if2.ga3p"],
 }
 
 
@@ -110,6 +112,7 @@ COLUMN = 1.2
 WIRE3 = 0.3
 LANE_PITCH = 1.0
 LANE_WIDTH = 0.5
+SHIELD_REACH = 3
 STRAP_WIDTH = 0.8
 STRAP_PITCH = 1.4
 GATE_STRAP_WIDTH = 0.4
@@ -345,7 +348,7 @@ def plan_row(block, row, x0, y0):
     # gate bar and gate straps above
     plan["gate_y0"] = gate_y0 = y_active + finger + 0.25
     gate_width = row.get("gate_width", GATE_STRAP_WIDTH)
-    gate_pitch = gate_width + GATE_STRAP_PITCH - GATE_STRAP_WIDTH
+    gate_pitch = gate_width + row.get("gate_gap", GATE_STRAP_PITCH - GATE_STRAP_WIDTH)
     plan["gate_width"] = gate_width
     plan["gate_strap_y"] = {net: gate_y0 + 0.6 + gate_width / 2 + k * gate_pitch
                             for k, net in enumerate(row["gates"])}
@@ -699,6 +702,8 @@ def build_path():
     channel = band + 1.5
     shields = []
     for index, net in enumerate(PATH_LANES):
+        if net == "gap":
+            continue
         if net == "shield":
             shields.append((channel + index * LANE_PITCH, None))
         else:
@@ -706,6 +711,8 @@ def build_path():
     for key, lanes in LOCAL_LANES.items():
         for index, net in enumerate(lanes):
             y = channel + (len(PATH_LANES) + index) * LANE_PITCH
+            if net == "gap":
+                continue
             if net == "shield":
                 shields.append((y, key))
             else:
@@ -751,7 +758,7 @@ def build_path():
         block_of.update({TWIN_NET[net]: key for net in lanes if net in TWIN_NET})
     for y, key in shields:
         beside = [(left, right) for net, lane_y, left, right in drawn
-                  if net not in SHARED and abs(abs(lane_y - y) - LANE_PITCH) < 0.01
+                  if net not in SHARED and abs(lane_y - y) < SHIELD_REACH * LANE_PITCH + 0.01
                   and (key is None or block_of.get(net) == key)]
         left = min(span[0] for span in beside)
         right = max(span[1] for span in beside)
