@@ -31,7 +31,7 @@ BLOCKS = [
         rows=[dict(
             units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMN3", "XMP3", "XMP4", "XMN4"],
             gates=["GP", "GN"], gate_width=0.6, gate_gap=2.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
-            wide={"RF": 1.5}, risers={"RF": "none", "GN": "none"},
+            wide={"RF": 1.0}, strap_gap=1.5, risers={"RF": "none", "GN": "none"},
             inner={"GP", "GN", "RF"},
         )],
         passives=[("resistors", ["XRBP", "XRDP"]), ("caps", ["XCHP"])],
@@ -61,8 +61,8 @@ BLOCKS = [
                    "+", "XMA1N", "XMA2N", "XMA3N"],
             gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
         )],
-        passives=[("caps", ["XCTP"]), ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
-                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP"])],
+        passives=[("caps", ["XCMP"]), ("resistors", ["XRMP", "XRA1P", "XRA2P", "XRA3P"]),
+                  ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCTP"])],
         centre=[],
     ),
 ]
@@ -87,8 +87,8 @@ LOCAL_LANES = {
     "mix": ["VBMI", "GIP"],
     "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "gap",
             "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
-    "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "if2.gmp", "if2.ga1p", "if2.ga2p",
-            "if2.ga3p"],
+    "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "gap", "if2.gmp", "gap", "gap",
+            "if2.ga1p", "if2.ga2p", "if2.ga3p"],
 }
 
 
@@ -340,7 +340,7 @@ def plan_row(block, row, x0, y0):
     for level in levels:
         width = max(wide.get(net, STRAP_WIDTH) for net in level)
         level_y.append(y + width / 2)
-        y += width + STRAP_PITCH - STRAP_WIDTH
+        y += width + row.get("strap_gap", STRAP_PITCH - STRAP_WIDTH)
     plan["level_y"] = level_y
     plan["y_active"] = y_active = y + 0.4
     plan["finger"] = finger = max(unit["active"].height() for unit in units)
