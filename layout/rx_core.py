@@ -50,8 +50,9 @@ BLOCKS = [
             ),
         ],
         passives=[("caps", ["XCTP"]), ("resistors", ["XRQP", "XRA3P", "XRA2P", "XRA1P", "XRMP"]),
-                  ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"])],
-        centre=[("resistors", ["XRT"]), ("caps", ["XCBC"])],
+                  ("caps_joined", ["XCA3P", "XCA2P", "XCA1P"]), ("caps_inner", ["XCMP"])],
+        centre=[("resistors", ["XRT"])],
+        above=[("caps_centred", ["XCBC"])],
     ),
     dict(
         key="if2", instance="XIF2", gap=6.0,
@@ -540,11 +541,16 @@ def resistor_group(canvas, block, names, x0, y0):
     return x - 1.2
 
 
-def cap_stack(canvas, block, names, x0, y0):
-    """MIMs stacked from y0 up, each plate dropped to its lane on its own column."""
+def cap_stack(canvas, block, names, x0, y0, mode="caps", centre=None):
+    """MIMs stacked from y0 up, each plate dropped to its lane on its own column.
+    The top plate's island sits at the plate's left edge ("caps"), at its right
+    edge ("caps_inner"), or next to centre ("caps_centred"). A "caps_joined"
+    stack has no islands: its top plates are tied on TopMetal1 along the right
+    edge and bridged to the plate of the next group."""
     devices = block_devices(block)
     y = y0
     right = x0
+    plates = []
     for name in names:
         params = devices[name]["params"]
         nodes = devices[name]["nodes"]
@@ -554,19 +560,33 @@ def cap_stack(canvas, block, names, x0, y0):
         mim_x = x0 + 0.6
         canvas.place(cell, mim_x, y)
         top_net, bottom_net = net_name(block, nodes[0]), net_name(block, nodes[1])
+        plates.append(db.DBox(mim_x + plate.left, y + plate.bottom, mim_x + plate.right, y + plate.top))
 
         # top plate: TopMetal1 tab down to an island below the Metal5 plate
         island_y = y - 1.51
-        island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, reach(top_net, island_y),
-                               limit=mim_x + width - 4.0)
-        canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
-        canvas.stack(island, island_y, "Metal3", "TopMetal1")
-        canvas.to_lane(top_net, island, island_y)
+        tab_y = y - 1.3
+        if mode == "caps_joined":
+            first_tab = down_grid(mim_x + plate.left + 0.82)
+        else:
+            if mode == "caps_inner":
+                start, step, limit = down_grid(mim_x + plate.right - 0.82, -1), -COLUMN, mim_x + 4.0
+            elif mode == "caps_centred":
+                middle = mim_x + plate.center().x if centre is None else centre
+                start, step, limit = down_grid(middle, -1), COLUMN, mim_x + width - 4.0
+            else:
+                start, step, limit = down_grid(mim_x + plate.left + 0.82), COLUMN, mim_x + width - 4.0
+            island = canvas.column(start, step, island_y, reach(top_net, island_y), limit=limit)
+            canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
+            canvas.stack(island, island_y, "Metal3", "TopMetal1")
+            canvas.to_lane(top_net, island, island_y)
+            first_tab = down_grid(island + (-2.4 if mode == "caps_inner" else 2.4), -1 if mode == "caps_inner" else 1)
 
         # bottom plate: Metal5 tab
-        tab_y = y - 1.3
-        tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, reach(bottom_net, tab_y),
-                            limit=mim_x + width - 0.6)
+        if mode == "caps_inner":
+            tab = canvas.column(first_tab, -COLUMN, tab_y, reach(bottom_net, tab_y), limit=mim_x)
+        else:
+            tab = canvas.column(first_tab, COLUMN, tab_y, reach(bottom_net, tab_y),
+                                limit=mim_x + width - 0.6)
         canvas.vwire("Metal5", tab, y - 0.3, y - 1.6, 0.6)
         canvas.stack(tab, tab_y, "Metal3", "Metal5", pads=False)
         canvas.centred("Metal4", tab, tab_y, *PAD["Metal4"])
@@ -575,17 +595,32 @@ def cap_stack(canvas, block, names, x0, y0):
 
         y += length + 1.2 + CAP_STACK_GAP
         right = max(right, mim_x + width + 0.6)
+
+    # joined top plates: spine up the right edge, bridge to the next group
+    if mode == "caps_joined":
+        edge = min(box.right for box in plates)
+        canvas.box("TopMetal1", edge - 2.0, plates[0].bottom, edge, plates[-1].top)
+        bridge_y = plates[0].bottom + 1.0
+        canvas.box("TopMetal1", edge - 2.0, bridge_y, right + PASSIVE_GAP + 0.6 + 2.0, bridge_y + 3.0)
     return right
 
 
-def passive_band(canvas, block, groups, x0, y0):
+def group_height(block, kind, names):
+    devices = block_devices(block)
+    lengths = [microns(devices[name]["params"]["l"]) for name in names]
+    if kind == "resistors":
+        return 0.5 + max(lengths) + 0.28
+    return 2.5 + sum(lengths) + (len(lengths) - 1) * (1.2 + CAP_STACK_GAP)
+
+
+def passive_band(canvas, block, groups, x0, y0, centre=None):
     """Resistor groups and MIM stacks side by side; returns the band's right end."""
     x = x0
     for kind, names in groups:
         if kind == "resistors":
             x = resistor_group(canvas, block, names, x, y0 + 0.5)
         else:
-            x = cap_stack(canvas, block, names, x, y0 + 2.5)
+            x = cap_stack(canvas, block, names, x, y0 + 2.5, kind, centre)
         x += PASSIVE_GAP
     return x - PASSIVE_GAP
 
@@ -636,7 +671,7 @@ def check_mirror(block):
         for name in names:
             twin_of(name, name[:-1] + "N")
             placed.update((name, name[:-1] + "N"))
-    for _, names in block["centre"]:
+    for _, names in block["centre"] + block.get("above", []):
         for name in names:
             twin_of(name, name)
             placed.add(name)
@@ -651,8 +686,9 @@ def place_block(canvas, block, x, band, passives_y):
     rows = max(row_width(block, row) for row in block["rows"])
     half_band = band_width(block, block["passives"])
     centre_band = band_width(block, block["centre"])
+    above_band = band_width(block, block.get("above", []))
     passives = 2 * half_band + (centre_band + 2 * PASSIVE_GAP if block["centre"] else PASSIVE_GAP)
-    span = snap(max(rows, passives) + 2 * block["gap"])
+    span = snap(max(rows, passives, above_band) + 2 * block["gap"])
     centre = snap(x + span / 2)
 
     half = Canvas(layout.create_cell("rx_core_" + block["key"]))
@@ -689,6 +725,14 @@ def place_block(canvas, block, x, band, passives_y):
         crossing(canvas, centre, *crossing_args)
     if block["centre"]:
         passive_band(canvas, block, block["centre"], snap(centre - centre_band / 2), passives_y)
+
+    # The upper tier sits over the inner group of each half and the centre
+    # band, and its plates drop to the lanes between the inner groups.
+    if block.get("above"):
+        inner = [block["passives"][-1]] + block["centre"]
+        tier = max(group_height(block, kind, names) for kind, names in inner) + CAP_STACK_GAP
+        passive_band(canvas, block, block["above"], snap(centre - above_band / 2), passives_y + tier,
+                     centre)
     return x + span
 
 
