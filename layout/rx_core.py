@@ -30,8 +30,8 @@ BLOCKS = [
         key="mix", instance="XMIX", gap=4.0,
         rows=[dict(
             units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMN3", "XMP3", "XMP4", "XMN4"],
-            gates=["GP", "GN"], gate_width=0.6, gate_gap=2.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
-            wide={"RF": 1.0}, strap_gap=1.5, risers={"RF": "none", "GN": "none"},
+            gates=["GP", "GN"], gate_width=0.4, gate_gap=2.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
+            wide={"RF": 0.6}, strap_gap=1.5, risers={"RF": "none", "GN": "none"},
             inner={"GP", "GN", "RF"},
         )],
         passives=[("resistors", ["XRBP", "XRDP"]), ("caps", ["XCHP"])],
@@ -62,7 +62,7 @@ BLOCKS = [
                    "+", "XMA1N", "XMA2N", "XMA3N"],
             gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
         )],
-        passives=[("caps", ["XCMP"]), ("resistors", ["XRMP", "XRA1P", "XRA2P", "XRA3P"]),
+        passives=[("caps_inner", ["XCMP"]), ("resistors", ["XRMP", "XRA1P", "XRA2P", "XRA3P"]),
                   ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCTP"])],
         centre=[],
     ),
@@ -85,7 +85,7 @@ SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
 PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
-    "mix": ["VBMI", "GIP"],
+    "mix": ["gap", "GIP", "gap", "VBMI"],
     "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "gap",
             "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
     "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "gap", "if2.gmp", "gap", "gap",
@@ -583,7 +583,8 @@ def cap_stack(canvas, block, names, x0, y0, mode="caps", centre=None):
 
         # bottom plate: Metal5 tab
         if mode == "caps_inner":
-            tab = canvas.column(first_tab, -COLUMN, tab_y, reach(bottom_net, tab_y), limit=mim_x)
+            tab = canvas.column(down_grid(mim_x + plate.left + 0.6), COLUMN, tab_y, reach(bottom_net, tab_y),
+                                limit=island - 2.4)
         else:
             tab = canvas.column(first_tab, COLUMN, tab_y, reach(bottom_net, tab_y),
                                 limit=mim_x + width - 0.6)
