@@ -35,7 +35,8 @@ BLOCKS = [
             inner={"GP", "GN", "RF"},
         )],
         passives=[("resistors", ["XRBP", "XRDP"]), ("caps", ["XCHP"])],
-        centre=[("caps", ["XCVB"])],
+        centre=[],
+        above=[("caps_centred", ["XCVB"])],
     ),
     dict(
         key="if1", instance="XIF1", gap=6.0,
