@@ -41,13 +41,15 @@ BLOCKS = [
     dict(
         key="if1", instance="XIF1", gap=6.0,
         rows=[
-            dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]]),
+            dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
+                 risers={"OUTP": "middle", "sp": "middle"}),
             dict(
                 units=["XMA3P", "XMA2P", "XMA1P", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
                        "+", "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], risers={"gmn": "none"},
+                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]],
+                risers={"gmn": "none", "sn": "middle", "sp": "middle"},
             ),
         ],
         passives=[("caps", ["XCTP"]), ("resistors", ["XRQP", "XRA3P", "XRA2P", "XRA1P", "XRMP"]),
@@ -463,8 +465,11 @@ def mos_row(canvas, block, row, y0, centre):
                           plan["gate_width"], plan["gate_width"]))
         crossed.update(row["gates"])
 
-    # straps and their risers, all on the outer side
+    # straps and their risers, on the outer side or next to the crossing
+    # Risers by the crossing stay clear of the centre band, whose resistors
+    # take their columns without a search.
     sides = row.get("risers", {})
+    middle = up_grid(-max(band_width(block, block["centre"]) / 2, CROSS_GAP + 1.6) - 1.0, -1)
     inner = row.get("inner", set())
     straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), span)
               for (net, k), span in sorted(strap_span.items())]
@@ -477,8 +482,11 @@ def mos_row(canvas, block, row, y0, centre):
             ends.append(0.0)
         elif net in crossed:
             ends.append(-CROSS_GAP)
-        if sides.get(net, "left") == "left":
-            x = canvas.column(up_grid(left - 0.5, -1), -COLUMN, y, reach(core, y))
+        if sides.get(net, "left") in ("left", "middle"):
+            if sides.get(net) == "middle":
+                x = canvas.column(middle, -COLUMN, y, reach(core, y), limit=left)
+            else:
+                x = canvas.column(up_grid(left - 0.5, -1), -COLUMN, y, reach(core, y))
             canvas.centred("Via2", x, y, 0.19, 0.19)
             canvas.to_lane(core, x, y - 0.145)
             ends.append(x - 0.2)
