@@ -42,13 +42,13 @@ BLOCKS = [
         key="if1", instance="XIF1", gap=6.0,
         rows=[
             dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
-                 risers={"OUTP": "middle", "sp": "middle"}),
+                 strap_gap=1.4, risers={"OUTP": "middle", "sp": "middle"}),
             dict(
                 units=["XMA3P", "XMA2P", "XMA1P", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
                        "+", "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]],
+                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], strap_gap=1.4,
                 risers={"gmn": "none", "sn": "middle", "sp": "middle"},
             ),
         ],
@@ -63,7 +63,7 @@ BLOCKS = [
             units=["XMA3P", "XMA2P", "XMA1P", "+",
                    "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
                    "+", "XMA1N", "XMA2N", "XMA3N"],
-            gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]],
+            gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], strap_gap=1.4,
             risers={"gmn": "none"},
         )],
         passives=[("resistors", ["XRMP"]), ("caps_inner", ["XCMP"]), ("resistors", ["XRA1P", "XRA2P", "XRA3P"]),
@@ -347,6 +347,10 @@ def plan_row(block, row, x0, y0):
         level_y.append(y + width / 2)
         y += width + row.get("strap_gap", STRAP_PITCH - STRAP_WIDTH)
     plan["level_y"] = level_y
+
+    # The top strap sits at the usual pitch below the active, whatever the
+    # gap between straps, so that the stripes stay short.
+    y = level_y[-1] + width / 2 + STRAP_PITCH - STRAP_WIDTH
     plan["y_active"] = y_active = y + 0.4
     plan["finger"] = finger = max(unit["active"].height() for unit in units)
 
