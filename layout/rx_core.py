@@ -23,8 +23,11 @@ SCHEMATICS = ["ip/rx_core.spice", "ip/rx_mixer.spice", "ip/rx_if1.spice", "ip/rx
 # with P and N exchanged (ABBA then BAAB, or ABBAA then BBAAB for five a side);
 # "+" is a gap between groups. Strap levels run from the bottom up. The left
 # half carries a pair's nets on their levels, the mirror carries the twins, so
-# the pair crosses over in the middle of the row. Passives are listed for the
-# left half from the outside in; "centre" ones are drawn once on the centre line.
+# the pair crosses over in the middle of the row. A strap rises to its lane at
+# the row's outer end unless its riser is "none" or "middle" (beside the
+# crossing). Passives are listed for the left half from the outside in;
+# "centre" ones are drawn once on the centre line, and "above" ones once on an
+# upper tier over the centre. The MIM modes are described at cap_stack.
 BLOCKS = [
     dict(
         key="mix", instance="XMIX", gap=4.0,
@@ -77,11 +80,13 @@ TWINS = {"INP": "INN", "OUTP": "OUTN", "GP": "GN", "IFP": "IFN", "gmp": "gmn", "
          "ga1p": "ga1n", "ga2p": "ga2n", "ga3p": "ga3n"}
 TWINS.update({n: p for p, n in list(TWINS.items())})
 
-# Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
-# the IF inputs and outputs and the LO lanes stay off the IF ones. A pair that
-# runs from one block to the next takes two tracks, drawn equally long between
-# VSS shields, as does a pair that carries a row's current. A block's other
-# pairs share one track, P left and N right.
+# Channel lanes, bottom up, named as the I path's nets, with "gap" for an empty
+# track. AC grounds sit between the IF inputs and outputs and the LO lanes stay
+# off the IF ones. A pair that runs from one block to the next takes two tracks,
+# drawn equally long, as does a pair that carries a row's current. Their lanes
+# keep two empty tracks from each other and from their neighbours, because a
+# shield or bias lane at the next track adds as much load as the twin does.
+# A block's other pairs share one track, P left and N right.
 PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD", "VBC", "VBA1",
               "VBA2", "VBA3", "VBM", "VBM2", "gap", "gap", "IIP", "gap", "gap", "IIN", "gap", "gap",
               "shield"]
@@ -810,7 +815,7 @@ def build_path():
         elif "." not in net:
             canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
 
-    # shields over the lanes on either side, tied to the VSS lane at both ends
+    # shields over the lanes within SHIELD_REACH tracks, tied to the VSS lane at both ends
     block_of = {}
     for key, lanes in LOCAL_LANES.items():
         block_of.update({net: key for net in lanes})
