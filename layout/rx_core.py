@@ -23,35 +23,42 @@ SCHEMATICS = ["ip/rx_core.spice", "ip/rx_mixer.spice", "ip/rx_if1.spice", "ip/rx
 # with P and N exchanged (ABBA then BAAB, or ABBAA then BBAAB for five a side);
 # "+" is a gap between groups. Strap levels run from the bottom up. The left
 # half carries a pair's nets on their levels, the mirror carries the twins, so
-# the pair crosses over in the middle of the row. Passives are listed for the
-# left half from the outside in; "centre" ones are drawn once on the centre line.
+# the pair crosses over in the middle of the row. A strap rises to its lane at
+# the row's outer end unless its riser is "none" or "middle" (beside the
+# crossing). Passives are listed for the left half from the outside in;
+# "centre" ones are drawn once on the centre line, and "above" ones once on an
+# upper tier over the centre. The MIM modes are described at cap_stack.
 BLOCKS = [
     dict(
         key="mix", instance="XMIX", gap=4.0,
         rows=[dict(
             units=["XMP1", "XMN1", "XMN2", "XMP2", "x", "XMN3", "XMP3", "XMP4", "XMN4"],
-            gates=["GP", "GN"], gate_width=1.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
-            wide={"RF": 1.5}, risers={"RF": "none", "GN": "none"},
+            gates=["GP", "GN"], gate_width=0.4, gate_gap=2.0, levels=[["VSS"], ["IFN"], ["IFP"], ["RF"]],
+            wide={"RF": 0.6}, strap_gap=1.5, risers={"RF": "none", "GN": "none"},
             inner={"GP", "GN", "RF"},
         )],
         passives=[("resistors", ["XRBP", "XRDP"]), ("caps", ["XCHP"])],
-        centre=[("caps", ["XCVB"])],
+        centre=[],
+        above=[("caps_centred", ["XCVB"])],
     ),
     dict(
         key="if1", instance="XIF1", gap=6.0,
         rows=[
-            dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]]),
+            dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
+                 strap_gap=1.4, risers={"OUTP": "middle", "sp": "middle"}),
             dict(
                 units=["XMA3P", "XMA2P", "XMA1P", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
                        "+", "XMA1N", "XMA2N", "XMA3N"],
-                gates=["gmp", "gmn"], levels=[["VSS"], ["sn"], ["sp"]], risers={"gmn": "none"},
+                gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], strap_gap=1.4,
+                risers={"gmn": "none", "sn": "middle", "sp": "middle"},
             ),
         ],
         passives=[("caps", ["XCTP"]), ("resistors", ["XRQP", "XRA3P", "XRA2P", "XRA1P", "XRMP"]),
-                  ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"])],
-        centre=[("resistors", ["XRT"]), ("caps", ["XCBC"])],
+                  ("caps_joined", ["XCA3P", "XCA2P", "XCA1P"]), ("caps_inner", ["XCMP"])],
+        centre=[("resistors", ["XRT"])],
+        above=[("caps_centred", ["XCBC"])],
     ),
     dict(
         key="if2", instance="XIF2", gap=6.0,
@@ -59,10 +66,11 @@ BLOCKS = [
             units=["XMA3P", "XMA2P", "XMA1P", "+",
                    "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
                    "+", "XMA1N", "XMA2N", "XMA3N"],
-            gates=["gmp", "gmn"], levels=[["VSS"], ["OUTN"], ["OUTP"]], risers={"gmn": "none"},
+            gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], strap_gap=1.4,
+            risers={"gmn": "none"},
         )],
-        passives=[("caps", ["XCTP"]), ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCMP"]),
-                  ("resistors", ["XRA3P", "XRA2P", "XRA1P", "XRMP"])],
+        passives=[("resistors", ["XRMP"]), ("caps_inner", ["XCMP"]), ("resistors", ["XRA1P", "XRA2P", "XRA3P"]),
+                  ("caps", ["XCA3P", "XCA2P", "XCA1P"]), ("caps", ["XCTP"])],
         centre=[],
     ),
 ]
@@ -72,21 +80,25 @@ TWINS = {"INP": "INN", "OUTP": "OUTN", "GP": "GN", "IFP": "IFN", "gmp": "gmn", "
          "ga1p": "ga1n", "ga2p": "ga2n", "ga3p": "ga3n"}
 TWINS.update({n: p for p, n in list(TWINS.items())})
 
-# Channel lanes, bottom up, named as the I path's nets. AC grounds sit between
-# the IF inputs and outputs and the LO lanes stay off the IF ones. A pair that
-# runs from one block to the next takes two tracks, drawn equally long between
-# VSS shields, as does a pair that carries a row's current. A block's other
-# pairs share one track, P left and N right.
-PATH_LANES = ["VSS", "M1IP", "M1IN", "shield", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM",
-              "VBM2", "shield", "IIP", "IIN", "shield"]
+# Channel lanes, bottom up, named as the I path's nets, with "gap" for an empty
+# track. AC grounds sit between the IF inputs and outputs and the LO lanes stay
+# off the IF ones. A pair that runs from one block to the next takes two tracks,
+# drawn equally long, as does a pair that carries a row's current. Their lanes
+# keep two empty tracks from each other and from their neighbours, because a
+# shield or bias lane at the next track adds as much load as the twin does.
+# A block's other pairs share one track, P left and N right.
+PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD", "VBC", "VBA1",
+              "VBA2", "VBA3", "VBM", "VBM2", "gap", "gap", "IIP", "gap", "gap", "IIN", "gap", "gap",
+              "shield"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
 PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
-    "mix": ["VBMI", "GIP"],
-    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "if1.sp",
-            "if1.sn", "shield"],
-    "if2": ["OIP", "OIN", "shield", "if2.gmp", "if2.ga1p", "if2.ga2p", "if2.ga3p"],
+    "mix": ["gap", "GIP", "gap", "VBMI"],
+    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "gap",
+            "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
+    "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "gap", "if2.gmp", "gap", "gap",
+            "if2.ga1p", "if2.ga2p", "if2.ga3p"],
 }
 
 
@@ -110,6 +122,7 @@ COLUMN = 1.2
 WIRE3 = 0.3
 LANE_PITCH = 1.0
 LANE_WIDTH = 0.5
+SHIELD_REACH = 3
 STRAP_WIDTH = 0.8
 STRAP_PITCH = 1.4
 GATE_STRAP_WIDTH = 0.4
@@ -337,15 +350,19 @@ def plan_row(block, row, x0, y0):
     for level in levels:
         width = max(wide.get(net, STRAP_WIDTH) for net in level)
         level_y.append(y + width / 2)
-        y += width + STRAP_PITCH - STRAP_WIDTH
+        y += width + row.get("strap_gap", STRAP_PITCH - STRAP_WIDTH)
     plan["level_y"] = level_y
+
+    # The top strap sits at the usual pitch below the active, whatever the
+    # gap between straps, so that the stripes stay short.
+    y = level_y[-1] + width / 2 + STRAP_PITCH - STRAP_WIDTH
     plan["y_active"] = y_active = y + 0.4
     plan["finger"] = finger = max(unit["active"].height() for unit in units)
 
     # gate bar and gate straps above
     plan["gate_y0"] = gate_y0 = y_active + finger + 0.25
     gate_width = row.get("gate_width", GATE_STRAP_WIDTH)
-    gate_pitch = gate_width + GATE_STRAP_PITCH - GATE_STRAP_WIDTH
+    gate_pitch = gate_width + row.get("gate_gap", GATE_STRAP_PITCH - GATE_STRAP_WIDTH)
     plan["gate_width"] = gate_width
     plan["gate_strap_y"] = {net: gate_y0 + 0.6 + gate_width / 2 + k * gate_pitch
                             for k, net in enumerate(row["gates"])}
@@ -458,8 +475,11 @@ def mos_row(canvas, block, row, y0, centre):
                           plan["gate_width"], plan["gate_width"]))
         crossed.update(row["gates"])
 
-    # straps and their risers, all on the outer side
+    # straps and their risers, on the outer side or next to the crossing
+    # Risers by the crossing stay clear of the centre band, whose resistors
+    # take their columns without a search.
     sides = row.get("risers", {})
+    middle = up_grid(-max(band_width(block, block["centre"]) / 2, CROSS_GAP + 1.6) - 1.0, -1)
     inner = row.get("inner", set())
     straps = [(net, level_y[k], wide.get(net, STRAP_WIDTH), span)
               for (net, k), span in sorted(strap_span.items())]
@@ -472,8 +492,11 @@ def mos_row(canvas, block, row, y0, centre):
             ends.append(0.0)
         elif net in crossed:
             ends.append(-CROSS_GAP)
-        if sides.get(net, "left") == "left":
-            x = canvas.column(up_grid(left - 0.5, -1), -COLUMN, y, reach(core, y))
+        if sides.get(net, "left") in ("left", "middle"):
+            if sides.get(net) == "middle":
+                x = canvas.column(middle, -COLUMN, y, reach(core, y), limit=left)
+            else:
+                x = canvas.column(up_grid(left - 0.5, -1), -COLUMN, y, reach(core, y))
             canvas.centred("Via2", x, y, 0.19, 0.19)
             canvas.to_lane(core, x, y - 0.145)
             ends.append(x - 0.2)
@@ -537,11 +560,16 @@ def resistor_group(canvas, block, names, x0, y0):
     return x - 1.2
 
 
-def cap_stack(canvas, block, names, x0, y0):
-    """MIMs stacked from y0 up, each plate dropped to its lane on its own column."""
+def cap_stack(canvas, block, names, x0, y0, mode="caps", centre=None):
+    """MIMs stacked from y0 up, each plate dropped to its lane on its own column.
+    The top plate's island sits at the plate's left edge ("caps"), at its right
+    edge ("caps_inner"), or next to centre ("caps_centred"). A "caps_joined"
+    stack has no islands: its top plates are tied on TopMetal1 along the right
+    edge and bridged to the plate of the next group."""
     devices = block_devices(block)
     y = y0
     right = x0
+    plates = []
     for name in names:
         params = devices[name]["params"]
         nodes = devices[name]["nodes"]
@@ -551,19 +579,34 @@ def cap_stack(canvas, block, names, x0, y0):
         mim_x = x0 + 0.6
         canvas.place(cell, mim_x, y)
         top_net, bottom_net = net_name(block, nodes[0]), net_name(block, nodes[1])
+        plates.append(db.DBox(mim_x + plate.left, y + plate.bottom, mim_x + plate.right, y + plate.top))
 
         # top plate: TopMetal1 tab down to an island below the Metal5 plate
         island_y = y - 1.51
-        island = canvas.column(down_grid(mim_x + plate.left + 0.82), COLUMN, island_y, reach(top_net, island_y),
-                               limit=mim_x + width - 4.0)
-        canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
-        canvas.stack(island, island_y, "Metal3", "TopMetal1")
-        canvas.to_lane(top_net, island, island_y)
+        tab_y = y - 1.3
+        if mode == "caps_joined":
+            first_tab = down_grid(mim_x + plate.left + 0.82)
+        else:
+            if mode == "caps_inner":
+                start, step, limit = down_grid(mim_x + plate.right - 0.82, -1), -COLUMN, mim_x + 4.0
+            elif mode == "caps_centred":
+                middle = mim_x + plate.center().x if centre is None else centre
+                start, step, limit = down_grid(middle, -1), COLUMN, mim_x + width - 4.0
+            else:
+                start, step, limit = down_grid(mim_x + plate.left + 0.82), COLUMN, mim_x + width - 4.0
+            island = canvas.column(start, step, island_y, reach(top_net, island_y), limit=limit)
+            canvas.vwire("TopMetal1", island, y + plate.bottom + 0.5, island_y - 0.82, 1.64)
+            canvas.stack(island, island_y, "Metal3", "TopMetal1")
+            canvas.to_lane(top_net, island, island_y)
+            first_tab = down_grid(island + (-2.4 if mode == "caps_inner" else 2.4), -1 if mode == "caps_inner" else 1)
 
         # bottom plate: Metal5 tab
-        tab_y = y - 1.3
-        tab = canvas.column(down_grid(island + 2.4), COLUMN, tab_y, reach(bottom_net, tab_y),
-                            limit=mim_x + width - 0.6)
+        if mode == "caps_inner":
+            tab = canvas.column(down_grid(mim_x + plate.left + 0.6), COLUMN, tab_y, reach(bottom_net, tab_y),
+                                limit=island - 2.4)
+        else:
+            tab = canvas.column(first_tab, COLUMN, tab_y, reach(bottom_net, tab_y),
+                                limit=mim_x + width - 0.6)
         canvas.vwire("Metal5", tab, y - 0.3, y - 1.6, 0.6)
         canvas.stack(tab, tab_y, "Metal3", "Metal5", pads=False)
         canvas.centred("Metal4", tab, tab_y, *PAD["Metal4"])
@@ -572,17 +615,32 @@ def cap_stack(canvas, block, names, x0, y0):
 
         y += length + 1.2 + CAP_STACK_GAP
         right = max(right, mim_x + width + 0.6)
+
+    # joined top plates: spine up the right edge, bridge to the next group
+    if mode == "caps_joined":
+        edge = min(box.right for box in plates)
+        canvas.box("TopMetal1", edge - 2.0, plates[0].bottom, edge, plates[-1].top)
+        bridge_y = plates[0].bottom + 1.0
+        canvas.box("TopMetal1", edge - 2.0, bridge_y, right + PASSIVE_GAP + 0.6 + 2.0, bridge_y + 3.0)
     return right
 
 
-def passive_band(canvas, block, groups, x0, y0):
+def group_height(block, kind, names):
+    devices = block_devices(block)
+    lengths = [microns(devices[name]["params"]["l"]) for name in names]
+    if kind == "resistors":
+        return 0.5 + max(lengths) + 0.28
+    return 2.5 + sum(lengths) + (len(lengths) - 1) * (1.2 + CAP_STACK_GAP)
+
+
+def passive_band(canvas, block, groups, x0, y0, centre=None):
     """Resistor groups and MIM stacks side by side; returns the band's right end."""
     x = x0
     for kind, names in groups:
         if kind == "resistors":
             x = resistor_group(canvas, block, names, x, y0 + 0.5)
         else:
-            x = cap_stack(canvas, block, names, x, y0 + 2.5)
+            x = cap_stack(canvas, block, names, x, y0 + 2.5, kind, centre)
         x += PASSIVE_GAP
     return x - PASSIVE_GAP
 
@@ -633,7 +691,7 @@ def check_mirror(block):
         for name in names:
             twin_of(name, name[:-1] + "N")
             placed.update((name, name[:-1] + "N"))
-    for _, names in block["centre"]:
+    for _, names in block["centre"] + block.get("above", []):
         for name in names:
             twin_of(name, name)
             placed.add(name)
@@ -648,8 +706,9 @@ def place_block(canvas, block, x, band, passives_y):
     rows = max(row_width(block, row) for row in block["rows"])
     half_band = band_width(block, block["passives"])
     centre_band = band_width(block, block["centre"])
+    above_band = band_width(block, block.get("above", []))
     passives = 2 * half_band + (centre_band + 2 * PASSIVE_GAP if block["centre"] else PASSIVE_GAP)
-    span = snap(max(rows, passives) + 2 * block["gap"])
+    span = snap(max(rows, passives, above_band) + 2 * block["gap"])
     centre = snap(x + span / 2)
 
     half = Canvas(layout.create_cell("rx_core_" + block["key"]))
@@ -686,6 +745,14 @@ def place_block(canvas, block, x, band, passives_y):
         crossing(canvas, centre, *crossing_args)
     if block["centre"]:
         passive_band(canvas, block, block["centre"], snap(centre - centre_band / 2), passives_y)
+
+    # The upper tier sits over the inner group of each half and the centre
+    # band, and its plates drop to the lanes between the inner groups.
+    if block.get("above"):
+        inner = [block["passives"][-1]] + block["centre"]
+        tier = max(group_height(block, kind, names) for kind, names in inner) + CAP_STACK_GAP
+        passive_band(canvas, block, block["above"], snap(centre - above_band / 2), passives_y + tier,
+                     centre)
     return x + span
 
 
@@ -699,6 +766,8 @@ def build_path():
     channel = band + 1.5
     shields = []
     for index, net in enumerate(PATH_LANES):
+        if net == "gap":
+            continue
         if net == "shield":
             shields.append((channel + index * LANE_PITCH, None))
         else:
@@ -706,6 +775,8 @@ def build_path():
     for key, lanes in LOCAL_LANES.items():
         for index, net in enumerate(lanes):
             y = channel + (len(PATH_LANES) + index) * LANE_PITCH
+            if net == "gap":
+                continue
             if net == "shield":
                 shields.append((y, key))
             else:
@@ -744,14 +815,14 @@ def build_path():
         elif "." not in net:
             canvas.pin(net, "Metal4", left + 0.3, LANE_Y[net])
 
-    # shields over the lanes on either side, tied to the VSS lane at both ends
+    # shields over the lanes within SHIELD_REACH tracks, tied to the VSS lane at both ends
     block_of = {}
     for key, lanes in LOCAL_LANES.items():
         block_of.update({net: key for net in lanes})
         block_of.update({TWIN_NET[net]: key for net in lanes if net in TWIN_NET})
     for y, key in shields:
         beside = [(left, right) for net, lane_y, left, right in drawn
-                  if net not in SHARED and abs(abs(lane_y - y) - LANE_PITCH) < 0.01
+                  if net not in SHARED and abs(lane_y - y) < SHIELD_REACH * LANE_PITCH + 0.01
                   and (key is None or block_of.get(net) == key)]
         left = min(span[0] for span in beside)
         right = max(span[1] for span in beside)
