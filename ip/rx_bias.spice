@@ -16,54 +16,149 @@
 .param aux3_finger={nint(aux3_current/aux3_density/aux3_fingers*100)/100}
 
 * reference input
-* 20/1 keeps the IREF pin near 0.4 V, far below VDD at slow_cold
-XMREF IREF IREF VSS VSS sg13_lv_nmos w=20u l=1u ng=10
-* IREF share of the main current, 0.85 x 50 uA
-XMIS psum IREF VSS VSS sg13_lv_nmos w=17u l=1u ng=8
+* 40/2 in four units keeps the IREF pin near 0.4 V, far below VDD at slow_cold
+XMREF1 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+XMREF2 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+XMREF3 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+XMREF4 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+* IREF share of the main current, 1.4 x 50 uA
+* IREF holds the current over corners, which holds the IF gain better than a
+* constant-gm share does. That cell drops to 0.7 of its current at slow_cold.
+XMIS1 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+XMIS2 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+XMIS3 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+XMIS4 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+XCIS psum VCN mis_d VSS sg13_lv_nmos w=40u l=0.5u ng=20
 * start-up sense sink, about 1 uA
-XMSU start_x IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMSU start_x IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+
+* sink cascode bias
+* Even at L = 2 um an NMOS sink gains 5 to 8 % of current per 0.25 V of drain in
+* this kit, and psum follows VDD. The cascodes hold the sinks near 0.3 V instead.
+XPCN VCN psum VDD VDD sg13_lv_pmos w=5u l=1u ng=5
+* A diode at the reference's density under one at the cascodes' 2 uA/um puts
+* every cascoded sink at the IREF pin's drain voltage.
+XNCN1 VCN VCN cn_m VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+XNCN2 cn_m cn_m VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
 * constant-gm cell, 20 uA a branch
-* 1:1 mirror, long for matching
-XPC1 cg_p cg_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
-XPC2 cg_n cg_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
-* K = 4 at moderate inversion, where the current rises 44 % from -20 to 85 C
-XNC1 cg_n cg_n VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XNC2 cg_p cg_n cg_s VSS sg13_lv_nmos w=16u l=0.5u ng=8
-* about 4.3 kohm, sets 20 uA
-XRC cg_s VSS VSS rppd w=0.5u l=8.2u
-* constant-gm share of the main current, 2.1 x 20 uA, half of it at 27 C
-XNCS psum cg_n VSS VSS sg13_lv_nmos w=8.5u l=0.5u ng=4
+* 1:1 mirror, long for matching and output resistance
+XPC1A cg_p cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC1B cg_p cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC1C cg_p cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC1D cg_p cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC2A cg_n cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC2B cg_n cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC2C cg_n cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XPC2D cg_n cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+* K = 4, both sides at L = 1 um for a quarter of the offset of the 0.5 um cell
+XNC1A cg_n cg_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XNC1B cg_n cg_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XNC1C cg_n cg_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XNC1D cg_n cg_n VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XNC2A cg_c cg_n cg_s VSS sg13_lv_nmos w=8u l=1u ng=4
+XNC2B cg_c cg_n cg_s VSS sg13_lv_nmos w=8u l=1u ng=4
+XNC2C cg_c cg_n cg_s VSS sg13_lv_nmos w=8u l=1u ng=4
+XNC2D cg_c cg_n cg_s VSS sg13_lv_nmos w=8u l=1u ng=4
+XCC2 cg_p VCN cg_c VSS sg13_lv_nmos w=10u l=0.5u ng=5
+* about 3.4 kohm, sets 20 uA with NC2 cascoded
+XRC cg_s VSS VSS rppd w=0.5u l=6.5u
+* constant-gm share of the main current, 1.25 x 20 uA, for the hot corners
+XNCS1 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+XNCS2 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+XNCS3 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+XNCS4 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+XCCS psum VCN ncs_d VSS sg13_lv_nmos w=10u l=0.5u ng=5
 
 * start-up
 * senses a quarter of the cell current against the 1 uA sink
-XPST start_x cg_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4
+XPST start_x cg_p VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 * weak injector into the cell, off once start_x is high
 XPSI cg_n start_x VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
-* summing mirror, 2 uA a finger
-XPSUM psum psum VDD VDD sg13_lv_pmos w=50u l=0.5u ng=50
+* summing mirror, 1 uA a finger
+XPSUM1 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+XPSUM2 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+XPSUM3 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+XPSUM4 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
+XPSUM5 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 
-* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched
-XPM VBM psum VDD VDD sg13_lv_pmos w=38u l=0.5u ng=38
-XPM0 VBM psum main0 VDD sg13_lv_pmos w=3u l=0.5u ng=3
-XPM1 VBM psum main1 VDD sg13_lv_pmos w=6u l=0.5u ng=6
-XPM2 VBM psum main2 VDD sg13_lv_pmos w=12u l=0.5u ng=12
-* source switches four times the leg width, under 0.5 % of the leg lost
-XSM0 main0 tm0_n VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
-XSM1 main1 tm1_n VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
-XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
+* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched, one finger a unit
+XPM1 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPM2 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPM3 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPM4 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPM0A VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM0B VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM0C VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM0D VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM0E VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM0F VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPM1A VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM1B VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM1C VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM1D VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM2A VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM2B VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM2C VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM2D VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+* source switches four times the width of both legs they feed
+XSM0 main0 tm0_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
+XSM1 main1 tm1_n VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16
+XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=192u l=0.13u ng=32
 
-* main replica, 100 uA at 10 uA/um in 1 um fingers like the IF devices
-XNREP VBM VBM VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10
+* main replica, cascoded like IF1
+* Twelve 1 um units at IF1's density (125 um at 1.06 mA), so each unit draws its
+* own length and threshold like IF1's units. The cascode on VBC sets the replica's
+* drain where IF1's main drain sits, so the DIBL of the two stays matched.
+XNREP1 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP2 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP3 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP4 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP5 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP6 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP7 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP8 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP9 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP10 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP11 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP12 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 20 um at IF1's cascode density, 5 uA/um
+XNRC1 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XNRC2 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XNRC3 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XNRC4 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
 XCM VBM VSS cap_cmim w=30u l=30u
 
 * IF2 main bias, its own leg and replica with the same trims
-XPB2 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=0.5u ng=38
-XPB20 VBM2 psum main0 VDD sg13_lv_pmos w=3u l=0.5u ng=3
-XPB21 VBM2 psum main1 VDD sg13_lv_pmos w=6u l=0.5u ng=6
-XPB22 VBM2 psum main2 VDD sg13_lv_pmos w=12u l=0.5u ng=12
-XNREP2 VBM2 VBM2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XPB21 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB22 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB23 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB24 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB20A VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20B VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20C VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20D VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20E VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20F VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB21A VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21B VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21C VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21D VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB22A VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22B VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22C VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22D VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XNRB1 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB2 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB3 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB4 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB5 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB6 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB7 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB8 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB9 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB10 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCM2 VBM2 VSS cap_cmim w=30u l=30u
 
 * auxiliary master, mirrored from the replica
@@ -95,13 +190,13 @@ XCA2 VBA2 VSS cap_cmim w=30u l=30u
 XCA3 VBA3 VSS cap_cmim w=30u l=30u
 
 * cascode bias, 20 uA
-XPCAS VBC psum VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
+XPCAS VBC psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 * 0.3 V above a main-density diode
 XRCAS VBC cas_d VSS rppd w=0.5u l=30u
 XNCAS cas_d cas_d VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * mixer I bias, 4 uA
-XPMI VBMI psum VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+XPMI VBMI psum VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 * 0.37 V at this density, the string adds 80 mV at code 100
 XNMI VBMI VBMI mixi_s VSS sg13_lv_nmos w=18u l=0.13u ng=18
 * Segments sit below the diode so that the switches see full gate drive.
@@ -116,7 +211,7 @@ XOFFI VBMI MIX_OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCMI VBMI VSS cap_cmim w=30u l=30u
 
 * mixer Q bias, same as I
-XPMQ VBMQ psum VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+XPMQ VBMQ psum VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 XNMQ VBMQ VBMQ mixq_s VSS sg13_lv_nmos w=18u l=0.13u ng=18
 XRQ0 mixq_s mixq_1 VSS rppd w=0.5u l=8.6u
 XRQ1 mixq_1 mixq_2 VSS rppd w=0.5u l=17.2u
