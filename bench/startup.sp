@@ -4,7 +4,10 @@
 
 * supply ramp and reference current
 * The DC value serves the reference operating point, the ramp the transient.
-Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* The transient runs once with a 10 us ramp and once with a 100 ns ramp,
+* because the slow ramp outlasts the settling and hides it.
+.param ramp=10u
+Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Xiref iref_pin vdd 0 iref_source
 
 * bias generator at the default trim, auxiliaries on, mixers on
@@ -53,12 +56,23 @@ XCLC vbc 0 cap_cmim w=73u l=73u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2.nsg13_lv_nmos[ids]
+save vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2a.nsg13_lv_nmos[ids] @n.xdut.xnc2b.nsg13_lv_nmos[ids] @n.xdut.xnc2c.nsg13_lv_nmos[ids] @n.xdut.xnc2d.nsg13_lv_nmos[ids]
 op
 print vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s > startup_reference.txt
-print @n.xdut.xnc2.nsg13_lv_nmos[ids] >> startup_reference.txt
+print @n.xdut.xnc2a.nsg13_lv_nmos[ids] >> startup_reference.txt
+print @n.xdut.xnc2b.nsg13_lv_nmos[ids] >> startup_reference.txt
+print @n.xdut.xnc2c.nsg13_lv_nmos[ids] >> startup_reference.txt
+print @n.xdut.xnc2d.nsg13_lv_nmos[ids] >> startup_reference.txt
+
+* slow ramp
 tran 20n 60u
-wrdata startup_wave.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
+wrdata startup_wave_10us.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
+
+* fast ramp
+alterparam ramp=100n
+reset
+tran 5n 40u
+wrdata startup_wave_100ns.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
 .endc
 
 .end

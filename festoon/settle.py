@@ -93,3 +93,32 @@ def check_within(name, value, design, low, high):
         raise MeasurementError(
             f"{name} = {value:.4g} lies outside {low:g} to {high:g} times its design value {design:g}")
     return value
+
+
+def latest_of_ramps(ramps, references, tolerance=0.01):
+    """The latest settle over several supply ramps, as (ramp, node, seconds).
+
+    Each ramp is (label, time, signals, ramp_end), judged from its own ramp's end
+    against the same reference operating point.
+    """
+    if not ramps:
+        raise MeasurementError("no ramps to judge")
+    worst = None
+    for label, time, signals, ramp_end in ramps:
+        try:
+            name, seconds = latest_settle(time, signals, references, ramp_end, tolerance)
+        except MeasurementError as error:
+            raise MeasurementError(f"{label} ramp: {error}") from error
+        if worst is None or seconds > worst[2]:
+            worst = (label, name, seconds)
+    return worst
+
+
+def sum_units(values, names):
+    """Sum of one device's unit currents, each of which must be present once."""
+    if not names:
+        raise MeasurementError("no units named")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"units {missing} are missing")
+    return sum(values[name] for name in names)

@@ -35,7 +35,10 @@ XMSU start_x IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 * sink cascode bias
 * Even at L = 2 um an NMOS sink gains 5 to 8 % of current per 0.25 V of drain in
 * this kit, and psum follows VDD. The cascodes hold the sinks near 0.3 V instead.
-XPCN VCN psum VDD VDD sg13_lv_pmos w=5u l=1u ng=5
+* VCN is fed from IREF alone. Fed from psum, it would let psum hold itself off.
+XMCN cn_p IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+XPCD cn_p cn_p VDD VDD sg13_lv_pmos w=5u l=1u ng=5
+XPCN VCN cn_p VDD VDD sg13_lv_pmos w=5u l=1u ng=5
 * A diode at the reference's density under one at the cascodes' 2 uA/um puts
 * every cascoded sink at the IREF pin's drain voltage.
 XNCN1 VCN VCN cn_m VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
@@ -83,32 +86,30 @@ XPSUM3 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 XPSUM4 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 XPSUM5 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 
-* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched, one finger a unit
-XPM1 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPM2 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPM3 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPM4 VBM psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPM0A VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM0B VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM0C VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM0D VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM0E VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM0F VBM psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPM1A VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPM1B VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPM1C VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPM1D VBM psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPM2A VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM2B VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM2C VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM2D VBM psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-* source switches four times the width of both legs they feed
+* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched, twice psum's width at code 100
+XPM1 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPM2 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPM3 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPM4 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPM0A VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM0B VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM0C VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM0D VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM1A VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM1B VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM1C VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM1D VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPM2A VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPM2B VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPM2C VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPM2D VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+* source switches twice the width of both legs they feed
 XSM0 main0 tm0_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
 XSM1 main1 tm1_n VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16
 XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=192u l=0.13u ng=32
 
 * main replica, cascoded like IF1
-* Twelve 1 um units at IF1's density (125 um at 1.06 mA), so each unit draws its
+* 24 units of 1 um at IF1's density (125 um at 1.06 mA), so each unit draws its
 * own length and threshold like IF1's units. The cascode on VBC sets the replica's
 * drain where IF1's main drain sits, so the DIBL of the two stays matched.
 XNREP1 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -123,32 +124,42 @@ XNREP9 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP10 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP11 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP12 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* 20 um at IF1's cascode density, 5 uA/um
-XNRC1 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
-XNRC2 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
-XNRC3 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
-XNRC4 VBM VBC rep_s VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XNREP13 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP14 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP15 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP16 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP17 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP18 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP19 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP20 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP21 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP22 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP23 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP24 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 40 um at IF1's cascode density, 5 uA/um
+XNRC1 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XNRC2 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XNRC3 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XNRC4 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
 XCM VBM VSS cap_cmim w=30u l=30u
 
 * IF2 main bias, its own leg and replica with the same trims
-XPB21 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPB22 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPB23 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPB24 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
-XPB20A VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB20B VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB20C VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB20D VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB20E VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB20F VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
-XPB21A VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB21B VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB21C VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB21D VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB22A VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB22B VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB22C VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB22D VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB21 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPB22 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPB23 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPB24 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+XPB20A VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB20B VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB20C VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB20D VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21A VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB21B VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB21C VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB21D VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22A VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPB22B VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPB22C VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPB22D VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
 XNRB1 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNRB2 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNRB3 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -159,6 +170,16 @@ XNRB7 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNRB8 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNRB9 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNRB10 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB11 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB12 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB13 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB14 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB15 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB16 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB17 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB18 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB19 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB20 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCM2 VBM2 VSS cap_cmim w=30u l=30u
 
 * auxiliary master, mirrored from the replica

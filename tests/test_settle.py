@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from festoon import MeasurementError
-from festoon.settle import check_within, latest_settle, read_print, settle_time
+from festoon.settle import (check_within, latest_of_ramps, latest_settle, read_print, settle_time,
+                            sum_units)
 
 CASES = "tests/cases"
 START = 10e-6
@@ -105,3 +106,64 @@ def test_current_check_refuses_the_zero_state():
         check_within("cgm", 1e-9, 20e-6, 0.5, 1.6)
     with pytest.raises(MeasurementError):
         check_within("cgm", 40e-6, 20e-6, 0.5, 1.6)
+
+
+# two supply ramps, judged each from its own end
+SLOW_END, FAST_END = 10e-6, 100e-9
+CGM_UNITS = [f"@n.xdut.xnc2{unit}.nsg13_lv_nmos[ids]" for unit in "abcd"]
+
+
+def ramp_records(slow_tau, fast_tau):
+    slow = {"vbm": first_order(TIME, 0.55, slow_tau, begin=SLOW_END)}
+    fast = {"vbm": first_order(TIME, 0.55, fast_tau, begin=FAST_END)}
+    return [("10 us", TIME, slow, SLOW_END), ("100 ns", TIME, fast, FAST_END)]
+
+
+def test_fast_ramp_sets_the_figure_in_both_orders():
+    records = ramp_records(0.5e-6, 2e-6)
+    for order in (records, records[::-1]):
+        ramp, name, seconds = latest_of_ramps(order, {"vbm": 0.55})
+        assert (ramp, name) == ("100 ns", "vbm")
+        assert seconds == pytest.approx(2e-6 * np.log(100.0), rel=2e-3)
+
+
+def test_slow_ramp_wins_when_it_settles_later():
+    ramp, _, seconds = latest_of_ramps(ramp_records(3e-6, 1e-6), {"vbm": 0.55})
+    assert ramp == "10 us"
+    assert seconds == pytest.approx(3e-6 * np.log(100.0), rel=2e-3)
+
+
+def test_each_ramp_counts_from_its_own_end():
+    # a node that settles 4 us after the fast ramp's end, read from the slow
+    # ramp's end, would give zero
+    fast = {"vbm": first_order(TIME, 0.55, 4e-6 / np.log(100.0), begin=FAST_END)}
+    records = [("100 ns", TIME, fast, FAST_END)]
+    assert latest_of_ramps(records, {"vbm": 0.55})[2] == pytest.approx(4e-6, rel=2e-3)
+
+
+def test_unsettled_fast_ramp_fails_with_its_label():
+    records = ramp_records(1e-6, 1e-6)
+    records[1][2]["vbm"] = first_order(TIME, 0.50, 1e-6, begin=FAST_END)
+    with pytest.raises(MeasurementError, match="100 ns"):
+        latest_of_ramps(records, {"vbm": 0.55})
+
+
+def test_no_ramps_fails():
+    with pytest.raises(MeasurementError, match="no ramps"):
+        latest_of_ramps([], {"vbm": 0.55})
+
+
+def test_cgm_units_are_summed():
+    values = read_print(f"{CASES}/settle_reference_units.txt")
+    assert sum_units(values, CGM_UNITS) == pytest.approx(21.28e-6, rel=1e-6)
+
+
+def test_missing_cgm_unit_fails():
+    values = read_print(f"{CASES}/settle_reference_unit_missing.txt")
+    with pytest.raises(MeasurementError, match="xnc2c"):
+        sum_units(values, CGM_UNITS)
+
+
+def test_no_units_named_fails():
+    with pytest.raises(MeasurementError):
+        sum_units({"vbm": 0.55}, [])
