@@ -86,30 +86,32 @@ XPSUM3 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 XPSUM4 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 XPSUM5 psum psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
 
-* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched, twice psum's width at code 100
-XPM1 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPM2 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPM3 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPM4 VBM psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
+* main trim, 0.76 fixed plus 0.06, 0.12 and 0.24 switched, three times psum's width at code 100
+XPM1 VBM psum VDD VDD sg13_lv_pmos w=57u l=1u ng=57
+XPM2 VBM psum VDD VDD sg13_lv_pmos w=57u l=1u ng=57
+XPM3 VBM psum VDD VDD sg13_lv_pmos w=57u l=1u ng=57
+XPM4 VBM psum VDD VDD sg13_lv_pmos w=57u l=1u ng=57
 XPM0A VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
 XPM0B VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
 XPM0C VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
 XPM0D VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPM1A VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM1B VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM1C VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM1D VBM psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPM2A VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPM2B VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPM2C VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPM2D VBM psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
+XPM0E VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM0F VBM psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPM1A VBM psum main1 VDD sg13_lv_pmos w=9u l=1u ng=9
+XPM1B VBM psum main1 VDD sg13_lv_pmos w=9u l=1u ng=9
+XPM1C VBM psum main1 VDD sg13_lv_pmos w=9u l=1u ng=9
+XPM1D VBM psum main1 VDD sg13_lv_pmos w=9u l=1u ng=9
+XPM2A VBM psum main2 VDD sg13_lv_pmos w=18u l=1u ng=18
+XPM2B VBM psum main2 VDD sg13_lv_pmos w=18u l=1u ng=18
+XPM2C VBM psum main2 VDD sg13_lv_pmos w=18u l=1u ng=18
+XPM2D VBM psum main2 VDD sg13_lv_pmos w=18u l=1u ng=18
 * source switches twice the width of both legs they feed
 XSM0 main0 tm0_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8
 XSM1 main1 tm1_n VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16
 XSM2 main2 tm2_n VDD VDD sg13_lv_pmos w=192u l=0.13u ng=32
 
 * main replica, cascoded like IF1
-* 24 units of 1 um at IF1's density (125 um at 1.06 mA), so each unit draws its
+* 36 units of 1 um at IF1's density (125 um at 1.06 mA), so each unit draws its
 * own length and threshold like IF1's units. The cascode on VBC sets the replica's
 * drain where IF1's main drain sits, so the DIBL of the two stays matched.
 XNREP1 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -136,51 +138,102 @@ XNREP21 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP22 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP23 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNREP24 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* 40 um at IF1's cascode density, 5 uA/um
-XNRC1 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
-XNRC2 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
-XNRC3 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
-XNRC4 VBM VBC rep_s VSS sg13_lv_nmos w=10u l=0.13u ng=10
+XNREP25 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP26 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP27 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP28 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP29 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP30 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP31 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP32 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP33 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP34 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP35 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNREP36 rep_s VBM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 60 um at IF1's cascode density, 5 uA/um
+XNRC1 VBM VBC rep_s VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XNRC2 VBM VBC rep_s VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XNRC3 VBM VBC rep_s VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XNRC4 VBM VBC rep_s VSS sg13_lv_nmos w=15u l=0.13u ng=15
 XCM VBM VSS cap_cmim w=30u l=30u
 
-* IF2 main bias, its own leg and replica with the same trims
-XPB21 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPB22 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPB23 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPB24 VBM2 psum VDD VDD sg13_lv_pmos w=38u l=1u ng=38
-XPB20A VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB20B VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB20C VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB20D VBM2 psum main0 VDD sg13_lv_pmos w=3u l=1u ng=3
-XPB21A VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB21B VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB21C VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB21D VBM2 psum main1 VDD sg13_lv_pmos w=6u l=1u ng=6
-XPB22A VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPB22B VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPB22C VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XPB22D VBM2 psum main2 VDD sg13_lv_pmos w=12u l=1u ng=12
-XNRB1 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB2 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB3 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB4 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB5 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB6 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB7 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB8 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB9 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB10 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB11 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB12 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB13 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB14 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB15 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB16 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB17 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB18 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB19 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB20 VBM2 VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCM2 VBM2 VSS cap_cmim w=30u l=30u
+* IF2 main bias, a loop on a replica at IF2's drain voltage
+* IF2's drains sit at VDD, where DIBL moves their current about 5 % per 0.1 V.
+* The replica's drain sits one PMOS diode below VDD, so it follows the supply as
+* IF2's does. A copy of about a third of its current is held equal to the
+* reference legs at VBM2.
+* reference legs, 100 uA at code 100 with the main trim
+XPB21 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB22 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB23 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB24 VBM2 psum VDD VDD sg13_lv_pmos w=19u l=1u ng=19
+XPB20A VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20B VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20C VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20D VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20E VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB20F VBM2 psum main0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XPB21A VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21B VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21C VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB21D VBM2 psum main1 VDD sg13_lv_pmos w=3u l=1u ng=3
+XPB22A VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22B VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22C VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+XPB22D VBM2 psum main2 VDD sg13_lv_pmos w=6u l=1u ng=6
+* replica, 32 units of 1 um
+XNRB1 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB2 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB3 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB4 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB5 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB6 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB7 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB8 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB9 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB10 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB11 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB12 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB13 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB14 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB15 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB16 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB17 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB18 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB19 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB20 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB21 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB22 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB23 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB24 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB25 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB26 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB27 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB28 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB29 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB30 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB31 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNRB32 rep2_d VBM2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* drain load and copy, 116 to 28 um sets IF2's 2.45 mA at tt
+XPRBA rep2_d rep2_d VDD VDD sg13_lv_pmos w=29u l=0.5u ng=29
+XPRBB rep2_d rep2_d VDD VDD sg13_lv_pmos w=29u l=0.5u ng=29
+XPRBC rep2_d rep2_d VDD VDD sg13_lv_pmos w=29u l=0.5u ng=29
+XPRBD rep2_d rep2_d VDD VDD sg13_lv_pmos w=29u l=0.5u ng=29
+XPCBA cpy2 rep2_d VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7
+XPCBB cpy2 rep2_d VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7
+XPCBC cpy2 rep2_d VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7
+XPCBD cpy2 rep2_d VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7
+* copy returned against the reference at VBM2
+XNCBA cpy2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNCBB cpy2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNCBC cpy2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNCBD cpy2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNSBA VBM2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNSBB VBM2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNSBC VBM2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+XNSBD VBM2 cpy2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+* 3.7 pF sets the loop's dominant pole far below the copy's poles
+XCM2 VBM2 VSS cap_cmim w=50u l=50u
 
 * auxiliary master, mirrored from the replica
 * 0.5 um fingers in every leg so that the 0.40, 0.15, 0.30 and 0.60 steps match
