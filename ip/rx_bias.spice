@@ -21,13 +21,14 @@ XMREF1 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
 XMREF2 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
 XMREF3 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
 XMREF4 IREF IREF VSS VSS sg13_lv_nmos w=10u l=2u ng=5
-* IREF share of the main current, 1.4 x 50 uA
-* IREF holds the current over corners, which holds the IF gain better than a
-* constant-gm share does. That cell drops to 0.7 of its current at slow_cold.
-XMIS1 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
-XMIS2 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
-XMIS3 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
-XMIS4 mis_d IREF VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+* IREF share of the main current, 1.1 x 50 uA
+* IREF holds the current over corners. The constant-gm share below adds the
+* rise with temperature that slow_hot needs, and more of it would starve
+* slow_cold, where that cell carries 0.7 of its current.
+XMIS1 mis_d IREF VSS VSS sg13_lv_nmos w=11u l=2u ng=5
+XMIS2 mis_d IREF VSS VSS sg13_lv_nmos w=11u l=2u ng=5
+XMIS3 mis_d IREF VSS VSS sg13_lv_nmos w=11u l=2u ng=5
+XMIS4 mis_d IREF VSS VSS sg13_lv_nmos w=11u l=2u ng=5
 XCIS psum VCN mis_d VSS sg13_lv_nmos w=40u l=0.5u ng=20
 * start-up sense sink, about 1 uA
 XMSU start_x IREF VSS VSS sg13_lv_nmos w=1u l=2u ng=1
@@ -66,11 +67,11 @@ XNC2D cg_c cg_n cg_s VSS sg13_lv_nmos w=8u l=1u ng=4
 XCC2 cg_p VCN cg_c VSS sg13_lv_nmos w=10u l=0.5u ng=5
 * about 3.4 kohm, sets 20 uA with NC2 cascoded
 XRC cg_s VSS VSS rppd w=0.5u l=6.5u
-* constant-gm share of the main current, 1.25 x 20 uA, for the hot corners
-XNCS1 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-XNCS2 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-XNCS3 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-XNCS4 ncs_d cg_n VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+* constant-gm share of the main current, 2 x 20 uA
+XNCS1 ncs_d cg_n VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XNCS2 ncs_d cg_n VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XNCS3 ncs_d cg_n VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XNCS4 ncs_d cg_n VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 XCCS psum VCN ncs_d VSS sg13_lv_nmos w=10u l=0.5u ng=5
 
 * start-up
