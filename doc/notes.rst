@@ -19,7 +19,41 @@ Start-up sense current
 Replica finger width
    At the same VGS, 2 um fingers carry 17 % more current per um than 1 um
    fingers. The main replica uses 1 um fingers, like the IF main devices, so
-   that the replica density (10 uA/um at 0.55 V) is the devices' density.
+   that the replica density is the devices' density.
+
+Sinks that moved with the supply
+   The uncascoded IREF and constant-gm sinks lost 11 to 19 % of their current
+   as their drains moved between 1.08 and 1.32 V, and the constant-gm cell
+   moved 7 %, so the main current fell 8 % at 1.08 V. The sinks are now
+   cascoded from a two-diode stack matched to the IREF pin, which holds each
+   sink at the pin's drain voltage. A single long diode for that cascode bias
+   let the IREF share fall 9 % at slow_cold.
+
+Cascode bias held off by the summing mirror
+   Fed from the summing node, VB_CAS could hold the whole generator off at
+   start-up. It is now fed from IREF alone.
+
+Replica drain voltage and the IF2 loop
+   The main replica sat at a different drain voltage from IF1, and at ss the
+   IF-to-replica ratio fell 5 %. The replica now sits under its own cascode
+   on VB_CAS, at IF1's drain voltage. IF2's drains sit at VDD, so VBM2 comes
+   from a loop on a 32-unit replica whose drain is held one PMOS diode below
+   VDD, which tracks IF2's DIBL. A 5 uA step settles in about 10 ns with no
+   overshoot at tt and fast_cold.
+
+Constant-gm share
+   A larger constant-gm share starves slow_cold, where the cell carries only
+   about 13 of its 20 uA, and a cascoded cell at a 50/50 share lost 2.4 dB
+   there because the cell fell to 9.9 uA. The share is 2 x 20 uA against
+   1.1 x IREF. The version before it (1.1 x 20 uA) gave slow_cold 4 dB more
+   gain and an IF-chain IIP3 of -3.15 dBm, and the final share brings that
+   to -2.47 dBm (schematic runs at commits f59179a and 0f1178e).
+
+Start-up overshoot on VBM
+   With the 100 ns supply ramp VBM reaches 1.18 V for about 0.2 us while VB_CAS
+   charges. PMOS clamps of 4 and 20 um held it only to 1.08 and 0.90 V and
+   were removed. IF1's current stays limited meanwhile by its own cascode,
+   whose gate is still low.
 
 Auxiliary trim steps
    Legs with mixed finger widths (0.75 and 1 um) gave uneven TRIM_AUX steps.
@@ -301,16 +335,75 @@ Wiring capacitance
    each other 1.0 dB and to VSS 0.7 dB, the RF and LO nets 0.6 dB, the IF
    gates' couplings to the stage outputs 0.2 dB.
 
+Gain over mismatch
+------------------
+
+The first cut's rf samples (``signoff run`` at commit 6a0d906) gave
+conversion gains from 1.2 dB below to 2.7 dB above nominal at every corner,
+7.70 to 12.14 dB at slow_cold against 8.92 dB nominal. Operating points of
+30 seeds at tt on commit e374a44 (IF devices and switches already split into
+units, schematic) gave a sigma of 4.4 mV on VBM, 7.0 % on IF1's current,
+4.8 % on IF2's, 3.9 % on the replica and 7.4 % on the constant-gm share sink.
+The causes, with figures:
+
+- The main replica was one instance. A 2 nm length shift at L 0.13 um moves
+  its current by 3.0 %, and its threshold sigma of 3.4 mV by about 4.3 %,
+  about 5 % together, against 1.9 % for an IF1 side of five units.
+- The constant-gm share mirror was small (8.5/0.5 um against a 4/0.5 um
+  diode), which gave the 7.4 %.
+- The gain follows the currents. A quick AC figure and the rf bench agree
+  sample by sample (+0.66 against +0.69 dB, -0.43 against -0.35 dB).
+
+The review's sample 4 (VBM 20 mV high, IF1 at 1.42 mA) does not come back on
+e374a44, which already had the IF devices in units.
+
+Operating points at tt on the bias generator's unit version (commit f59179a,
+schematic), currents in uA unless marked:
+
+=========  ======  ======  =======  =========  =====  ===========  =========  =========  =======
+run        VBM     VBM2    replica  replica 2  cgm    IF1 I/Q mA   IF2 I/Q    psum       rf cg
+=========  ======  ======  =======  =========  =====  ===========  =========  =========  =======
+nominal    0.5537  0.5495  301.2    346.7      21.53  1.084/1.084  2.45/2.45  99.5       11.83
+sample 1   0.5522  0.5453  300.8    345.3      21.74  1.062/1.051  2.30/2.33  99.2       11.45
+sample 2   0.5507  0.5455  298.7    340.9      20.98  1.061/1.071  2.34/2.33  98.1       11.47
+sample 3   0.5541  0.5478  299.0    342.3      21.25  1.101/1.116  2.44/2.43  99.3       11.80
+sample 4   0.5537  0.5477  304.9    352.9      22.12  1.081/1.112  2.35/2.38  101.1      11.80
+sample 5   0.5510  0.5484  303.1    344.5      21.72  1.056/1.064  2.46/2.49  100.1      11.65
+=========  ======  ======  =======  =========  =====  ===========  =========  =========  =======
+
+Over 30 seeds that version gives a sigma of 2.1 mV on VBM, 3.2 % on IF1's
+current, 2.5 to 3.2 % on IF2's and 0.26 dB on the gain. The reference mirror,
+the sinks, the constant-gm cell, the summing mirror and every trim leg are
+unit instances (at least four, mirrors at L 1 or 2 um), the main replica has
+36 units and IF2's 32. Adding devices reshuffles the draws, so a sample number
+before and after is not the same draw.
+
+Gain over corners
+-----------------
+
+The first cut's IF chain gained 4.0 dB at slow_cold, 7.2 dB at tt and
+9.6 dB at fast_cold (testgain, I path). A quick AC figure of the I path from
+the IF node to the load at 2 GHz (commit e374a44, schematic) reproduces that
+5.6 dB spread with a fixed 1.5 dB offset. By cause, at slow_cold and
+fast_cold:
+
+- Bias current, -3.97 and +1.72 dB (-1.54 dB at slow_hot). The supply moved
+  it through the generator by about -1.4 and +1.3 dB (see the sinks above),
+  and the replica's drain voltage by a few per cent more.
+- gm at a fixed current, +0.72 and +1.20 dB (-0.66 dB at slow_hot).
+- Tank tuning at the MIM corners, -0.25 dB at wcs and +0.10 dB at bcs.
+- Resistor corners, +0.36 and -0.43 dB from IF1's de-Q resistor at a fixed
+  current, which the constant-gm share cancelled to 0.07 dB.
+- Supply at a fixed current, 0.1 dB.
+
+With the generator's sinks cascoded, the replica at IF1's drain voltage and
+the IF2 loop, testgain's in-circuit I-path gain is 8.30, 8.14, 7.54 and
+8.54 dB at slow_cold, tt, slow_hot and fast_cold (commit f59179a, schematic),
+a spread of 1.0 dB. IF1's load stayed as it was, because with a current-led
+bias the resistor corner moves the gain by only 0.03 dB.
+
 Open findings
 -------------
-
-Gain over mismatch
-   The rf bench's mismatch samples (``signoff run`` at commit 6a0d906) give
-   conversion gains from 1.2 dB below to 2.7 dB above nominal at every
-   corner, for example 7.70 to 12.14 dB at slow_cold against 8.92 dB
-   nominal. The cg row is judged at nominal, but a spread this size points
-   at the bias generator's mirrors (the main replica feeds 12.5 and 17 times
-   its width), which the corner work must look at first.
 
 Thin margins
    Image rejection's least sample is 20.6 dB at slow_cold, and the IF1

@@ -23,11 +23,12 @@ XCISO ISO VSS cap_cmim w=8.04u l=8.04u
 XCMIN IN CPL cap_cmim w=13.36u l=13.36u
 XCMOUT THRU ISO cap_cmim w=5.83u l=5.83u
 
-* isolated port, 31 ohm
+* isolated port, about 25 ohm
 * The low termination keeps the image-band I/Q ratio flat from 20 to 26 GHz and
 * over the MIM corners. The other values assume it: 50 ohm here costs about
-* 9 dB of image rejection.
-XRISO ISO VSS VSS rppd w=20u l=2.14u
+* 9 dB of image rejection. It was 31 ohm on the schematic and came down with
+* the drawn core's wiring, for the 20 GHz image.
+XRISO ISO VSS VSS rppd w=20u l=1.6u
 
 * DC return for THRU through L1, 20 kohm
 XRDC IN VSS VSS rhigh w=0.5u l=6.08u

@@ -2,7 +2,8 @@
 .subckt rx_if1 INP INN OUTP OUTN TRAP TRAPR VBM VBA1 VBA2 VBA3 VBC VDD VSS
 
 * main devices
-* 125 um in 1 um fingers carries 1.0 mA at VBM (10 uA/um in the bias replica)
+* 125 um in 1 um fingers carries 1.08 mA at VBM, the density of the bias
+* replica, which sits at this stage's drain voltage under its own cascode
 * Five units of 25 fingers a side, interleaved in the layout. The kit draws
 * one length and threshold shift per instance, so units average like drawn fingers.
 * 1.9 pF couples the input with little loss against the 0.2 pF gate, 20 kohm feeds VBM
@@ -57,7 +58,7 @@ XMCN OUTN VBC sn VSS sg13_lv_nmos w=200u l=0.13u ng=200
 XCBC VBC VSS cap_cmim w=52u l=52u
 
 * tank
-* The 9.9 nH coils sit outside the core, in rx_ifload, between VDD and the outputs.
+* The 8.6 nH coils sit outside the core, in rx_ifload, between VDD and the outputs.
 * 380 ohm de-Q brings the side to about 275 ohm, a loaded Q near 2.2, for gain
 * at the slow corners. It costs passband flatness, which IF2's low peak only
 * partly offsets.

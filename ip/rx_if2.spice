@@ -3,8 +3,8 @@
 
 * main devices
 * 1.9 pF couples the input with little loss against the gate, 20 kohm feeds VBM2
-* 172 um in 1 um fingers carries 2.5 mA at VBM2; at VDS = 1.2 V it runs at
-* 14 uA/um, above the replica's 10 uA/um, because of DIBL
+* 172 um in 1 um fingers carries 2.45 mA at VBM2. Its replica sits in a loop
+* with its drain one PMOS diode below VDD, so it tracks this stage's DIBL.
 * Four units of 43 fingers a side, interleaved in the layout
 XCMP INP gmp cap_cmim w=36u l=36u
 XRMP VBM2 gmp VSS rppd w=0.5u l=39.1u
@@ -46,9 +46,10 @@ XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
 XMA3N OUTP ga3n VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
 
 * tank capacitors
-* With the 6.5 nH chokes of rx_ifload and the drawn core's 0.17 pF of wiring on
-* each output, 0.6 pF puts the load's peak near 2 GHz with a loaded Q of 1.4
-* against the 100 ohm hybrid port.
-XCTP OUTP VSS cap_cmim w=20u l=20u
-XCTN OUTN VSS cap_cmim w=20u l=20u
+* With the 6.5 nH chokes of rx_ifload and the drawn core's 0.16 pF of wiring on
+* each output, 0.54 pF puts the load's peak near 2 GHz with a loaded Q of 1.4
+* against the 100 ohm hybrid port. Tuned with IF1 for the flattest chain
+* from 1.85 to 2.15 GHz.
+XCTP OUTP VSS cap_cmim w=19u l=19u
+XCTN OUTN VSS cap_cmim w=19u l=19u
 .ends rx_if2

@@ -17,12 +17,12 @@ XRBP VB GP VSS rppd w=0.5u l=9.57u
 XRBN VB GN VSS rppd w=0.5u l=9.57u
 XCVB VB VSS cap_cmim w=25u l=25u
 
-* IF hold, 0.11 pF
+* IF hold, 0.15 pF
 * A larger hold cap pulls the 2-path band below the 2 GHz IF. The drawn core
-* adds about 90 fF of wiring here, so 0.11 pF keeps the node's total near the
+* adds about 53 fF of wiring here, so 0.15 pF keeps the node's total near the
 * 0.2 pF of the schematic design, where the coupler was fitted.
-XCHP IFP VSS cap_cmim w=8.5u l=8.5u
-XCHN IFN VSS cap_cmim w=8.5u l=8.5u
+XCHP IFP VSS cap_cmim w=10u l=10u
+XCHN IFN VSS cap_cmim w=10u l=10u
 
 * DC level with the mixer off, 20 kohm
 XRDP IFP VSS VSS rhigh w=0.5u l=6.08u

@@ -187,17 +187,9 @@ def test_post_names_where_the_least_mu_sits(tmp_path):
     assert float(figures["mu_min_s21_db"]) == pytest.approx(20 * np.log10(0.8), abs=0.01)
 
 
-def test_post_refuses_a_sweep_that_stops_at_60_ghz(tmp_path):
-    frequency = np.geomspace(1e8, 6.4e10, 5)
-    path = tmp_path / "old.dat"
-    write_sparameters(path, frequency, np.array([straight_lines(0.5, 0.5)] * 5))
-    result = run_post(path)
-    assert result.returncode != 0
-    assert "mu_min" not in result.stdout
-
-
-def test_post_refuses_a_short_sweep(tmp_path):
-    frequency = np.geomspace(1e8, 3e10, 5)
+@pytest.mark.parametrize("top_hz", [6.4e10, 3e10])
+def test_post_refuses_a_sweep_that_stops_short(tmp_path, top_hz):
+    frequency = np.geomspace(1e8, top_hz, 5)
     path = tmp_path / "short.dat"
     write_sparameters(path, frequency, np.array([straight_lines(0.5, 0.5)] * 5))
     result = run_post(path)
