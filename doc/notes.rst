@@ -266,6 +266,15 @@ Tolerance of the single-tone runs
    trapezoidal rule at reltol 1e-3 gave 0.2 dB less in 70 s. The single-tone
    benches (rf, main, testgain, power) use gear at reltol 1e-3.
 
+Run time with the extracted core
+   In the CI run on commit 3f544c3 (8 cores, one thread a deck), the tt run
+   of each bench on the extracted core took, from deck to log: rf 499 s,
+   if_iip3 580 s, mgtr 566 s, testgain 175 s, power 73 s, main 66 s,
+   modes 48 s, startup 36 s, noise 7 s and stability 2 s. festoon_rx's
+   spec check took 2074 s of wall time and its mgtr fault 572 s. The core's
+   own core_balance bench runs on Magic's netlist, one device a finger, at
+   about 4.5 min a corner. CI_TIMES
+
 Conversion gain at slow_cold
 ----------------------------
 
@@ -334,6 +343,95 @@ Wiring capacitance
    where the rest goes: the IF nodes 1.1 dB, the IF gates' couplings to
    each other 1.0 dB and to VSS 0.7 dB, the RF and LO nets 0.6 dB, the IF
    gates' couplings to the stage outputs 0.2 dB.
+
+P and N twins in the layout
+   The first drawn core gave a P/N share of 0.0086 at the IF outputs
+   (core_balance at tt), against 0.0005 on the schematic, because P and N
+   nets saw different neighbours (IF1's auxiliary gates differed by up to
+   12.6 fF, and OIN coupled 4.7 fF more into IF2's gate than OIP). Each block
+   is now drawn as its left half and placed twice, mirrored about the block's
+   centre, with one crossover of the drain and gate pairs on the centre line.
+   The share fell to 0.0015, and with the compact floorplan below to 0.0011.
+
+Compact floorplan
+   Step by step (each step DRC clean and LVS matched, figures per net of the
+   I path in fF): the pair lanes spaced and the gate straps 2 um apart
+   brought IIP from 111.5 to 73.9 and the gate-to-gate couplings from 14 to
+   19 fF to 4 to 6 fF; IF1's input MIMs joined on TopMetal1 at the block's
+   centre and the 4 pF VB_CAS MIM lifted to an upper tier brought IIP to
+   54.9; narrower RF and LO straps and the mixer's VB MIM on the upper tier
+   brought GIP to 16.3 and RFI to 19.7; the IF1 drain risers beside the
+   crossing brought sp to 201.5. The final core (1033.6 x 159.9 um) carries
+   52.7 on IIP, 16.3 on GIP, 16.6 on RFI, 65.6 and 72.1 on IF1's and IF2's
+   gates, 162 on M1IP and OIP. Most of what is left on the gates is to VSS:
+   the Metal2 gate strap's edge along the row, the poly ends over field and
+   the bottom plate of the 36 um coupling MIM.
+
+Retune for the drawn core
+   With the compact core and the bias generator's unit version, the main
+   bench gave 11.52, 11.94 and 11.81 dB at tt, slow_cold and fast_cold
+   (``signoff sim signoff/festoon_rx.toml main testgain --corner
+   tt,slow_cold,fast_cold`` on commit 669d115, extracted). An AC sweep of
+   the test-mode chain at tt put IF1's tank above 2 GHz. IF1's coils went to
+   8.6 nH and IF2's tank MIMs to 0.54 pF, which gave 8.25 dB at 2 GHz with
+   the products at 1.85 and 2.15 GHz 0.9 and 0.6 dB down, the flattest of
+   twelve pairs tried. The hold MIMs went to 0.15 pF, which with 53 fF of
+   wiring keeps the IF node near the 0.2 pF where the coupler was fitted.
+
+Coupler termination after the layout
+   On the extracted core the least nominal image rejection fell to 23.45 dB
+   (slow_hot, 24 GHz, rf bench on all four corners with ``--samples 0``).
+   Scratch copies of that deck at 24 GHz with the isolation termination's
+   rppd at l = 1.0, 1.3, 1.6, 2.14, 2.8 and 3.6 um gave 20.96, 24.63,
+   26.77, 23.45, 19.28 and 16.37 dB at slow_hot (23.39, 29.53, 35.11, 25.31,
+   20.03 and 16.87 dB at tt). At l = 1.6 um (about 25 ohm) the rf bench at
+   every corner gave a least nominal image rejection of 24.29 dB (slow_hot,
+   30 GHz), with cg and S11 unchanged within 0.05 dB.
+
+Planted faults
+   The layout fault was chosen from candidates on the balanced layout, each
+   run with DRC, LVS and core_balance at tt: the Q half translated instead
+   of mirrored breaks the shared lanes at the centre line and fails LVS and
+   DRC, so it never reaches the row; the pair-length step dropped gave
+   0.0050; the drain crossovers left out 0.0014; IF2 written AABB 0.0014;
+   IF2's output lanes swapped 0.0015. The shield between IF2's output lanes
+   and its gate lanes left out gave 0.032, and after the compact floorplan
+   the same slip needs the empty tracks beside that shield gone too, which
+   gives 0.0125 against the row's 0.01. That patch is the layout fault. The
+   circuit fault for a short bench drives the auxiliary pull-downs from
+   AUX_ON itself. ``signoff sim signoff/festoon_rx.toml mgtr --corner tt`` on
+   a patched copy of the tree just before commit 3f544c3 (the same
+   rx_bias, an earlier tuning of the IF tanks) gave an MGTR improvement of
+   -7.5 dB against the row's 6 dB.
+
+Crossed corners
+---------------
+
+Beside the four locked corners, the blocks' short benches were run by hand
+through signoff/dev_crossings.toml (``signoff sim signoff/dev_crossings.toml
+main testgain startup modes stability power --corner C`` on the tree of
+commit 3f544c3, extracted core). ff_low_hot is ff at 1.08 V and 85 C,
+ss_high_cold ss at 1.32 V and -20 C, and the passives are crossed against the
+transistors at the cold corners' supply (ss MOS with bcs resistors and
+capacitors at 1.08 V, ff MOS with wcs at 1.32 V).
+
+===============  =======  ========  ======  =======  =========  ========  ========
+corner           main cg  delta     cnode   power    settle     mon err   mu min
+===============  =======  ========  ======  =======  =========  ========  ========
+ff_low_hot       11.39    0.76 dB   520 fF  19.0 mW  0.57 us    0.10 mV   1.0014
+ss_high_cold     12.81    0.53 dB   560 fF  17.7 mW  0.90 us    0.19 mV   1.0013
+ss_bcs_passives  12.61    0.62 dB   519 fF  15.6 mW  0.63 us    1.11 mV   1.0014
+ff_wcs_passives  12.18    0.55 dB   567 fF  18.0 mW  0.86 us    0.09 mV   1.0014
+===============  =======  ========  ======  =======  =========  ========  ========
+
+Every block works at each crossing and every row that these benches carry is
+met there (the mode walks had no errors in 16 steps, and each least mu sits
+at 298.5 GHz with |S21| under -63 dB). Nothing needed mending, so no crossing
+is kept as a row. The IF node's capacitance is over its 0.5 pF budget at
+every crossing, as at the locked corners, while the test-mode gain stays
+within 0.76 dB of the in-circuit gain. The same benches on the first cut
+(main and startup at each crossing, before any of this work) had shown no
+failure either.
 
 Gain over mismatch
 ------------------
@@ -405,8 +503,27 @@ bias the resistor corner moves the gain by only 0.03 dB.
 Open findings
 -------------
 
+IF node capacitance
+   testgain prints each path's IF node capacitance at 2 GHz from an AC
+   admittance. It was 502 fF at tt and 517 fF at slow_cold on the schematic
+   (``signoff sim signoff/festoon_rx.toml testgain`` on the tree committed as
+   21a10c4, before the core was drawn) and is 533 to 553 fF with the
+   extracted core (CI run on commit 3f544c3), over the 0.5 pF budget. The
+   test-mode gain, which the budget protects, stays within 0.85 dB of the
+   in-circuit gain. The hold MIMs could give back about 40 fF at a cost in
+   image rejection, because the coupler was fitted to the node's present
+   total. It stays on the pending list.
+
+IF passband
+   if_iip3's flatness is 0.95 dB at tt and 1.36 to 1.44 dB at the other
+   corners (same CI run), so the referred IIP3 is the lower figure there.
+   The rule of 0.5 dB is replaced by the referred figure.
+
 Thin margins
-   Image rejection's least sample is 20.6 dB at slow_cold, and the IF1
-   stability bench's least mu is 1.007 (at the top of the band, about
-   60 GHz). The coupler's image share at the 20 GHz image is 0.036 against
-   a budget of 0.03.
+   In the same CI run the least image rejection is 23.66 dB (slow_hot,
+   sample 2), the least mu 1.0013 at 298.5 GHz, where |S21| is under
+   -63 dB and the stage is nearly lossless, and the IF-chain IIP3 at
+   slow_cold -3.49 dBm. The layout fault lifts core_balance's share to
+   between 0.0102 and 0.0118 at slow_hot, slow_cold and fast_cold, just over
+   the row's 0.01, so a retune of the IF2 outputs can hide it, and the fault
+   must be checked again after any change there.

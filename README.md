@@ -22,26 +22,30 @@ RF_IN -- coupler -+                                                          +--
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/festoon_rx.toml`
-at commit 6a0d906, on the schematic (no layout is drawn or extracted yet).
-Each is the worst over the corners the row names (tt, slow_hot, slow_cold,
-fast_cold), and image rejection is the worst of five mismatch samples at each
-corner.
+Every figure below comes from one run, `bash .ci/run` in a clean clone of
+commit 3f544c3, whose `signoff run` judged both configurations. The core
+(mixers and IF stages) is the extracted layout in every bench, with the IF
+coils, coupler, LO network, hybrid, bias generator, test path and controller
+as schematics, which is how they stay in the chip. Each figure is the worst
+over the corners the row names (tt, slow_hot, slow_cold, fast_cold), and the
+rows with mismatch take the worst of five samples at each corner.
 
 | figure | specification | result | where | view |
 |---|---|---|---|---|
-| conversion gain, 24 to 30 GHz | at least 8 dB | 8.92 dB (12.10 at tt) | slow_cold, 30 GHz | schematic |
-| image rejection, 24 to 30 GHz | at least 20 dB | 20.6 dB | slow_cold, sample 4 | schematic, mismatch |
-| IF-chain IIP3, test mode | at least -6 dBm | -2.8 dBm (+3.6 at tt) | fast_cold | schematic |
-| MGTR improvement in IF-chain IIP3 | at least 6 dB | 7.4 dB | tt | schematic |
-| test-mode gain against in-circuit IF gain | within 1.5 dB | 0.63 dB | slow_hot | schematic |
+| conversion gain, 24 to 30 GHz | at least 8 dB | 10.98 dB (11.79 at tt) | slow_hot, 30 GHz | extracted core |
+| conversion gain, every mismatch sample | at least 8 dB (own row) | 10.63 dB | slow_hot, sample 2 | extracted core, mismatch |
+| image rejection, 24 to 30 GHz | at least 20 dB | 23.66 dB | slow_hot, sample 2 | extracted core, mismatch |
+| IF-chain IIP3, test mode | at least -6 dBm | -3.49 dBm (+3.98 at tt) | slow_cold | extracted core |
+| MGTR improvement in IF-chain IIP3 | at least 6 dB | 7.53 dB | tt | extracted core |
+| test-mode gain against in-circuit IF gain | within 1.5 dB | 0.85 dB | slow_hot | extracted core |
 | receiver in-band IIP3 | at least -3 dBm | not measured, model not built | | model |
-| DC power | at most 20 mW | 17.5 mW | tt | schematic |
-| S11 with the LO on (stretch) | at most -10 dB | -12.1 dB | slow_cold, 30 GHz | schematic |
-| DSB noise figure, estimate (stretch) | at most 15 dB | 10.8 dB | slow_cold | schematic, estimate |
-| whole IP from its pins, 27 GHz | at least 8 dB | 9.4 dB (12.4 at tt) | slow_cold | schematic |
-| IF1 stability, least mu from 0.1 to 60 GHz | at least 1 | 1.007 | slow_cold | schematic |
-| bias start-up, settle after the supply ramp | at most 10 us | 0 us | every corner | schematic |
+| DC power | at most 20 mW | 18.26 mW | tt | extracted core |
+| S11 with the LO on (stretch) | at most -10 dB | -15.0 dB | slow_cold | extracted core |
+| DSB noise figure, estimate (stretch) | at most 15 dB | 10.3 dB | slow_hot | extracted core, estimate |
+| whole IP from its pins, 27 GHz | at least 8 dB | 11.35 dB (12.05 at tt) | slow_hot | extracted core |
+| IF1 stability, least mu from 0.1 to 316 GHz | at least 1 | 1.0013 at 298.5 GHz | slow_hot | extracted core |
+| bias start-up, settle after the supply ramp (100 ns and 10 us) | at most 10 us | 0.88 us | slow_cold | schematic |
+| core balance, worst I/Q or P/N share (own row of the core) | at most 0.01 | 0.00082 | slow_cold | extracted core, one device a finger |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is the `.noise` figure of the IF chain in test mode, where the
@@ -51,8 +55,9 @@ and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
 coupler's loss from an AC run into 50 ohm.
 
 What is not built yet (the receiver model, the controller's benches and
-flow, the drawn core and the planted faults) is listed in signoff/pending
-with the one figure still outside its design rule, the IF passband flatness.
+flow, two of the four planted faults and the datasheet) is listed in
+signoff/pending, with the one design figure still outside its budget, the IF
+node's capacitance (533 to 553 fF against 0.5 pF).
 
 ## Design notes
 
@@ -68,6 +73,19 @@ with the one figure still outside its design rule, the IF passband flatness.
   conducts at the LO peaks.
 - The LO input is matched to about -1 dB only, because the LO network is a
   high-impedance tank that gives the switch gates about 0.67 V of swing.
+- The core (both mixers and both IF stages) is drawn by layout/rx_core.py.
+  One receive path is drawn once and placed twice, mirrored about the centre
+  line, and each block inside it is drawn as a half placed twice, so I and Q,
+  and P and N, are exact twins. The IF coils sit outside the core in
+  rx_ifload and attach at its pins.
+- Magic extracts the core with one transistor a finger. The receiver's
+  benches simulate that netlist with the fingers merged back into the
+  schematic's unit instances (flow/merge_fingers.py), which keeps every
+  extracted capacitor and runs about seven times faster. The core's own
+  configuration, signoff/rx_core.toml, judges Magic's netlist as it is.
+- The IF2 main devices have their own bias line, VBM2, from a loop on a
+  replica whose drain sits near VDD, so IF2's current tracks its drain
+  voltage. The bias generator's mirrors and replicas are unit instances.
 
 doc/notes.rst keeps each design failure with its cause and fix, and
 doc/design_review.rst the findings of the plan's review with the test or run
@@ -77,7 +95,8 @@ that covers each.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the controller and writes its SPICE netlist under build/ |
+| `make` | synthesises the controller and writes its SPICE netlist, draws the core (build/rx_core.gds) and extracts it, all under build/ |
+| `make plot` | draws doc/rx_core.png from the built GDS |
 | `make sim` | runs the main bench (whole IP from its pins, 27 GHz) at typical |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
 
@@ -93,6 +112,8 @@ signoff/pending, which CI prints.
 | `signoff` | the sign-off command, which runs the benches at every corner and judges each figure against the specification's table |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys (with read_slang) | synthesis of the controller to sg13g2 cells |
+| KLayout with its Python module | drawing the core from the kit's PCells, DRC |
+| Magic and netgen | extraction and LVS of the core, through `signoff` |
 | Python 3 with NumPy, and pytest | measurements and their tests |
 | IHP SG13G2 PDK in `$PDK_ROOT` | devices, models and standard cells |
 
@@ -103,7 +124,8 @@ signoff/pending, which CI prints.
 | ip/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | ngspice decks and their post scripts |
 | festoon/ | measurements (phasors, gain, image rejection, IIP3, settling, mu) |
-| rtl/, flow/ | the controller and its synthesis |
-| signoff/ | the configuration, the locked limits and the pending list |
+| rtl/, flow/ | the controller and its synthesis, and the finger merge of the extracted core |
+| layout/ | the core's layout script and its picture |
+| signoff/ | the receiver's configuration, the core's own configuration, the locked limits, the pending list, and dev_crossings.toml (crossed corners, run by hand) |
 | doc/ | design review table and design notes |
-| tests/ | measurement tests and their cases |
+| tests/ | measurement tests, their cases and the planted fault patches |
