@@ -140,8 +140,9 @@ list (signoff/pending) until it lands.
      - The IF chain's gain spreads 5.6 dB over the corners, leaving slow_cold
        0.9 dB over the cg limit before layout.
      - Serious
-     - IF2 biased by its own loop, IF1's load raised, tanks retuned for the
-       drawn core's wiring.
+     - Bias generator's sinks cascoded, the main replica at IF1's drain
+       voltage, IF2 biased by its own loop, tanks retuned for the drawn
+       core's wiring. IF1's load stayed as it was.
      - rf cg_db and testgain's if_gain figures at every corner, and the
        breakdown in the design notes.
    * - F3
@@ -149,7 +150,7 @@ list (signoff/pending) until it lands.
        over its budget.
      - Serious
      - Coupler refitted against a two-sideband model of the mixers, within the
-       S11 stretch row.
+       S11 stretch row, and its termination retuned on the extracted core.
      - rf irr_db at every sample and corner.
    * - F4
      - The start-up figure reads 0 us, because the 10 us ramp outlasts the

@@ -273,7 +273,14 @@ Run time with the extracted core
    modes 48 s, startup 36 s, noise 7 s and stability 2 s. festoon_rx's
    spec check took 2074 s of wall time and its mgtr fault 572 s. The core's
    own core_balance bench runs on Magic's netlist, one device a finger, at
-   about 4.5 min a corner. CI_TIMES
+   about 4.5 min a corner, and with the layout fault applied its tt run took
+   26 min (about 0.3 s a time step against 0.05 s without it), which is most
+   of the fault check's 1570 s. ``bash .ci/run`` in a clean clone of commit
+   3f544c3 with an empty HOME exited 0 in 4598 s of wall time (147 tests
+   passed, festoon_rx SIGNOFF OPEN with every failure on the pending list,
+   rx_core SIGNOFF PASS). That is 1.6 min over the 75 min budget, and the
+   crossed-corner runs by hand shared the machine for its first minutes.
+   The faulted core run is the first thing to shorten.
 
 Conversion gain at slow_cold
 ----------------------------
