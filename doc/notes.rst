@@ -534,3 +534,14 @@ Thin margins
    between 0.0102 and 0.0118 at slow_hot, slow_cold and fast_cold, just over
    the row's 0.01, so a retune of the IF2 outputs can hide it, and the fault
    must be checked again after any change there.
+
+Waveforms read
+   From the CI run on commit 3f544c3: the startup bench's 100 ns ramp at
+   slow_cold (VBM overshoots to 1.08 V between 0.1 and 0.2 us while VB_CAS
+   charges, as noted above, and every bias holds its final value from about
+   1 us to the run's end at 40 us), and core_balance's four IF outputs at tt
+   (each side 22 mV peak to peak in the last ns, I and Q identical, the
+   common-mode level 1.183 V on all four). The per-sample operating points
+   are in the table above. The if_iip3 two-tone spectra were read only as the
+   printed slopes and figures in this change, not as spectra.
+

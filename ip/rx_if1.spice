@@ -59,8 +59,8 @@ XCBC VBC VSS cap_cmim w=52u l=52u
 
 * tank
 * The 8.6 nH coils sit outside the core, in rx_ifload, between VDD and the outputs.
-* 380 ohm de-Q brings the side to about 275 ohm, a loaded Q near 2.2, for gain
-* at the slow corners. It costs passband flatness, which IF2's low peak only
+* 380 ohm de-Q brings the side to about 290 ohm with the 8.6 nH coil's own loss,
+* a loaded Q near 2.7, for gain at the slow corners. It costs passband flatness, which IF2's low peak only
 * partly offsets.
 XRQP VDD OUTP VSS rppd w=2u l=2.65u
 XRQN VDD OUTN VSS rppd w=2u l=2.65u
