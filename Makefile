@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff clean logic flow
 
 all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice
 
@@ -12,6 +12,13 @@ include layout/layout.mk
 
 sim: all
 	signoff sim signoff/festoon_rx.toml main --corner tt
+
+# controller benches by hand, in build/logic and build/flow
+logic:
+	tb/logic.sh
+
+flow:
+	$(PYTHON) flow/ctrl_flow.py
 
 test: pytest signoff
 
