@@ -5,10 +5,12 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice
+all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice \
+	build/model/rx_mixer_va.osdi build/model/rx_ifamp_va.osdi
 
 include flow/ctrl.mk
 include layout/layout.mk
+include model/model.mk
 
 sim: all
 	signoff sim signoff/festoon_rx.toml main --corner tt

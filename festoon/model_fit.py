@@ -1,0 +1,147 @@
+"""Fits of the receiver model's parameters from block-bench phasors."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from festoon import MeasurementError
+from festoon.iip3 import im3_slope
+
+FIT_HZ = (24e9, 27e9, 30e9)
+IF_HZ = 2e9
+LOWPASS_HZ = 10e9
+CUBIC_SLOPE = 3.0
+SLOPE_TOLERANCE = 0.4
+LEVEL_KEYS = ("p_in_dbm", "x1", "x2", "im3_low", "im3_high")
+
+
+def _finite(value, what):
+    try:
+        value = complex(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{what} is not a number ({value!r})") from error
+    if not (np.isfinite(value.real) and np.isfinite(value.imag)):
+        raise MeasurementError(f"{what} is not finite ({value})")
+    return value
+
+
+def _phasor(value, what):
+    value = _finite(value, what)
+    if value == 0:
+        raise MeasurementError(f"{what} has no usable amplitude")
+    return value
+
+
+def linear_ratio(outputs, inputs):
+    """Complex mean of output over input phasors, tone by tone."""
+    outputs, inputs = list(outputs), list(inputs)
+    if not outputs or len(outputs) != len(inputs):
+        raise MeasurementError(
+            f"{len(outputs)} output and {len(inputs)} input phasors do not pair up")
+    ratios = [_phasor(out, "output phasor") / _phasor(into, "input phasor")
+              for out, into in zip(outputs, inputs)]
+    return complex(np.mean(ratios))
+
+
+def intercept_amplitude(a3):
+    """Peak input amplitude a tone at which the cubic's IM3 meets the fundamental."""
+    return float(np.sqrt(4.0 / (3.0 * abs(_phasor(a3, "a3")))))
+
+
+def cubic_a3(x1, x2, im3_low, im3_high):
+    """a3 of y = x + a3 x^3 from both IM3 products, all phasors at its input.
+
+    Returns the a3 of larger magnitude (the lower IIP3) and its intercept
+    amplitude in volts peak.
+    """
+    x1, x2 = _phasor(x1, "tone f1"), _phasor(x2, "tone f2")
+    low = 4.0 / 3.0 * _phasor(im3_low, "IM3 at 2 f1 - f2") / (x1 ** 2 * np.conj(x2))
+    high = 4.0 / 3.0 * _phasor(im3_high, "IM3 at 2 f2 - f1") / (x2 ** 2 * np.conj(x1))
+    a3 = complex(low if abs(low) >= abs(high) else high)
+    return a3, intercept_amplitude(a3)
+
+
+@dataclass
+class CubicFit:
+    a3: complex
+    amplitude: float
+    p_in_dbm: float
+    slope_low: float
+    slope_high: float
+
+
+def _level(record, what):
+    if not isinstance(record, dict):
+        raise MeasurementError(f"{what} is not a record")
+    missing = [key for key in LEVEL_KEYS if key not in record]
+    if missing:
+        raise MeasurementError(f"{what} lacks {missing}")
+    p_in = record["p_in_dbm"]
+    if not isinstance(p_in, (int, float)) or not np.isfinite(p_in):
+        raise MeasurementError(f"{what} has level {p_in!r}")
+    return record
+
+
+def checked_slope(p_low_dbm, im3_at_low, p_high_dbm, im3_at_high, what):
+    """IM3 slope between two levels, refused unless it is cubic."""
+    slope = im3_slope(p_low_dbm, im3_at_low, p_high_dbm, im3_at_high)
+    if abs(slope - CUBIC_SLOPE) > SLOPE_TOLERANCE:
+        raise MeasurementError(
+            f"{what} rises {slope:.2f} dB/dB between {p_low_dbm:g} and {p_high_dbm:g} dBm, "
+            f"not {CUBIC_SLOPE:g} +- {SLOPE_TOLERANCE:g}, so it is not a cubic product")
+    return slope
+
+
+def two_level_a3(low, high):
+    """a3 from two levels a tone, the one of lower IIP3, once both products are cubic.
+
+    Each level is a record of p_in_dbm (per tone), x1, x2 (the tones at the
+    nonlinearity's input) and im3_low, im3_high (the products referred to
+    that input).
+    """
+    low, high = _level(low, "low level"), _level(high, "high level")
+    slope_low = checked_slope(low["p_in_dbm"], low["im3_low"], high["p_in_dbm"], high["im3_low"],
+                              "IM3 at 2 f1 - f2")
+    slope_high = checked_slope(low["p_in_dbm"], low["im3_high"], high["p_in_dbm"],
+                               high["im3_high"], "IM3 at 2 f2 - f1")
+    fits = []
+    for record in (low, high):
+        a3, amplitude = cubic_a3(record["x1"], record["x2"], record["im3_low"], record["im3_high"])
+        fits.append(CubicFit(a3, amplitude, float(record["p_in_dbm"]), slope_low, slope_high))
+    return min(fits, key=lambda fit: fit.amplitude)
+
+
+def lowpass(f_if=IF_HZ, f_lp=LOWPASS_HZ):
+    """The model mixer's two first-order sections at f_if."""
+    return 1.0 / (1.0 + 1j * f_if / f_lp) ** 2
+
+
+def mixer_gain_phase(ratio, f_if=IF_HZ, f_lp=LOWPASS_HZ):
+    """Model gain and LO phase in degrees from r = V_if / V_port.
+
+    The model gives V_if = V_port exp(-j phase) gain H_lp(f_if).
+    """
+    scaled = _phasor(ratio, "mixer ratio") / lowpass(f_if, f_lp)
+    return float(abs(scaled)), float(-np.degrees(np.angle(scaled)))
+
+
+def amplifier_setting(measured, model):
+    """gm and theta (radians) so that a model of transfer T at gm = 1 gives H."""
+    scaled = _phasor(measured, "measured IF gain") / _phasor(model, "model transfer")
+    return float(abs(scaled)), float(np.angle(scaled))
+
+
+def interpolate(frequency, table):
+    """Linear interpolation of a fitted value (complex allowed) between fit frequencies."""
+    if len(table) < 2:
+        raise MeasurementError("interpolation needs at least two fit frequencies")
+    points = sorted(table)
+    values = [_finite(table[point], f"fitted value at {point:.6g} Hz") for point in points]
+    if not points[0] - 1.0 <= frequency <= points[-1] + 1.0:
+        raise MeasurementError(
+            f"{frequency:.6g} Hz lies outside the fit frequencies "
+            f"{points[0]:.6g} to {points[-1]:.6g} Hz")
+    frequency = min(max(frequency, points[0]), points[-1])
+    real = np.interp(frequency, points, [value.real for value in values])
+    imag = np.interp(frequency, points, [value.imag for value in values])
+    return complex(real, imag)
