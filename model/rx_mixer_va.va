@@ -10,7 +10,7 @@ module rx_mixer_va(rf, ifp, ifn, gnd);
 
     // RF port impedance
     (*type="instance"*) parameter real r_port = 35.0 from (0:inf);
-    (*type="instance"*) parameter real c_port = 133e-15 from (0:inf);
+    (*type="instance"*) parameter real c_port = 118e-15 from (0:inf);
 
     // LO and conversion
     (*type="instance"*) parameter real flo = 25e9 from (0:inf);
