@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff datasheet clean
 
 all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice
 
@@ -24,6 +24,14 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet curves and results table from a sign-off run's records
+RUN ?= build/signoff/festoon_rx
+RUN_NAME ?=
+DATASHEET_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+
+datasheet:
+	$(DATASHEET_PYTHON) doc/datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

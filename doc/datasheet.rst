@@ -1,0 +1,251 @@
+festoon-rx datasheet
+====================
+
+festoon-rx is the receive front end of one element of a 24 to 30 GHz
+phased-array backhaul chip, on IHP SG13G2 with sg13_lv MOS at 1.2 V. It is a
+mixer-first I/Q receiver with a 2 GHz IF. A coupled-line coupler splits the RF
+input in quadrature, two single-balanced passive NMOS mixers convert it down,
+two IF stages amplify each path, and a lumped IF quadrature hybrid combines
+I and Q into a 100 ohm differential load. The hybrid adds the desired sideband
+and cancels the image.
+
+No amplifier sits ahead of the mixers, so in-band linearity is set by the
+switches and the IF chain. The IF stages use multi-gated transistor (MGTR)
+gm3 cancellation: each main device has three auxiliary devices of different
+sizes on lower gate biases, and their gm3 flattens the stage's own. The LO is
+low-side. For a desired tone at f_RF the LO runs at f_RF - 2 GHz (22 to
+28 GHz) and the image lies at f_RF - 4 GHz (20 to 26 GHz).
+
+Block diagram
+-------------
+
+::
+
+                     +-- I mixer -- IF1 (tuned cascode MGTR) -- IF2 (MGTR gm) --+
+   RF_IN -- coupler -+                                                          +-- IF hybrid -- IF_P/IF_N
+                     +-- Q mixer -- IF1 (tuned cascode MGTR) -- IF2 (MGTR gm) --+
+                            ^ LO_P/LO_N through the LO network and gate-bias tees
+      TEST_P/TEST_N -- injection switches into the I or Q IF node
+      IREF -- bias generator (main, aux 1 to 3, cascode, mixer I/Q) -- monitor mux -- MON
+      RST_N TEST_EN PATH_SEL AUX_EN MON_SEL -- controller (kit standard cells)
+
+The core (both mixers and the IF1 and IF2 stages of I and Q) is drawn, with
+Q mirrored from I about the centre line. The coupler, the IF hybrid and every
+inductor are lumped models with a stated Q, standing in for EM structures
+that sit beside the core. The LO network, the bias generator, the test path
+and the controller are schematics. The picture below is the drawn core, as
+`make plot` renders it from the GDS.
+
+.. image:: rx_core.png
+   :width: 100%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Direction
+     - Function
+   * - RF_IN
+     - in
+     - 24 to 30 GHz from a 50 ohm source
+   * - LO_P, LO_N
+     - in
+     - differential sine, 2 dBm each side into 50 ohm, 22 to 28 GHz
+   * - IF_P, IF_N
+     - out
+     - 2 GHz into a 100 ohm differential load, no DC
+   * - TEST_P, TEST_N
+     - in
+     - tester tone from a 100 ohm differential source at 0 V common mode
+   * - MON
+     - out
+     - the bias line that MON_SEL selects, into 1 Mohm and 10 pF
+   * - IREF
+     - in
+     - 50 uA reference current, constant over temperature
+   * - RST_N
+     - in
+     - low forces normal mode with the test switches and the monitor open and
+       the auxiliaries on
+   * - TEST_EN
+     - in
+     - test mode
+   * - PATH_SEL1, PATH_SEL0
+     - in
+     - in test mode, 00 or 11 both IF chains, 01 I only, 10 Q only
+   * - AUX_EN
+     - in
+     - 1 biases the auxiliary gates, 0 holds them at VSS
+   * - MON_SEL2 to MON_SEL0
+     - in
+     - 0 monitor open, then 1 VB_MAIN, 2 VB_AUX1, 3 VB_AUX2, 4 VB_AUX3,
+       5 VB_CAS, 6 VB_MIXI, 7 VB_MIXQ
+   * - TRIM_MAIN2 to 0, TRIM_AUX2 to 0, TRIM_MIXI2 to 0, TRIM_MIXQ2 to 0
+     - in
+     - static trims, default code 100
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+The digital pins take static CMOS levels between VSS and VDD. The controller
+is combinational and needs no clock.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - RST_N
+     - TEST_EN
+     - Mixers
+     - I test switch
+     - Q test switch
+     - Monitor
+     - Auxiliaries
+   * - 0
+     - x
+     - on
+     - open
+     - open
+     - open
+     - on
+   * - 1
+     - 0
+     - on
+     - open
+     - open
+     - MON_SEL
+     - AUX_EN
+   * - 1
+     - 1
+     - off
+     - closed unless PATH_SEL = 10
+     - closed unless PATH_SEL = 01
+     - MON_SEL
+     - AUX_EN
+
+In normal mode the receiver converts RF_IN to IF_P/IF_N. Test mode serves a
+production tester that has no mm-wave source. It turns both mixers off by
+pulling their gate-bias lines to VSS and injects the tester's tone into the
+IF node of the selected path, so the IF chain can be measured on its own.
+
+Test mode needs the LO off: the LO source stays connected at zero amplitude.
+With the LO driven, an off mixer still conducts at the LO peaks.
+
+Operating conditions
+--------------------
+
+Every figure is taken at the default trim code 100 (before trim), with
+IREF at 50 uA, the LO at 2 dBm each side and the loads of the pin table. The
+sign-off run takes each row at the corners below. The image rejection row and
+a second conversion gain row also take five fixed-seed mismatch samples at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -20 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -20 C
+
+The trims step the bias generator. TRIM_MAIN steps the main current,
+TRIM_AUX steps the three auxiliary currents together, and TRIM_MIXI and
+TRIM_MIXQ each step one mixer's gate bias. Their design steps are 6 % and
+15 % of the current and 20 mV of the bias a code. No sign-off bench walks
+the codes, so these steps are design values, not results. MON can be used to
+read each bias line against its code.
+
+Results
+-------
+
+Conversion gain is 10 log(P_out/P_avail), with P_out the IF power in the
+100 ohm load and P_avail the available power of the RF source, at -40 dBm.
+The single-tone figures are read at 24, 27 and 30 GHz. The IF-chain IIP3 is
+taken in test mode from two tones at 1.95 and 2.05 GHz, at -40 and -30 dBm a
+tone, and is the lower of the two levels' figures. The MGTR improvement is
+that IIP3 with AUX_EN at 1 less the same with AUX_EN at 0, on the I path.
+
+Each row names its view. "extracted core" means the drawn core was simulated
+from its layout (capacitance extracted), with the coils, coupler, LO network,
+hybrid, bias generator, test path and controller as schematics around it.
+"schematic" means the bench holds no core, as in the bias generator's
+start-up. "model" means the Verilog-A receiver model. Stretch rows are
+printed and gate nothing.
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. It is the ``.noise`` figure of the IF chain in test mode, with the
+tester's source resistors and the injection switch standing in for the source
+and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
+50 % duty switching mixer folds down from the odd LO harmonics, plus the
+coupler's loss from an AC run into 50 ohm.
+
+A row that the run could not measure reads "not measured", and a row under
+its limit reads "missed". The parts that are not built yet and the figures
+still outside their budgets are listed under the table from the project's
+pending list.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+Every curve below is drawn by doc/datasheet.py from the records of the run
+named under it, the same run as the results table.
+
+Conversion gain and image rejection over the band, at each corner. The lines
+are the receiver model's sweep and the points are the transistors' nominal
+runs at 24, 27 and 30 GHz.
+
+.. image:: datasheet_cg_irr.png
+
+IF-chain two-tone in test mode, I path. The points are the fundamental and
+the IM3 product at the IF load, with the auxiliaries on and off, and the
+lines of slope 1 and 3 run from the measured points to the intercept. The
+product drawn is the one that gives the lower intercept.
+
+.. image:: datasheet_two_tone.png
+
+Start-up of the bias lines after the supply ramp, for a 100 ns and a 10 us
+ramp, at each corner of the run. Time runs from the ramp's end. The start-up
+figure is the time until every bias stays within 1 % of its operating point.
+
+.. image:: datasheet_startup.png
+
+Application notes
+-----------------
+
+- The coupler was fitted with the mixers as its loads. It is unbalanced by
+  design when measured alone in 50 ohm, so it must stay with the mixers.
+- The MGTR auxiliaries can be held off with AUX_EN at 0, which costs IIP3
+  (the MGTR row and the two-tone curves). They are meant to stay on.
+- A two-tone measurement in normal mode needs a long settle after the LO
+  starts, because the bias lines and the IF coupling networks keep settling
+  for tens of nanoseconds. Read too early, their slow drift lands on the IM3
+  bins and looks like intermodulation.
