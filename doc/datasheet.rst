@@ -187,10 +187,13 @@ Results
 
 Conversion gain is 10 log(P_out/P_avail), with P_out the IF power in the
 100 ohm load and P_avail the available power of the RF source, at -40 dBm.
-The single-tone figures are read at 24, 27 and 30 GHz. The IF-chain IIP3 is
-taken in test mode from two tones at 1.95 and 2.05 GHz, at -40 and -30 dBm a
-tone, and is the lower of the two levels' figures. The MGTR improvement is
-that IIP3 with AUX_EN at 1 less the same with AUX_EN at 0, on the I path.
+The rf bench reads it at 24, 27 and 30 GHz, and the whole-IP row at 27 GHz.
+The IF-chain IIP3 is taken in test mode on each path from two tones at 1.95
+and 2.05 GHz, at -40 and -30 dBm a tone. The figure is the lowest over both
+paths, both levels and both IM3 products, where each product is also
+referred through the chain's gain at its own frequency so that a narrow IF
+passband cannot flatter it. The MGTR improvement is the I path's IIP3 with
+AUX_EN at 1 less its IIP3 with AUX_EN at 0.
 
 Each row names its view. "extracted core" means the drawn core was simulated
 from its layout (capacitance extracted), with the coils, coupler, LO network,
