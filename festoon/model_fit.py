@@ -145,3 +145,43 @@ def interpolate(frequency, table):
     real = np.interp(frequency, points, [value.real for value in values])
     imag = np.interp(frequency, points, [value.imag for value in values])
     return complex(real, imag)
+
+
+def without_single_tones(two_tone, first, second, scale):
+    """Two-tone phasors less what each tone alone puts in the same bins.
+
+    With the LO on, the gain drifts for tens of ns and each tone's skirts
+    land on the IM3 bins. The skirts are linear in the tone, so runs with
+    each tone alone (at a level scale times lower in amplitude) hold them
+    exactly, and only the products of both tones are left.
+    """
+    if not set(two_tone) <= set(first) or not set(two_tone) <= set(second):
+        raise MeasurementError("the single-tone runs lack bins of the two-tone run")
+    if not np.isfinite(scale) or scale <= 0:
+        raise MeasurementError(f"level scale {scale!r} is not positive")
+    return {key: _finite(two_tone[key], f"two-tone bin {key}")
+            - scale * (_finite(first[key], f"first tone's bin {key}")
+                       + _finite(second[key], f"second tone's bin {key}"))
+            for key in two_tone}
+
+
+def mixer_a3_at_output(product, gains, tones, if_a3):
+    """a3 shared by both mixers, from one IM3 product at the receiver's output.
+
+    The IF nodes cannot be read at the IM3 bins, because the LO's feedthrough
+    there is far larger than the products, so the product is read at the
+    output and referred back. product is the drift-free output phasor;
+    for each path, gains holds the chain's V_out / V_ifnode at the product's
+    frequency, tones the IF-node phasors (a, b) of the product (3/4) a3 a^2
+    conj(b), and if_a3 the chain's own a3 referred to its IF node.
+    """
+    if set(gains) != set(tones) or set(gains) != set(if_a3) or not gains:
+        raise MeasurementError("gains, tones and chain a3 must name the same paths")
+    basis = {path: _phasor(gains[path], f"{path} chain gain") * 0.75
+             * _phasor(tones[path][0], f"{path} tone")**2
+             * np.conj(_phasor(tones[path][1], f"{path} tone")) for path in gains}
+    total = sum(basis.values())
+    if abs(total) == 0:
+        raise MeasurementError("the paths' products cancel at the output")
+    chain = sum(_finite(if_a3[path], f"{path} chain a3") * basis[path] for path in basis)
+    return complex((_phasor(product, "output IM3 product") - chain) / total)

@@ -28,8 +28,11 @@
 * supply
 VDD vdd 0 {vdd}
 
-* RF source, 50 ohm
-VRF rf_emf 0 dc 0 sin(0 {erf} {frf})
+* RF source, 50 ohm, with a second tone for two-tone runs
+.param rf2_on=0 df2=50e6
+.param erf2={rf2_on*sqrt(8*50*1e-3*pow(10, prf/10))} frf2={frf+df2}
+VRF rf_emf rf_tone2 dc 0 sin(0 {erf} {frf})
+VRF2 rf_tone2 0 dc 0 sin(0 {erf2} {frf2})
 RRF rf_emf rf_in 50
 
 * LO, a 50 ohm source each side, in antiphase

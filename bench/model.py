@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+"""Receiver model bench: transistor block runs of this corner fit the Verilog-A model, which then sweeps the band."""
+
+import concurrent.futures
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from festoon import MeasurementError  # noqa: E402
+from festoon import model_fit, model_sweep  # noqa: E402
+from festoon.bench import emf_of  # noqa: E402
+from festoon.iip3 import two_tone_iip3_dbm  # noqa: E402
+from festoon.phasor import phasors, read_wrdata  # noqa: E402
+from festoon.rf import conversion_gain_db, largest_abs_difference  # noqa: E402
+
+FIT_GHZ = (24, 27, 30)
+PATHS = ("I", "Q")
+
+# Mixer fit: tones 250 MHz apart, read over 4 ns after 4 ns, two levels.
+# With the LO on the gain drifts for tens of ns, and the drift's skirts
+# around each tone land on the IM3 bins. Runs with each tone alone at the
+# lower level hold exactly those skirts, scaled by the level, so they are
+# subtracted from the two-tone runs' bins before IM3 is read. The products
+# are read at the output, because at the IF nodes the LO's feedthrough
+# leaves a numerical floor near -60 dBc on the IM3 bins.
+MIXER_SPACING = 250e6
+MIXER_SETTLE = 4e-9
+MIXER_WINDOW = 4e-9
+MIXER_LEVELS = (-24.0, -18.0)
+
+# IF chain in test mode, as if_iip3 runs it, one level; the LO is off
+IF_LEVEL = -30.0
+IF_TONES = (1.95e9, 2.05e9)
+IF_SETTLE = 4e-9
+IF_WINDOW = 20e-9
+
+# whole receiver at 27.00 and 27.05 GHz, tt only, drift taken out as above
+RXTONE_GHZ = 27.0
+RXTONE_SPACING = 50e6
+RXTONE_SETTLE = 4e-9
+RXTONE_WINDOW = 20e-9
+RXTONE_LEVELS = (-24.0, -18.0)
+
+# chain gain from the IF node to the output, on a 50 MHz grid that holds
+# every tone and product of both two-tone plans
+AC_START = 1.75e9
+AC_STOP = 2.5e9
+AC_POINTS = 16
+
+# ngspice saves from a little before the window so that it starts inside the record
+LEAD = 0.1e-9
+
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+
+IF_NODES = {"I": ("xdut.xana.iip", "xdut.xana.iin"), "Q": ("xdut.xana.qip", "xdut.xana.qin")}
+PORTS = {"I": "xdut.xana.rfi", "Q": "xdut.xana.rfq"}
+
+
+def fail(message):
+    print(f"model bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def harness_text(cells):
+    """The harness with the listed cells taken from signoff's netlist rather than ip/."""
+    lines = []
+    for line in (ROOT / "bench/lib/harness.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].replace("$ROOT", str(ROOT)))
+            if path.parent == ROOT / "ip" and path.stem in cells:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def write_deck(work, name, control, options="method=gear reltol=1e-3"):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cells = {"rx_core", "rx_coupler", "rx_lo", "rx_ifload", "rx_hybrid", "rx_bias", "rx_testpath"}
+    deck = "\n".join([
+        f"festoon-rx model bench, {name}",
+        f".include {header}",
+        f".include {netlist}",
+        harness_text(cells),
+        f".options {options}",
+        ".control",
+        "set num_threads=1",
+        control.strip(),
+        ".endc",
+        ".end",
+        ""])
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    return path
+
+
+def run_deck(path):
+    log = path.with_suffix(".log")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"{path.name}: ngspice exited with {result.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
+            raise MeasurementError(f"{path.name}: {line.strip()}")
+    return path
+
+
+def normal_control(name, fdes_ghz, level, spacing, settle, window, tones, saved):
+    """Normal mode, tones 'both', 'first' or 'second' at level dBm each."""
+    first, second = {"both": (1, 1), "first": (1, 0), "second": (0, 1)}[tones]
+    vectors = " ".join(f"v({node})" for node in saved)
+    return f"""
+alterparam fdes_ghz = {fdes_ghz}
+alterparam prf = {level}
+alterparam rf_on = {first}
+alterparam rf2_on = {second}
+alterparam df2 = {spacing:.6g}
+reset
+save {vectors}
+tran 2p {settle + window:.6g} {settle - LEAD:.6g} 2p
+wrdata {name}.txt {vectors}
+"""
+
+
+MIXER_SAVED = [PORTS["I"], PORTS["Q"], *IF_NODES["I"], *IF_NODES["Q"], "if_p", "if_n"]
+RXTONE_SAVED = ["if_p", "if_n"]
+
+
+def if_control(path, name):
+    index = PATHS.index(path) + 1
+    vectors = "v(if_p) v(if_n) " + " ".join(f"v({node})" for node in IF_NODES[path])
+    return f"""
+alterparam rf_on = 0
+alterparam lo_on = 0
+alterparam test_en = 1
+alterparam test_tones = 1
+alterparam path = {index}
+alterparam ptest = {IF_LEVEL}
+reset
+save {vectors}
+tran 2p {IF_SETTLE + IF_WINDOW:.6g} {IF_SETTLE - LEAD:.6g} 2p
+wrdata {name}.txt {vectors}
+ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}
+let gain = (v(if_p) - v(if_n)) / (v({IF_NODES[path][0]}) - v({IF_NODES[path][1]}))
+wrdata {name}_ac.txt real(gain) imag(gain)
+"""
+
+
+def jobs(corner):
+    """(name, control, options) of every transistor run of this corner."""
+    listed = []
+    for fdes_ghz in FIT_GHZ:
+        low = MIXER_LEVELS[0]
+        for tones, level in (("first", low), ("second", low), ("both", MIXER_LEVELS[0]),
+                             ("both", MIXER_LEVELS[1])):
+            name = f"mixer_{fdes_ghz}_{tones}_{int(-level)}"
+            listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SPACING, MIXER_SETTLE,
+                                                MIXER_WINDOW, tones, MIXER_SAVED),
+                           "method=gear reltol=1e-3"))
+    for path in PATHS:
+        name = f"iftone_{path}"
+        listed.append((name, if_control(path, name), "method=gear reltol=1e-4"))
+    if corner == "tt":
+        low = RXTONE_LEVELS[0]
+        for tones, level in (("first", low), ("second", low), ("both", RXTONE_LEVELS[0]),
+                             ("both", RXTONE_LEVELS[1])):
+            name = f"rxtone_{tones}_{int(-level)}"
+            listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SPACING,
+                                                RXTONE_SETTLE, RXTONE_WINDOW, tones, RXTONE_SAVED),
+                           "method=gear reltol=1e-4"))
+    return listed
+
+
+# records
+
+def lines_of(time, signal, frequencies, start, stop):
+    return dict(zip(frequencies, phasors(time, signal, frequencies, start, stop)))
+
+
+def tone_plan(fdes_ghz, spacing):
+    """RF tones, their IF images and the two IM3 products at the IF, low-side LO."""
+    f1 = fdes_ghz * 1e9
+    f2 = f1 + spacing
+    flo = f1 - 2e9
+    return {"rf": (f1, f2), "if": (f1 - flo, f2 - flo),
+            "im3": (2 * f1 - f2 - flo, 2 * f2 - f1 - flo)}
+
+
+def normal_lines(work, name, saved, plan, settle, window):
+    """Phasors of a normal-mode run: ports at RF, IF nodes and output at the IF."""
+    time, signals = read_wrdata(work / f"{name}.txt", len(saved))
+    trace = dict(zip(saved, signals))
+    start, stop = settle, settle + window
+    bins = list(plan["if"]) + list(plan["im3"])
+    lines = {"out": lines_of(time, trace["if_p"] - trace["if_n"], bins, start, stop)}
+    for path in PATHS:
+        plus, minus = IF_NODES[path]
+        if plus in trace:
+            lines[path] = lines_of(time, trace[plus] - trace[minus], bins, start, stop)
+            lines[path + "_port"] = lines_of(time, trace[PORTS[path]], list(plan["rf"]), start, stop)
+    return lines
+
+
+def chain_gains(work, path):
+    """V_out / V_ifnode of one path in test mode, by frequency."""
+    frequency, (real, imaginary) = read_wrdata(work / f"iftone_{path}_ac.txt", 2)
+    return {float(f): complex(re, im) for f, re, im in zip(frequency, real, imaginary)}
+
+
+def gain_at(gains, target):
+    matches = [f for f in gains if abs(f - target) < 1e3]
+    if len(matches) != 1:
+        raise MeasurementError(f"the chain's AC run holds no single point at {target:.6g} Hz")
+    return gains[matches[0]]
+
+
+def if_fit(work, path):
+    """Gain at 2 GHz and a3 at the IF node of one path's chain, test mode."""
+    time, (out_p, out_n, plus, minus) = read_wrdata(work / f"iftone_{path}.txt", 4)
+    start, stop = IF_SETTLE, IF_SETTLE + IF_WINDOW
+    low, high = 2 * IF_TONES[0] - IF_TONES[1], 2 * IF_TONES[1] - IF_TONES[0]
+    node = lines_of(time, plus - minus, list(IF_TONES), start, stop)
+    out = lines_of(time, out_p - out_n, [low, *IF_TONES, high], start, stop)
+    gains = chain_gains(work, path)
+    x1, x2 = node[IF_TONES[0]], node[IF_TONES[1]]
+    ratio = model_fit.linear_ratio([out[IF_TONES[0]], out[IF_TONES[1]]], [x1, x2])
+    a3, amplitude = model_fit.cubic_a3(x1, x2, out[low] / gain_at(gains, low),
+                                       out[high] / gain_at(gains, high))
+    return {"ratio": ratio, "a3": a3, "amplitude": amplitude, "gains": gains}
+
+
+def drift_free_levels(work, prefix, saved, plan, settle, window, levels):
+    """Output and IF-node phasors at both levels, the output's IM3 bins drift-free."""
+    low = levels[0]
+    first = normal_lines(work, f"{prefix}_first_{int(-low)}", saved, plan, settle, window)
+    second = normal_lines(work, f"{prefix}_second_{int(-low)}", saved, plan, settle, window)
+    runs = []
+    for level in levels:
+        both = normal_lines(work, f"{prefix}_both_{int(-level)}", saved, plan, settle, window)
+        scale = 10 ** ((level - low) / 20)
+        products = {key: both["out"][key] for key in plan["im3"]}
+        clean = model_fit.without_single_tones(products, first["out"], second["out"], scale)
+        skirt = max(abs(products[key] - clean[key]) for key in plan["im3"])
+        runs.append({"level": level, "lines": both, "im3": clean,
+                     "skirt_dbc": 20 * math.log10(skirt / abs(both["out"][plan["if"][0]]))})
+    return runs, first
+
+
+def mixer_fit(work, fdes_ghz, chains):
+    """Both mixers' ratio r = V_if / V_port and their shared a3, one frequency."""
+    plan = tone_plan(fdes_ghz, MIXER_SPACING)
+    runs, first = drift_free_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan, MIXER_SETTLE,
+                                    MIXER_WINDOW, MIXER_LEVELS)
+    (i1, i2), (low, high) = plan["if"], plan["im3"]
+    slopes = [model_fit.checked_slope(runs[0]["level"], runs[0]["im3"][key], runs[1]["level"],
+                                      runs[1]["im3"][key], f"receiver IM3 at {key / 1e9:g} GHz IF")
+              for key in (low, high)]
+    fits = []
+    for run in runs:
+        lines = run["lines"]
+        tones = {path: (lines[path][i1], lines[path][i2]) for path in PATHS}
+        chain_a3 = {path: chains[path]["a3"] for path in PATHS}
+        candidates = []
+        for key, order in ((low, (0, 1)), (high, (1, 0))):
+            gains = {path: gain_at(chains[path]["gains"], key) for path in PATHS}
+            pairs = {path: (tones[path][order[0]], tones[path][order[1]]) for path in PATHS}
+            candidates.append(model_fit.mixer_a3_at_output(run["im3"][key], gains, pairs, chain_a3))
+        fits.append(max(candidates, key=abs))
+    a3 = max(fits, key=abs)
+    both = runs[0]["lines"]
+    ratios = {path: model_fit.linear_ratio([both[path][i1], both[path][i2]],
+                                           [both[path + "_port"][plan["rf"][0]],
+                                            both[path + "_port"][plan["rf"][1]]])
+              for path in PATHS}
+    cg = conversion_gain_db(abs(first["out"][i1]), 100.0, emf_of(MIXER_LEVELS[0], 50.0), 50.0)
+    return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg,
+            "skirt_dbc": max(run["skirt_dbc"] for run in runs)}
+
+
+def rxtone(work):
+    """Whole-receiver IIP3 at 27.00 and 27.05 GHz, drift-free, and its slopes."""
+    plan = tone_plan(RXTONE_GHZ, RXTONE_SPACING)
+    runs, _ = drift_free_levels(work, "rxtone", RXTONE_SAVED, plan, RXTONE_SETTLE,
+                                RXTONE_WINDOW, RXTONE_LEVELS)
+    (i1, i2), (low, high) = plan["if"], plan["im3"]
+    slopes = [model_fit.checked_slope(runs[0]["level"], runs[0]["im3"][key], runs[1]["level"],
+                                      runs[1]["im3"][key], f"receiver IM3 at {key / 1e9:g} GHz IF")
+              for key in (low, high)]
+    figures = [two_tone_iip3_dbm(run["level"], {"f1": run["lines"]["out"][i1],
+                                                "f2": run["lines"]["out"][i2],
+                                                "low": run["im3"][low], "high": run["im3"][high]})
+               for run in runs]
+    return min(figures), slopes, max(run["skirt_dbc"] for run in runs)
+
+
+def main():
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        if not os.environ.get(key):
+            fail(f"{key} is not set")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, work / ".spiceinit")
+
+    decks = [write_deck(work, name, control, options) for name, control, options in jobs(corner)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for done in pool.map(run_deck, decks):
+            print(f"ran {done.name}")
+
+    # IF chains first: the mixers' products are referred back through them
+    chains = {}
+    for path in PATHS:
+        chains[path] = if_fit(work, path)
+        print(f"if chain {path}: gain {abs(chains[path]['ratio']):.3f}, "
+              f"IIP3 {chains[path]['amplitude']:.3f} V peak at the IF node")
+
+    mixers = {}
+    for fdes_ghz in FIT_GHZ:
+        fit = mixer_fit(work, fdes_ghz, chains)
+        mixers[fdes_ghz] = fit
+        print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
+              f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
+              f"drift skirts taken out up to {fit['skirt_dbc']:.1f} dBc, cg {fit['cg_db']:.3f} dB")
+
+    paths = {path: model_sweep.PathFit(
+        if_ratio=chains[path]["ratio"], if_a3=chains[path]["a3"],
+        mixer_ratio={ghz * 1e9: mixers[ghz]["ratios"][path] for ghz in FIT_GHZ},
+        mixer_a3={ghz * 1e9: mixers[ghz]["a3"] for ghz in FIT_GHZ}) for path in PATHS}
+    (work / "model").mkdir(exist_ok=True)
+    parameters = model_sweep.ModelParameters(paths=paths, header=Path(os.environ["SIGNOFF_HEADER"]),
+                                             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                                             work=work / "model")
+    result = model_sweep.sweep(parameters, log=print)
+    model_at = {round(point.freq_ghz): point for point in result.points}
+
+    errors = []
+    for ghz in FIT_GHZ:
+        errors.append(model_at[ghz].cg_db - mixers[ghz]["cg_db"])
+        print(f"cg at {ghz} GHz: transistors {mixers[ghz]['cg_db']:.3f} dB, "
+              f"model {model_at[ghz].cg_db:.3f} dB")
+    slopes = [slope for ghz in FIT_GHZ for slope in mixers[ghz]["slopes"]]
+    print(f"rx_iip3_dbm = {min(point.iip3_dbm for point in result.points):.4f}")
+    print(f"cg_error_db = {largest_abs_difference(errors):.4f}")
+    print(f"model_cg_db = {min(point.cg_db for point in result.points):.4f}")
+    print(f"model_irr_db = {min(point.irr_db for point in result.points):.4f}")
+    print(f"mixer_slope_min = {min(slopes):.4f}")
+    print(f"mixer_slope_max = {max(slopes):.4f}")
+
+    if corner == "tt":
+        iip3, (slope_low, slope_high), skirt_dbc = rxtone(work)
+        print(f"rxtone drift skirts taken out up to {skirt_dbc:.1f} dBc")
+        print(f"rxtone_iip3_dbm = {iip3:.4f}")
+        print(f"rxtone_slope_low = {slope_low:.4f}")
+        print(f"rxtone_slope_high = {slope_high:.4f}")
+        print(f"rxtone_error_db = {abs(iip3 - model_at[int(RXTONE_GHZ)].iip3_dbm):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        fail(str(error))
