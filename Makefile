@@ -27,12 +27,23 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole, and the first failure stops make
+# Every configuration runs whole, at once, each into its own log. The core's
+# run is mostly one long faulted simulation, so it overlaps the receiver's.
 signoff: all
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # datasheet curves and results table from a sign-off run's records
 RUN ?= build/signoff/festoon_rx

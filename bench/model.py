@@ -2,11 +2,14 @@
 """Receiver model bench: transistor block runs of this corner fit the Verilog-A model, which then sweeps the band."""
 
 import concurrent.futures
+import json
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -34,11 +37,13 @@ MIXER_SETTLE = 4e-9
 MIXER_WINDOW = 4e-9
 MIXER_LEVELS = (-24.0, -18.0)
 
-# IF chain in test mode, as if_iip3 runs it, one level; the LO is off
+# IF chain in test mode with the LO off, one level. Its products are
+# referred to the IF node through the chain's own gain at their frequency,
+# so tones 250 MHz apart and a 4 ns window serve as well as if_iip3's.
 IF_LEVEL = -30.0
-IF_TONES = (1.95e9, 2.05e9)
+IF_TONES = (1.875e9, 2.125e9)
 IF_SETTLE = 4e-9
-IF_WINDOW = 20e-9
+IF_WINDOW = 4e-9
 
 # whole receiver at 27.00 and 27.05 GHz, tt only, drift taken out as above
 RXTONE_GHZ = 27.0
@@ -47,16 +52,16 @@ RXTONE_SETTLE = 4e-9
 RXTONE_WINDOW = 20e-9
 RXTONE_LEVELS = (-24.0, -18.0)
 
-# chain gain from the IF node to the output, on a 50 MHz grid that holds
-# every tone and product of both two-tone plans
-AC_START = 1.75e9
+# chain gain from the IF node to the output, on a 25 MHz grid that holds
+# every tone and product of the two-tone plans
+AC_START = 1.625e9
 AC_STOP = 2.5e9
-AC_POINTS = 16
+AC_POINTS = 36
 
 # ngspice saves from a little before the window so that it starts inside the record
 LEAD = 0.1e-9
 
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
 IF_NODES = {"I": ("xdut.xana.iip", "xdut.xana.iin"), "Q": ("xdut.xana.qip", "xdut.xana.qin")}
 PORTS = {"I": "xdut.xana.rfi", "Q": "xdut.xana.rfq"}
@@ -103,6 +108,7 @@ def write_deck(work, name, control, options="method=gear reltol=1e-3"):
 
 
 def run_deck(path):
+    started = time.perf_counter()
     log = path.with_suffix(".log")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as stream:
@@ -115,7 +121,7 @@ def run_deck(path):
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
             raise MeasurementError(f"{path.name}: {line.strip()}")
-    return path
+    return path, time.perf_counter() - started
 
 
 def normal_control(name, fdes_ghz, level, spacing, settle, window, tones, saved):
@@ -135,7 +141,7 @@ wrdata {name}.txt {vectors}
 """
 
 
-MIXER_SAVED = [PORTS["I"], PORTS["Q"], *IF_NODES["I"], *IF_NODES["Q"], "if_p", "if_n"]
+MIXER_SAVED = ["rf_emf", PORTS["I"], PORTS["Q"], *IF_NODES["I"], *IF_NODES["Q"], "if_p", "if_n"]
 RXTONE_SAVED = ["if_p", "if_n"]
 
 
@@ -180,14 +186,14 @@ def jobs(corner):
             name = f"rxtone_{tones}_{int(-level)}"
             listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SPACING,
                                                 RXTONE_SETTLE, RXTONE_WINDOW, tones, RXTONE_SAVED),
-                           "method=gear reltol=1e-4"))
+                           "method=gear reltol=1e-3"))
     return listed
 
 
 # records
 
-def lines_of(time, signal, frequencies, start, stop):
-    return dict(zip(frequencies, phasors(time, signal, frequencies, start, stop)))
+def lines_of(times, signal, frequencies, start, stop):
+    return dict(zip(frequencies, phasors(times, signal, frequencies, start, stop)))
 
 
 def tone_plan(fdes_ghz, spacing):
@@ -201,16 +207,18 @@ def tone_plan(fdes_ghz, spacing):
 
 def normal_lines(work, name, saved, plan, settle, window):
     """Phasors of a normal-mode run: ports at RF, IF nodes and output at the IF."""
-    time, signals = read_wrdata(work / f"{name}.txt", len(saved))
+    times, signals = read_wrdata(work / f"{name}.txt", len(saved))
     trace = dict(zip(saved, signals))
     start, stop = settle, settle + window
     bins = list(plan["if"]) + list(plan["im3"])
-    lines = {"out": lines_of(time, trace["if_p"] - trace["if_n"], bins, start, stop)}
+    lines = {"out": lines_of(times, trace["if_p"] - trace["if_n"], bins, start, stop)}
+    if "rf_emf" in trace:
+        lines["emf"] = lines_of(times, trace["rf_emf"], list(plan["rf"]), start, stop)
     for path in PATHS:
         plus, minus = IF_NODES[path]
         if plus in trace:
-            lines[path] = lines_of(time, trace[plus] - trace[minus], bins, start, stop)
-            lines[path + "_port"] = lines_of(time, trace[PORTS[path]], list(plan["rf"]), start, stop)
+            lines[path] = lines_of(times, trace[plus] - trace[minus], bins, start, stop)
+            lines[path + "_port"] = lines_of(times, trace[PORTS[path]], list(plan["rf"]), start, stop)
     return lines
 
 
@@ -228,15 +236,15 @@ def gain_at(gains, target):
 
 
 def if_fit(work, path):
-    """Gain at 2 GHz and a3 at the IF node of one path's chain, test mode."""
-    time, (out_p, out_n, plus, minus) = read_wrdata(work / f"iftone_{path}.txt", 4)
+    """Gain at 2 GHz (AC) and a3 at the IF node of one path's chain, test mode."""
+    times, (out_p, out_n, plus, minus) = read_wrdata(work / f"iftone_{path}.txt", 4)
     start, stop = IF_SETTLE, IF_SETTLE + IF_WINDOW
     low, high = 2 * IF_TONES[0] - IF_TONES[1], 2 * IF_TONES[1] - IF_TONES[0]
-    node = lines_of(time, plus - minus, list(IF_TONES), start, stop)
-    out = lines_of(time, out_p - out_n, [low, *IF_TONES, high], start, stop)
+    node = lines_of(times, plus - minus, list(IF_TONES), start, stop)
+    out = lines_of(times, out_p - out_n, [low, *IF_TONES, high], start, stop)
     gains = chain_gains(work, path)
     x1, x2 = node[IF_TONES[0]], node[IF_TONES[1]]
-    ratio = model_fit.linear_ratio([out[IF_TONES[0]], out[IF_TONES[1]]], [x1, x2])
+    ratio = gain_at(gains, 2e9)
     a3, amplitude = model_fit.cubic_a3(x1, x2, out[low] / gain_at(gains, low),
                                        out[high] / gain_at(gains, high))
     return {"ratio": ratio, "a3": a3, "amplitude": amplitude, "gains": gains}
@@ -259,8 +267,8 @@ def drift_free_levels(work, prefix, saved, plan, settle, window, levels):
     return runs, first
 
 
-def mixer_fit(work, fdes_ghz, chains):
-    """Both mixers' ratio r = V_if / V_port and their shared a3, one frequency."""
+def mixer_fit(work, fdes_ghz, chains, coupler):
+    """Both mixers' ratio r = V_if / V_port, port impedance and shared a3, one frequency."""
     plan = tone_plan(fdes_ghz, MIXER_SPACING)
     runs, first = drift_free_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan, MIXER_SETTLE,
                                     MIXER_WINDOW, MIXER_LEVELS)
@@ -286,7 +294,10 @@ def mixer_fit(work, fdes_ghz, chains):
                                             both[path + "_port"][plan["rf"][1]]])
               for path in PATHS}
     cg = conversion_gain_db(abs(first["out"][i1]), 100.0, emf_of(MIXER_LEVELS[0], 50.0), 50.0)
-    return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg,
+    f1 = plan["rf"][0]
+    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], first["emf"][f1],
+                                                     first["I_port"][f1], first["Q_port"][f1])))
+    return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg, "ports": ports,
             "skirt_dbc": max(run["skirt_dbc"] for run in runs)}
 
 
@@ -316,9 +327,14 @@ def main():
     shutil.copy(spiceinit, work / ".spiceinit")
 
     decks = [write_deck(work, name, control, options) for name, control, options in jobs(corner)]
+    # by hand only: --reuse reads the records of an earlier run in the same folder
+    if "--reuse" in sys.argv[1:]:
+        decks = [deck for deck in decks if not deck.with_suffix(".txt").exists()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for done in pool.map(run_deck, decks):
-            print(f"ran {done.name}")
+        for done, seconds in pool.map(run_deck, decks):
+            print(f"ran {done.name} in {seconds:.0f} s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"transistor runs: {used.ru_utime + used.ru_stime:.0f} s of CPU")
 
     # IF chains first: the mixers' products are referred back through them
     chains = {}
@@ -327,22 +343,30 @@ def main():
         print(f"if chain {path}: gain {abs(chains[path]['ratio']):.3f}, "
               f"IIP3 {chains[path]['amplitude']:.3f} V peak at the IF node")
 
+    # the mixers' ports as the coupler sees them, for the model's port impedances
+    (work / "model").mkdir(exist_ok=True)
+    coupler = model_sweep.coupler_admittance(Path(os.environ["SIGNOFF_HEADER"]),
+                                             Path(os.environ["SIGNOFF_NETLIST"]), work / "model",
+                                             [ghz * 1e9 for ghz in FIT_GHZ])
     mixers = {}
     for fdes_ghz in FIT_GHZ:
-        fit = mixer_fit(work, fdes_ghz, chains)
+        fit = mixer_fit(work, fdes_ghz, chains, coupler)
         mixers[fdes_ghz] = fit
         print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
               f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
-              f"drift skirts taken out up to {fit['skirt_dbc']:.1f} dBc, cg {fit['cg_db']:.3f} dB")
+              f"drift skirts taken out up to {fit['skirt_dbc']:.1f} dBc, cg {fit['cg_db']:.3f} dB, "
+              f"ports {fit['ports']['I']:.1f} and {fit['ports']['Q']:.1f} ohm")
 
     paths = {path: model_sweep.PathFit(
         if_ratio=chains[path]["ratio"], if_a3=chains[path]["a3"],
         mixer_ratio={ghz * 1e9: mixers[ghz]["ratios"][path] for ghz in FIT_GHZ},
         mixer_a3={ghz * 1e9: mixers[ghz]["a3"] for ghz in FIT_GHZ}) for path in PATHS}
-    (work / "model").mkdir(exist_ok=True)
+    ports = {path: {ghz * 1e9: mixers[ghz]["ports"][path] for ghz in FIT_GHZ} for path in PATHS}
     parameters = model_sweep.ModelParameters(paths=paths, header=Path(os.environ["SIGNOFF_HEADER"]),
                                              netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                                             work=work / "model")
+                                             work=work / "model", port_desired=ports)
+    (work / "model" / "parameters.json").write_text(
+        json.dumps(model_sweep.parameters_to_json(parameters), indent=1) + "\n")
     result = model_sweep.sweep(parameters, log=print)
     model_at = {round(point.freq_ghz): point for point in result.points}
 

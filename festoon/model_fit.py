@@ -185,3 +185,29 @@ def mixer_a3_at_output(product, gains, tones, if_a3):
         raise MeasurementError("the paths' products cancel at the output")
     chain = sum(_finite(if_a3[path], f"{path} chain a3") * basis[path] for path in basis)
     return complex((_phasor(product, "output IM3 product") - chain) / total)
+
+
+def port_impedances(admittance, emf, v_thru, v_coupled, source_ohm=50.0):
+    """Loads on the coupler's through and coupled ports that give the measured voltages.
+
+    admittance is the coupler's 3 x 3 Y matrix (ports IN, THRU, CPL, current
+    into each port), emf the source's phasor behind source_ohm at IN, and
+    v_thru and v_coupled the port voltages measured with the mixers on.
+    """
+    matrix = np.asarray(admittance, dtype=complex)
+    if matrix.shape != (3, 3) or not np.all(np.isfinite(matrix)):
+        raise MeasurementError(f"coupler admittance is not a finite 3 x 3 matrix: {matrix}")
+    emf = _phasor(emf, "source EMF")
+    v_thru = _phasor(v_thru, "through port voltage")
+    v_coupled = _phasor(v_coupled, "coupled port voltage")
+    if not np.isfinite(source_ohm) or source_ohm <= 0:
+        raise MeasurementError(f"source resistance {source_ohm!r} is not positive")
+    v_in = ((emf / source_ohm - matrix[0, 1] * v_thru - matrix[0, 2] * v_coupled)
+            / (matrix[0, 0] + 1.0 / source_ohm))
+    loads = []
+    for row, voltage in ((1, v_thru), (2, v_coupled)):
+        into_coupler = matrix[row, 0] * v_in + matrix[row, 1] * v_thru + matrix[row, 2] * v_coupled
+        if abs(into_coupler) == 0:
+            raise MeasurementError("a port draws no current, so its load is open")
+        loads.append(complex(-voltage / into_coupler))
+    return tuple(loads)

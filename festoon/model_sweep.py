@@ -118,8 +118,16 @@ def parameters_from_json(data, header, netlist, work):
                              for ghz in mixer},
                 mixer_a3={float(ghz) * 1e9: _complex(mixer[ghz]["a3"], f"{name} {ghz} GHz a3")
                           for ghz in mixer})
-        extra = {key: _complex(data[key], key) for key in ("port_desired", "port_image")
-                 if key in data}
+        extra = {}
+        if "port_image" in data:
+            extra["port_image"] = _complex(data["port_image"], "port_image")
+        if isinstance(data.get("port_desired"), dict):
+            extra["port_desired"] = {
+                name: {float(ghz) * 1e9: _complex(value, f"{name} {ghz} GHz port")
+                       for ghz, value in data["port_desired"][name].items()}
+                for name in PATHS}
+        elif "port_desired" in data:
+            extra["port_desired"] = _complex(data["port_desired"], "port_desired")
     except (KeyError, TypeError, AttributeError, ValueError) as error:
         raise MeasurementError(f"model parameters lack or garble {error}") from error
     return ModelParameters(paths=paths, header=Path(header), netlist=Path(netlist),
@@ -138,7 +146,12 @@ def parameters_to_json(parameters):
             "mixer": {f"{hz / 1e9:g}": {"ratio": pair(path.mixer_ratio[hz]),
                                         "a3": pair(path.mixer_a3[hz])}
                       for hz in sorted(path.mixer_ratio)}}
-    data["port_desired"] = pair(parameters.port_desired)
+    if isinstance(parameters.port_desired, dict):
+        data["port_desired"] = {name: {f"{hz / 1e9:g}": pair(value) for hz, value in
+                                       sorted(parameters.port_desired[name].items())}
+                                for name in parameters.port_desired}
+    else:
+        data["port_desired"] = pair(parameters.port_desired)
     data["port_image"] = pair(parameters.port_image)
     return data
 
@@ -280,12 +293,77 @@ def calibrate_amplifiers(simulator, parameters):
     return settings
 
 
-def model_settings(parameters, amplifiers, frequency, port):
-    """Instance parameters of rx_model at one desired frequency and port impedance."""
-    r_port, c_port = port
-    settings = {"flo": frequency - IF_HZ, "r_port": r_port, "c_port": c_port}
+def coupler_admittance(header, netlist, work, frequencies, osdi_folder=OSDI_FOLDER):
+    """Y matrix of rx_coupler (ports IN, THRU, CPL) at each frequency, from one AC run.
+
+    Three copies each drive one port with 1 V and short the others, so the
+    sources' currents give one column each.
+    """
+    simulator = Simulator(ModelParameters(paths={}, header=header, netlist=netlist, work=work,
+                                          osdi_folder=osdi_folder))
+    circuit, vectors = [], []
+    for column in range(3):
+        nodes = [f"c{column}p{port}" for port in range(3)]
+        circuit.append(f"XC{column} {' '.join(nodes)} 0 rx_coupler")
+        for port, node in enumerate(nodes):
+            drive = "ac 1" if port == column else "ac 0"
+            circuit.append(f"VC{column}P{port} {node} 0 dc 0 {drive}")
+            vectors.append(f"i(vc{column}p{port})")
+    points = sorted(frequencies)
+    count = len(points)
+    analysis = (f"ac lin {count} {points[0]:.9g} {points[-1]:.9g}" if count > 1
+                else f"ac lin 1 {points[0]:.9g} {points[0]:.9g}")
+    saved = [f"vc{column}p{port}#branch" for column in range(3) for port in range(3)]
+    record = simulator.run("coupler_y", "coupler admittance", circuit, analysis, vectors, saved)
+    try:
+        data = np.loadtxt(record, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"cannot read {record}: {error}") from error
+    if data.shape != (count, 27) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{record}: expected {count} rows of 27 columns, got {data.shape}")
+    matrices = {}
+    for row, frequency in zip(data, points):
+        if abs(row[0] - frequency) > 1.0:
+            raise MeasurementError(f"{record}: point at {row[0]:.9g} Hz, expected {frequency:.9g}")
+        matrix = np.zeros((3, 3), dtype=complex)
+        for column in range(3):
+            for port in range(3):
+                k = 3 * (3 * column + port)
+                # the source's current flows into its + node, out of the port
+                matrix[port, column] = -complex(row[k + 1], row[k + 2])
+        matrices[frequency] = matrix
+    return matrices
+
+
+def port_impedance(parameters, path, frequency, image):
+    """A mixer port's impedance: the image band's, or the desired one at this frequency.
+
+    port_desired is one impedance for both ports, or for each path a table of
+    impedances by fit frequency, interpolated between them.
+    """
+    if image:
+        return complex(parameters.port_image)
+    desired = parameters.port_desired
+    if isinstance(desired, dict):
+        if path not in desired:
+            raise MeasurementError(f"no desired port impedance for path {path}")
+        return interpolate(frequency, desired[path])
+    return complex(desired)
+
+
+def port_settings(parameters, frequency, image):
+    """Series R and C of both ports for a run at the desired frequency (or its image)."""
+    rf = frequency - IMAGE_OFFSET_HZ if image else frequency
+    return {name: port_elements(port_impedance(parameters, name, frequency, image), rf)
+            for name in PATHS}
+
+
+def model_settings(parameters, amplifiers, frequency, ports):
+    """Instance parameters of rx_model at one desired frequency and port impedances."""
+    settings = {"flo": frequency - IF_HZ}
     for name in PATHS:
         suffix = name.lower()
+        settings[f"r_port_{suffix}"], settings[f"c_port_{suffix}"] = ports[name]
         gain, phase, a3 = mixer_at(parameters.paths[name], frequency)
         if_a3 = parameters.paths[name].if_a3
         settings.update({
@@ -312,9 +390,9 @@ def _bench(tones):
 def single_tone(simulator, parameters, amplifiers, frequency, image, if_nodes=False):
     """Output phasor at 2 GHz of one -40 dBm tone (the desired one or its image)."""
     rf = frequency - IMAGE_OFFSET_HZ if image else frequency
-    port = port_elements(parameters.port_image if image else parameters.port_desired, rf)
+    ports = port_settings(parameters, frequency, image)
     circuit = _bench([(rf, emf_of(RF_DBM, SOURCE_OHM))])
-    circuit.append(_model_line(model_settings(parameters, amplifiers, frequency, port)))
+    circuit.append(_model_line(model_settings(parameters, amplifiers, frequency, ports)))
     vectors = ["v(if_p)", "v(if_n)"]
     if if_nodes:
         vectors += ["v(xrx.iip)", "v(xrx.iin)", "v(xrx.qip)", "v(xrx.qin)"]
@@ -333,10 +411,10 @@ def single_tone(simulator, parameters, amplifiers, frequency, image, if_nodes=Fa
 
 def two_tone(simulator, parameters, amplifiers, frequency, level_dbm):
     """Output lines (low, f1, f2, high) of tones at f and f + 50 MHz, each at level_dbm."""
-    port = port_elements(parameters.port_desired, frequency)
+    ports = port_settings(parameters, frequency, False)
     emf = emf_of(level_dbm, SOURCE_OHM)
     circuit = _bench([(frequency, emf), (frequency + SPACING_HZ, emf)])
-    circuit.append(_model_line(model_settings(parameters, amplifiers, frequency, port)))
+    circuit.append(_model_line(model_settings(parameters, amplifiers, frequency, ports)))
     name = f"two_tone_{frequency / 1e9:g}_{-level_dbm:g}"
     record = simulator.run(name, f"two tones at {frequency / 1e9:g} GHz, {level_dbm:g} dBm each",
                            circuit, _tran(parameters.max_step, TWO_TONE_WINDOW[1]),

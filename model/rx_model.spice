@@ -5,7 +5,7 @@
 .model rx_ifamp_card rx_ifamp_va
 
 .subckt rx_model RF_IN IF_P IF_N VSS
-+ flo=25e9 r_port=35 c_port=118f r_out=400
++ flo=25e9 r_port_i=35 c_port_i=118f r_port_q=35 c_port_q=118f r_out=400
 + mix_gain_i=1 mix_phase_i=0 mix_a3c_i=0 mix_a3s_i=0
 + mix_gain_q=1 mix_phase_q=0 mix_a3c_q=0 mix_a3s_q=0
 + if_gm_i=0.01 if_theta_i=0 if_a3c_i=0 if_a3s_i=0
@@ -15,9 +15,9 @@
 XCPL RF_IN RFI RFQ VSS rx_coupler
 
 * mixers
-NMIXI RFI IIP IIN VSS rx_mixer_card flo={flo} r_port={r_port} c_port={c_port}
+NMIXI RFI IIP IIN VSS rx_mixer_card flo={flo} r_port={r_port_i} c_port={c_port_i}
 + gain={mix_gain_i} phase={mix_phase_i} a3c={mix_a3c_i} a3s={mix_a3s_i}
-NMIXQ RFQ QIP QIN VSS rx_mixer_card flo={flo} r_port={r_port} c_port={c_port}
+NMIXQ RFQ QIP QIN VSS rx_mixer_card flo={flo} r_port={r_port_q} c_port={c_port_q}
 + gain={mix_gain_q} phase={mix_phase_q} a3c={mix_a3c_q} a3s={mix_a3s_q}
 
 * IF chains

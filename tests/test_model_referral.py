@@ -71,3 +71,43 @@ def test_garbled_referral_refused(garble):
         product = 0j
     with pytest.raises(MeasurementError):
         mixer_a3_at_output(product, gains, tones, chain)
+
+
+def port_voltages(admittance, emf, loads, source_ohm=50.0):
+    """Solve the coupler with the source at IN and loads at THRU and CPL."""
+    matrix = np.array(admittance, dtype=complex)
+    matrix[0, 0] += 1 / source_ohm
+    matrix[1, 1] += 1 / loads[0]
+    matrix[2, 2] += 1 / loads[1]
+    return np.linalg.solve(matrix, np.array([emf / source_ohm, 0, 0]))
+
+
+COUPLER = np.array([[0.012 - 0.010j, -0.006 + 0.011j, 0.002 + 0.009j],
+                    [-0.006 + 0.011j, 0.013 - 0.012j, -0.001 + 0.004j],
+                    [0.002 + 0.009j, -0.001 + 0.004j, 0.011 - 0.008j]])
+
+
+@pytest.mark.parametrize("loads", [(35 - 50j, 85 - 15j), (85 - 15j, 35 - 50j), (20 - 70j, 20 - 70j)])
+def test_port_loads_back_from_voltages(loads):
+    from festoon.model_fit import port_impedances
+    _, v_thru, v_coupled = port_voltages(COUPLER, 0.02j, loads)
+    found = port_impedances(COUPLER, 0.02j, v_thru, v_coupled)
+    assert found[0] == pytest.approx(loads[0], rel=1e-9)
+    assert found[1] == pytest.approx(loads[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["shape", "nan", "zero voltage", "source"])
+def test_garbled_port_solve_refused(garble):
+    from festoon.model_fit import port_impedances
+    matrix, emf, v_thru, v_coupled, source = COUPLER, 0.02j, 0.01 + 0j, 0.01j, 50.0
+    if garble == "shape":
+        matrix = COUPLER[:2]
+    elif garble == "nan":
+        matrix = COUPLER.copy()
+        matrix[1, 1] = np.nan
+    elif garble == "zero voltage":
+        v_thru = 0j
+    else:
+        source = -50.0
+    with pytest.raises(MeasurementError):
+        port_impedances(matrix, emf, v_thru, v_coupled, source)

@@ -4,6 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from festoon import MeasurementError
@@ -152,3 +153,28 @@ def test_receiver_iip3_lower_level_in_both_orders(levels, slope):
 def test_receiver_iip3_refuses_linear_products():
     with pytest.raises(MeasurementError, match="not a cubic"):
         receiver_iip3(two_levels(-60.0, -50.0))
+
+
+def test_coupler_admittance_is_reciprocal_and_lossy(deck_files, osdi, tmp_path):
+    from festoon.model_sweep import coupler_admittance
+    matrices = coupler_admittance(*deck_files, tmp_path, [24e9, 27e9, 30e9], osdi)
+    assert sorted(matrices) == [24e9, 27e9, 30e9]
+    for matrix in matrices.values():
+        assert matrix == pytest.approx(matrix.T, rel=1e-6, abs=1e-9)
+        # a passive network absorbs power: its Hermitian part is positive semidefinite
+        assert min(np.linalg.eigvalsh((matrix + matrix.conj().T) / 2)) > -1e-9
+        # a 3 dB coupler passes about half the power to each of THRU and CPL
+        assert 0.005 < abs(matrix[0, 1]) < 0.05
+        assert 0.005 < abs(matrix[0, 2]) < 0.05
+
+
+def test_ports_interpolated_by_path(deck_files, tmp_path):
+    from festoon.model_sweep import port_impedance
+    data = json.loads((CASES / "model_params.json").read_text())
+    parameters = parameters_from_json(data, *deck_files, tmp_path)
+    parameters.port_desired = {"I": {24e9: 30 - 40j, 30e9: 40 - 60j}, "Q": {24e9: 50 - 20j, 30e9: 50 - 20j}}
+    assert port_impedance(parameters, "I", 27e9, False) == pytest.approx(35 - 50j)
+    assert port_impedance(parameters, "Q", 27e9, False) == pytest.approx(50 - 20j)
+    assert port_impedance(parameters, "I", 27e9, True) == pytest.approx(parameters.port_image)
+    again = parameters_from_json(parameters_to_json(parameters), *deck_files, tmp_path)
+    assert again.port_desired["I"][30e9] == pytest.approx(40 - 60j)
