@@ -20,30 +20,32 @@ from festoon import model_fit, model_sweep  # noqa: E402
 from festoon.bench import emf_of  # noqa: E402
 from festoon.iip3 import two_tone_iip3_dbm  # noqa: E402
 from festoon.phasor import phasors, read_wrdata  # noqa: E402
-from festoon.rf import conversion_gain_db, largest_abs_difference  # noqa: E402
+from festoon.rf import conversion_gain_db, image_rejection_db, largest_abs_difference  # noqa: E402
 
 FIT_GHZ = (24, 27, 30)
 PATHS = ("I", "Q")
 
-# Mixer fit: tones 250 MHz apart, read over 4 ns after 4 ns, two levels.
+# Mixer fit: tones 100 MHz apart, read over 10 ns after 4 ns, two levels.
 # With the LO on the gain drifts for tens of ns, and the drift's skirts
 # around each tone land on the IM3 bins. Runs with each tone alone at the
 # lower level hold exactly those skirts, scaled by the level, so they are
 # subtracted from the two-tone runs' bins before IM3 is read. The products
 # are read at the output, because at the IF nodes the LO's feedthrough
-# leaves a numerical floor near -60 dBc on the IM3 bins.
-MIXER_SPACING = 250e6
+# leaves a numerical floor near -60 dBc on the IM3 bins. At 250 MHz the
+# products were 1.7 dB stronger than at rxtone's 50 MHz; at 100 MHz the
+# model lands within 0.5 dB of it.
+MIXER_SPACING = 100e6
 MIXER_SETTLE = 4e-9
-MIXER_WINDOW = 4e-9
+MIXER_WINDOW = 10e-9
 MIXER_LEVELS = (-24.0, -18.0)
 
-# IF chain in test mode with the LO off, one level. Its products are
-# referred to the IF node through the chain's own gain at their frequency,
-# so tones 250 MHz apart and a 4 ns window serve as well as if_iip3's.
+# IF chain in test mode with the LO off, one level, at the mixers' spacing.
+# Its products are referred to the IF node through the chain's own gain at
+# their frequency.
 IF_LEVEL = -30.0
-IF_TONES = (1.875e9, 2.125e9)
+IF_TONES = (2.0e9, 2.1e9)
 IF_SETTLE = 4e-9
-IF_WINDOW = 4e-9
+IF_WINDOW = 10e-9
 
 # whole receiver at 27.00 and 27.05 GHz, tt only, drift taken out as above
 RXTONE_GHZ = 27.0
@@ -143,6 +145,8 @@ wrdata {name}.txt {vectors}
 
 MIXER_SAVED = ["rf_emf", PORTS["I"], PORTS["Q"], *IF_NODES["I"], *IF_NODES["Q"], "if_p", "if_n"]
 RXTONE_SAVED = ["if_p", "if_n"]
+IMAGE_SAVED = ["rf_emf", PORTS["I"], PORTS["Q"], "if_p", "if_n"]
+IMAGE_WINDOW = (4e-9, 5e-9)
 
 
 def if_control(path, name):
@@ -155,6 +159,8 @@ alterparam test_en = 1
 alterparam test_tones = 1
 alterparam path = {index}
 alterparam ptest = {IF_LEVEL}
+alterparam ftest1 = {IF_TONES[0]:.6g}
+alterparam ftest2 = {IF_TONES[1]:.6g}
 reset
 save {vectors}
 tran 2p {IF_SETTLE + IF_WINDOW:.6g} {IF_SETTLE - LEAD:.6g} 2p
@@ -162,6 +168,20 @@ wrdata {name}.txt {vectors}
 ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}
 let gain = (v(if_p) - v(if_n)) / (v({IF_NODES[path][0]}) - v({IF_NODES[path][1]}))
 wrdata {name}_ac.txt real(gain) imag(gain)
+"""
+
+
+def image_control(fdes_ghz, name):
+    """The image tone alone at -40 dBm, read over the last ns of 5 ns as rf reads it."""
+    vectors = " ".join(f"v({node})" for node in IMAGE_SAVED)
+    return f"""
+alterparam fdes_ghz = {fdes_ghz}
+alterparam prf = -40
+alterparam image = 1
+reset
+save {vectors}
+tran 1p 5n {IMAGE_WINDOW[0] - LEAD:.6g} 1p
+wrdata {name}.txt {vectors}
 """
 
 
@@ -179,6 +199,9 @@ def jobs(corner):
     for path in PATHS:
         name = f"iftone_{path}"
         listed.append((name, if_control(path, name), "method=gear reltol=1e-4"))
+    for fdes_ghz in FIT_GHZ:
+        name = f"image_{fdes_ghz}"
+        listed.append((name, image_control(fdes_ghz, name), "method=gear reltol=1e-3"))
     if corner == "tt":
         low = RXTONE_LEVELS[0]
         for tones, level in (("first", low), ("second", low), ("both", RXTONE_LEVELS[0]),
@@ -186,7 +209,7 @@ def jobs(corner):
             name = f"rxtone_{tones}_{int(-level)}"
             listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SPACING,
                                                 RXTONE_SETTLE, RXTONE_WINDOW, tones, RXTONE_SAVED),
-                           "method=gear reltol=1e-3"))
+                           "method=gear reltol=1e-4"))
     return listed
 
 
@@ -297,8 +320,24 @@ def mixer_fit(work, fdes_ghz, chains, coupler):
     f1 = plan["rf"][0]
     ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], first["emf"][f1],
                                                      first["I_port"][f1], first["Q_port"][f1])))
+    out_per_emf = first["out"][i1] / first["emf"][f1]
     return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg, "ports": ports,
+            "out_per_emf": out_per_emf,
             "skirt_dbc": max(run["skirt_dbc"] for run in runs)}
+
+
+def image_fit(work, fdes_ghz, coupler):
+    """Port impedances at the image tone, and its output per volt of EMF."""
+    f_image = fdes_ghz * 1e9 - 4e9
+    times, signals = read_wrdata(work / f"image_{fdes_ghz}.txt", len(IMAGE_SAVED))
+    trace = dict(zip(IMAGE_SAVED, signals))
+    start, stop = IMAGE_WINDOW
+    rf = {node: lines_of(times, trace[node], [f_image], start, stop)[f_image]
+          for node in ("rf_emf", PORTS["I"], PORTS["Q"])}
+    (out,) = lines_of(times, trace["if_p"] - trace["if_n"], [2e9], start, stop).values()
+    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f_image], rf["rf_emf"],
+                                                     rf[PORTS["I"]], rf[PORTS["Q"]])))
+    return {"ports": ports, "out_per_emf": out / rf["rf_emf"]}
 
 
 def rxtone(work):
@@ -348,9 +387,13 @@ def main():
     coupler = model_sweep.coupler_admittance(Path(os.environ["SIGNOFF_HEADER"]),
                                              Path(os.environ["SIGNOFF_NETLIST"]), work / "model",
                                              [ghz * 1e9 for ghz in FIT_GHZ])
+    coupler.update(model_sweep.coupler_admittance(Path(os.environ["SIGNOFF_HEADER"]),
+                                                  Path(os.environ["SIGNOFF_NETLIST"]), work / "model",
+                                                  [ghz * 1e9 - 4e9 for ghz in FIT_GHZ]))
     mixers = {}
     for fdes_ghz in FIT_GHZ:
         fit = mixer_fit(work, fdes_ghz, chains, coupler)
+        fit["image"] = image_fit(work, fdes_ghz, coupler)
         mixers[fdes_ghz] = fit
         print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
               f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
@@ -362,19 +405,26 @@ def main():
         mixer_ratio={ghz * 1e9: mixers[ghz]["ratios"][path] for ghz in FIT_GHZ},
         mixer_a3={ghz * 1e9: mixers[ghz]["a3"] for ghz in FIT_GHZ}) for path in PATHS}
     ports = {path: {ghz * 1e9: mixers[ghz]["ports"][path] for ghz in FIT_GHZ} for path in PATHS}
+    images = {path: {ghz * 1e9: mixers[ghz]["image"]["ports"][path] for ghz in FIT_GHZ}
+              for path in PATHS}
     parameters = model_sweep.ModelParameters(paths=paths, header=Path(os.environ["SIGNOFF_HEADER"]),
                                              netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                                             work=work / "model", port_desired=ports)
+                                             work=work / "model", port_desired=ports,
+                                             port_image=images)
     (work / "model" / "parameters.json").write_text(
         json.dumps(model_sweep.parameters_to_json(parameters), indent=1) + "\n")
     result = model_sweep.sweep(parameters, log=print)
     model_at = {round(point.freq_ghz): point for point in result.points}
+    shutil.copy(result.csv_path, work / "model_sweep.csv")
 
     errors = []
     for ghz in FIT_GHZ:
         errors.append(model_at[ghz].cg_db - mixers[ghz]["cg_db"])
-        print(f"cg at {ghz} GHz: transistors {mixers[ghz]['cg_db']:.3f} dB, "
-              f"model {model_at[ghz].cg_db:.3f} dB")
+        irr = image_rejection_db(mixers[ghz]["out_per_emf"], mixers[ghz]["image"]["out_per_emf"])
+        print(f"{ghz} GHz: cg transistors {mixers[ghz]['cg_db']:.3f} dB, model "
+              f"{model_at[ghz].cg_db:.3f} dB; irr transistors {irr:.2f} dB, model "
+              f"{model_at[ghz].irr_db:.2f} dB; image ports {mixers[ghz]['image']['ports']['I']:.1f} "
+              f"and {mixers[ghz]['image']['ports']['Q']:.1f} ohm")
     slopes = [slope for ghz in FIT_GHZ for slope in mixers[ghz]["slopes"]]
     print(f"rx_iip3_dbm = {min(point.iip3_dbm for point in result.points):.4f}")
     print(f"cg_error_db = {largest_abs_difference(errors):.4f}")

@@ -119,15 +119,14 @@ def parameters_from_json(data, header, netlist, work):
                 mixer_a3={float(ghz) * 1e9: _complex(mixer[ghz]["a3"], f"{name} {ghz} GHz a3")
                           for ghz in mixer})
         extra = {}
-        if "port_image" in data:
-            extra["port_image"] = _complex(data["port_image"], "port_image")
-        if isinstance(data.get("port_desired"), dict):
-            extra["port_desired"] = {
-                name: {float(ghz) * 1e9: _complex(value, f"{name} {ghz} GHz port")
-                       for ghz, value in data["port_desired"][name].items()}
-                for name in PATHS}
-        elif "port_desired" in data:
-            extra["port_desired"] = _complex(data["port_desired"], "port_desired")
+        for key in ("port_desired", "port_image"):
+            if isinstance(data.get(key), dict):
+                extra[key] = {
+                    name: {float(ghz) * 1e9: _complex(value, f"{name} {ghz} GHz {key}")
+                           for ghz, value in data[key][name].items()}
+                    for name in PATHS}
+            elif key in data:
+                extra[key] = _complex(data[key], key)
     except (KeyError, TypeError, AttributeError, ValueError) as error:
         raise MeasurementError(f"model parameters lack or garble {error}") from error
     return ModelParameters(paths=paths, header=Path(header), netlist=Path(netlist),
@@ -146,13 +145,13 @@ def parameters_to_json(parameters):
             "mixer": {f"{hz / 1e9:g}": {"ratio": pair(path.mixer_ratio[hz]),
                                         "a3": pair(path.mixer_a3[hz])}
                       for hz in sorted(path.mixer_ratio)}}
-    if isinstance(parameters.port_desired, dict):
-        data["port_desired"] = {name: {f"{hz / 1e9:g}": pair(value) for hz, value in
-                                       sorted(parameters.port_desired[name].items())}
-                                for name in parameters.port_desired}
-    else:
-        data["port_desired"] = pair(parameters.port_desired)
-    data["port_image"] = pair(parameters.port_image)
+    for key in ("port_desired", "port_image"):
+        ports = getattr(parameters, key)
+        if isinstance(ports, dict):
+            data[key] = {name: {f"{hz / 1e9:g}": pair(value) for hz, value in
+                                sorted(ports[name].items())} for name in ports}
+        else:
+            data[key] = pair(ports)
     return data
 
 
@@ -336,14 +335,13 @@ def coupler_admittance(header, netlist, work, frequencies, osdi_folder=OSDI_FOLD
 
 
 def port_impedance(parameters, path, frequency, image):
-    """A mixer port's impedance: the image band's, or the desired one at this frequency.
+    """A mixer port's impedance at the desired tone of this frequency, or at its image.
 
-    port_desired is one impedance for both ports, or for each path a table of
-    impedances by fit frequency, interpolated between them.
+    port_desired and port_image are each one impedance for both ports, or for
+    each path a table of impedances by desired fit frequency, interpolated
+    between them.
     """
-    if image:
-        return complex(parameters.port_image)
-    desired = parameters.port_desired
+    desired = parameters.port_image if image else parameters.port_desired
     if isinstance(desired, dict):
         if path not in desired:
             raise MeasurementError(f"no desired port impedance for path {path}")
