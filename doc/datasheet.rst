@@ -195,6 +195,19 @@ referred through the chain's gain at its own frequency so that a narrow IF
 passband cannot flatter it. The MGTR improvement is the I path's IIP3 with
 AUX_EN at 1 less its IIP3 with AUX_EN at 0.
 
+The receiver's in-band IIP3 comes from the Verilog-A receiver model, which
+the model bench fits at each corner from transistor runs of that corner: the
+IF chains' gain and a3 in test mode, and the mixers' ratio, port impedances
+and shared a3 from two-tone runs of the whole receiver at 24, 27 and 30 GHz
+(tones 100 MHz apart, -24 and -18 dBm a tone). The model then sweeps 24 to
+30 GHz in 1 GHz steps with tones 50 MHz apart. Its conversion gain is held
+within 1 dB of the transistors' at 24, 27 and 30 GHz, and at tt one
+whole-receiver transistor run at 27.00 and 27.05 GHz (rxtone) holds the
+model's IIP3 within 1 dB. With the LO on, the receiver's gain drifts for tens
+of nanoseconds after start-up, and the drift's skirts fall on the IM3 bins,
+so every such run is repeated with each tone alone and those bins are taken
+out before IM3 is read.
+
 Each row names its view. "extracted core" means the drawn core was simulated
 from its layout (capacitance extracted), with the coils, coupler, LO network,
 hybrid, bias generator, test path and controller as schematics around it.

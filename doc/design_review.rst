@@ -24,8 +24,12 @@ list (signoff/pending) until it lands.
      - Serious
      - The model's mixer gets an a3 fitted at each corner from a two-tone
        bench of the coupler and mixers loaded by IF1. Budget +2 dBm.
-     - Not built yet: the model bench's mixer fit and the rxtone run (pending
-       items ``model`` and ``rxtone``).
+     - The model bench at every corner: the mixers' shared a3 comes from
+       two-tone runs of the whole receiver at 24, 27 and 30 GHz, read at the
+       output and referred to the IF nodes through the chain's test-mode gain
+       and its own a3. rxtone at tt with its own row rxtone_agreement (model
+       within 1 dB of the transistors at 27 GHz), and
+       ``tests/test_model_referral.py``.
    * - R2
      - A 1 ns window holds 1.85 to 2.15 GHz in one 1 GHz bin, so two-tone
        IIP3 read about P_in.
@@ -66,7 +70,11 @@ list (signoff/pending) until it lands.
      - Serious
      - A virtual clock with input and output delays on every pin. The flow
        script fails when no endpoint is timed.
-     - Not built yet: the controller's flow script (pending item ``flow``).
+     - The flow bench (flow/ctrl_flow.py), which stops on check_setup's
+       warnings, "No paths found." or a slack that is not finite, and
+       ``tests/test_ctrl_flow.py`` with report cases for no clock, no paths,
+       INF and a missing endpoint. A copy without the virtual clock stopped
+       with no figure.
    * - R8
      - At -20 dBm a tone IF2 reaches cut-off and fifth-order terms dominate.
      - Serious
@@ -105,7 +113,10 @@ list (signoff/pending) until it lands.
      - Minor
      - The fault that must move a model figure is chosen after a recorded run
        shows the model row failing with it.
-     - Not built yet: the planted faults (pending item ``faults``).
+     - Not built: eight slips were run through the model bench at
+       slow_cold and none moved the receiver IIP3 below -3 dBm with a product
+       the bench accepts (design notes, Receiver model). The item stays on
+       the pending list as ``faults``.
    * - S1
      - The constant-gm cell stays in its zero-current state, every bias
        settles to a wrong value, and a settle time against the run's own end
@@ -125,8 +136,9 @@ list (signoff/pending) until it lands.
      - Serious
      - The mixer two-tone block bench runs at 24, 27 and 30 GHz at every
        corner, and the model sweep uses the a3 of each frequency.
-     - Not built yet: the model bench (pending item ``model``, whose entry
-       carries this rule).
+     - The model bench, which fits the mixers' ratio, port impedance and a3
+       at 24, 27 and 30 GHz at every corner and interpolates them for the
+       sweep.
    * - F1
      - Conversion gain moves 2.6 to 3.2 dB with one mismatch sample, because
        the replica chain and the IF main devices mismatch as single devices.
@@ -170,8 +182,12 @@ list (signoff/pending) until it lands.
      - Serious
      - Normal-mode two-tone runs print the IM3 slope and settle or reject the
        drift.
-     - Not built yet: rxtone and the model's mixer bench (pending items
-       ``rxtone`` and ``model``).
+     - rxtone and the model's mixer runs. Each tone is also run alone at the
+       lower level, and those runs' bins, scaled to each level, are taken
+       from the two-tone bins, which leaves only the products of both tones.
+       Both print their IM3 slopes and refuse a product outside 3 +- 0.4
+       (``tests/test_model_referral.py``,
+       ``tests/test_model_fit.py::test_linear_im3_refused``).
    * - F7
      - IF1 cannot keep its gain at a loaded Q of 1.5, so the passband rule and
        the gain margin exclude each other.
@@ -191,9 +207,12 @@ list (signoff/pending) until it lands.
      - Once rx_core is the listed leaf, benches that instantiated its children
        would fall back on the schematic.
      - Serious
-     - The stability bench and the core's own bench instantiate the whole of
-       rx_core with its ports at the core's pins.
-     - stability and core_balance, both on the extracted core.
+     - The stability bench, the core's own bench and the model bench's
+       block runs instantiate the whole of rx_core with its ports at the
+       core's pins.
+     - stability, core_balance and model, each on the extracted core (the
+       model bench lists rx_core among its cells, and the run's table names
+       it extracted).
    * - F10
      - Unit instances break the start-up probe and the auxiliary ratios.
      - Moderate

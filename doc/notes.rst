@@ -196,6 +196,36 @@ Netlist converter
    The Verilog-to-SPICE converter accepted a connection list with a missing
    comma. The connection check was tightened and a test case added.
 
+Controller benches and flow
+---------------------------
+
+Logic bench
+   ``signoff sim signoff/festoon_rx.toml logic --corner tt`` on commit
+   1bcc564 gave failures = 0 over all 256 input vectors in Verilator and
+   failures = 0, unknowns = 0 in the Icarus reset test, in 8 s. A wrong known
+   reset value counts as a failure and only x or z as an unknown, so
+   logic.failures is printed by both simulations. With the MON_SEL fault
+   applied to a copy the vector bench gave failures = 128, one for each
+   vector with RST_N high.
+
+Flow without a clock
+   With no clock the stock flow reported no violations and timed nothing
+   (worst slack INF). With the virtual clock removed from the SDC on a copy,
+   flow/ctrl_flow.py stopped on check_setup's missing input delays and
+   printed no figure.
+
+Flow and timing
+   ``signoff sim signoff/festoon_rx.toml flow --corner tt`` on commit
+   1bcc564 took 66 s of wall time on 2 cores (ORFS 63 s). It gave
+   violations = 0, slack_slow_ns = 4.551 (setup, hold 4.844) and
+   slack_fast_ns = 4.348 (hold, setup 5.403), with a 10 ns virtual clock,
+   2 ns input and output delays, 0.15 pF on every output and a 5 % derate.
+   The block has 56 cells and 231 fill cells in a 60 um core, which the
+   kit's power grid needs (PDN-0185 on the smaller automatic core). Fill
+   cells are placed before detailed routing. The 0.15 pF load comes from a
+   scratch ngspice run at tt (about 51 fF a 30 um test switch plus 20 fF of
+   wire), which was not kept.
+
 Integration
 -----------
 
@@ -506,6 +536,87 @@ the IF2 loop, testgain's in-circuit I-path gain is 8.30, 8.14, 7.54 and
 8.54 dB at slow_cold, tt, slow_hot and fast_cold (commit f59179a, schematic),
 a spread of 1.0 dB. IF1's load stayed as it was, because with a current-led
 bias the resistor corner moves the gain by only 0.03 dB.
+
+Receiver model
+--------------
+
+How the model is fitted
+   The model bench (bench/model.py) runs, at each corner, test-mode
+   two-tone runs of each IF chain and normal-mode two-tone runs of the whole
+   receiver at 24, 27 and 30 GHz, all on the extracted core. The IF nodes
+   cannot be read at the IM3 bins with the LO on: a filtered probe and the
+   plain node both showed a floor near -59 dBc there that rose with the level
+   at about 1 dB/dB, while the output's products rose at 2.8 to 2.9 dB/dB. So
+   the receiver's products are read at the output and referred to the IF
+   nodes through each chain's test-mode gain at the product's frequency,
+   less the chain's own a3, which leaves the a3 that both mixers share
+   (festoon.model_fit.mixer_a3_at_output). The mixers' ratio (IF node over
+   port voltage) comes from the same runs.
+
+Slow gain drift
+   A whole-receiver two-tone run at tt, 27.00 and 27.05 GHz, -24 and -18 dBm
+   a tone, 24 ns (scratch decks from the main bench's deck), gave IM3 slopes
+   of -1.9 and 0.0 read plainly: the skirts of the drift (-47 dBc) sat on
+   the IM3 bins. Runs with each tone alone at -24 dBm hold those skirts, and
+   taken from the two-tone bins (scaled to each level) they left slopes of
+   2.78 and 2.88 and an IIP3 of +5.2 dBm. Every normal-mode two-tone run of
+   the model bench now has its two single-tone runs, and prints its slopes.
+
+Port impedances
+   The coupler was fitted against about 35 - j50 ohm (RF) and 85 - j15 ohm
+   (image band). With those fixed in the model, its conversion gain missed
+   the transistors' by 0.78 dB at tt and 1.32 dB at slow_cold. The bench now
+   solves each port's load from the measured port voltages through the
+   coupler's own Y matrix (an AC run of rx_coupler at the same corner),
+   which gave 22 - j41 and 24 - j46 ohm at 27 GHz and 68 - j33 and
+   71 - j33 ohm at its image, at tt. The conversion gain then agreed within
+   0.28 dB at tt and 0.39 dB at slow_cold.
+
+Tone spacing, three attempts at the rxtone row
+   The model's IIP3 at 27 GHz and tt against rxtone's transistor run
+   (27.00 and 27.05 GHz):
+
+   1. Mixer fit with tones 250 MHz apart and fixed ports, IF chain at 1.95
+      and 2.05 GHz: model +3.72 dBm, rxtone +5.19 dBm, 1.47 dB apart.
+   2. Solved ports, IF chain also 250 MHz apart: model +3.98 dBm, rxtone
+      +5.66 dBm (rxtone at reltol 1e-3), 1.68 dB apart. At 250 MHz the IF
+      chain's intercept at its node was 0.70 V against 1.26 V at 100 MHz,
+      so the products depend on the tone spacing.
+   3. Mixer and IF chain fitted with tones 100 MHz apart: model +5.14 dBm,
+      rxtone +5.66 dBm, 0.52 dB apart, within the row's 1 dB. The conversion
+      gain agreed within 0.38 dB and the image rejection of the model was
+      25.2 to 27.3 dB against the transistors' 26.5 to 35.1 dB (the model's
+      mixer has no conversion between sidebands).
+
+   These were ``python3 bench/model.py`` runs at tt on the development tree
+   between commit 9e07167 and the commit that set the 100 MHz spacing, each
+   in its own folder with the signoff header and netlist of a
+   ``signoff sim`` run. rxtone runs at reltol 1e-4, because at 1e-3 its
+   low product's slope read 3.40, at the edge of the 3 +- 0.4 window.
+
+The circuit fault that must move a model figure
+   Each candidate was applied to a copy of the tree and the model bench run
+   at slow_cold, the corner with the least receiver IIP3 (+3.17 dBm clean,
+   ``signoff sim signoff/festoon_rx.toml model --corner slow_cold`` with the
+   100 MHz fits, before the image runs were added). The row needs -3 dBm.
+
+   ==============================================  =====================  =========================
+   slip                                            fits                   receiver IIP3 (model)
+   ==============================================  =====================  =========================
+   rx_lo, I gate MIM 12.85 x 2.85 um (typo)        250 MHz, fixed ports   +0.77 dBm (clean +1.73)
+   rx_bias, auxiliary master PMOS L 5 um           100 MHz                +3.48 dBm
+   rx_bias, VBA1 and VBA3 swapped in the pin list  100 MHz                +3.18 dBm
+   rx_bias, third auxiliary replica PMOS 20 um     250 MHz                +2.66 dBm (clean +2.59)
+   rx_ifload, I trap coil 8.4 nH for 4.8 nH        250 MHz                +3.68 dBm (clean +2.59)
+   rx_bias, I mixer pull-down on AUX_ON            250 MHz                bench refused: slope 2.39
+   rx_bias, cascode bias resistor 3 um for 30 um   100 MHz                +1.7 dBm, cg 9.1 dB
+   rx_ifload, both trap coils 48 nH for 4.8 nH     100 MHz                +3.31 dBm
+   ==============================================  =====================  =========================
+
+   The mixers are passive and the receiver's IIP3 sits 6 dB over the row at
+   its worst corner, so no slip tried here moved it by 6 dB while leaving a
+   cubic product that the bench accepts. A slip that turns a mixer off
+   makes the bench refuse the product (a crash, which catches nothing).
 
 Open findings
 -------------

@@ -15,7 +15,8 @@ SLOPE_TOLERANCE = 0.4
 LEVEL_KEYS = ("p_in_dbm", "x1", "x2", "im3_low", "im3_high")
 
 
-def _finite(value, what):
+def finite(value, what):
+    """A complex number from value, refused unless it is finite."""
     try:
         value = complex(value)
     except (TypeError, ValueError) as error:
@@ -26,7 +27,7 @@ def _finite(value, what):
 
 
 def _phasor(value, what):
-    value = _finite(value, what)
+    value = finite(value, what)
     if value == 0:
         raise MeasurementError(f"{what} has no usable amplitude")
     return value
@@ -136,7 +137,7 @@ def interpolate(frequency, table):
     if len(table) < 2:
         raise MeasurementError("interpolation needs at least two fit frequencies")
     points = sorted(table)
-    values = [_finite(table[point], f"fitted value at {point:.6g} Hz") for point in points]
+    values = [finite(table[point], f"fitted value at {point:.6g} Hz") for point in points]
     if not points[0] - 1.0 <= frequency <= points[-1] + 1.0:
         raise MeasurementError(
             f"{frequency:.6g} Hz lies outside the fit frequencies "
@@ -159,9 +160,9 @@ def without_single_tones(two_tone, first, second, scale):
         raise MeasurementError("the single-tone runs lack bins of the two-tone run")
     if not np.isfinite(scale) or scale <= 0:
         raise MeasurementError(f"level scale {scale!r} is not positive")
-    return {key: _finite(two_tone[key], f"two-tone bin {key}")
-            - scale * (_finite(first[key], f"first tone's bin {key}")
-                       + _finite(second[key], f"second tone's bin {key}"))
+    return {key: finite(two_tone[key], f"two-tone bin {key}")
+            - scale * (finite(first[key], f"first tone's bin {key}")
+                       + finite(second[key], f"second tone's bin {key}"))
             for key in two_tone}
 
 
@@ -183,7 +184,7 @@ def mixer_a3_at_output(product, gains, tones, if_a3):
     total = sum(basis.values())
     if abs(total) == 0:
         raise MeasurementError("the paths' products cancel at the output")
-    chain = sum(_finite(if_a3[path], f"{path} chain a3") * basis[path] for path in basis)
+    chain = sum(finite(if_a3[path], f"{path} chain a3") * basis[path] for path in basis)
     return complex((_phasor(product, "output IM3 product") - chain) / total)
 
 

@@ -18,8 +18,8 @@ import numpy as np
 from festoon import MeasurementError
 from festoon.bench import emf_of
 from festoon.iip3 import iip3_dbm
-from festoon.model_fit import (FIT_HZ, IF_HZ, amplifier_setting, checked_slope, interpolate,
-                               mixer_gain_phase)
+from festoon.model_fit import (FIT_HZ, IF_HZ, amplifier_setting, checked_slope, finite,
+                               interpolate, mixer_gain_phase)
 from festoon.phasor import phasors, read_wrdata
 from festoon.rf import conversion_gain_db, image_rejection_db
 
@@ -93,15 +93,13 @@ class SweepResult:
 
 
 def _complex(value, what):
-    try:
-        if isinstance(value, (list, tuple)) and len(value) == 2:
+    """A complex number from its JSON form [real, imag] or a plain number."""
+    if isinstance(value, (list, tuple)) and len(value) == 2:
+        try:
             value = complex(float(value[0]), float(value[1]))
-        value = complex(value)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{what} is not a complex number ({value!r})") from error
-    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-        raise MeasurementError(f"{what} is not finite")
-    return value
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"{what} is not a complex number ({value!r})") from error
+    return finite(value, what)
 
 
 def parameters_from_json(data, header, netlist, work):

@@ -98,7 +98,10 @@ that covers each.
 | `make` | synthesises the controller and writes its SPICE netlist, draws the core (build/rx_core.gds) and extracts it, all under build/ |
 | `make plot` | draws doc/rx_core.png from the built GDS |
 | `make sim` | runs the main bench (whole IP from its pins, 27 GHz) at typical |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make logic` | runs the controller's vector bench (Verilator) and reset test (Icarus) in build/logic |
+| `make flow` | takes the controller through the stock OpenROAD flow in build/flow and times it at the slow and fast corners |
+| `make datasheet RUN=<folder> RUN_NAME="..."` | draws the datasheet's curves and writes its results table from a sign-off run's records |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/, both at once, each into build/logs/ |
 
 `make test` is the test command that CI runs. Each configuration's verdict is
 the last line that `signoff` prints, and only SIGNOFF PASS is signed off.
@@ -112,6 +115,10 @@ signoff/pending, which CI prints.
 | `signoff` | the sign-off command, which runs the benches at every corner and judges each figure against the specification's table |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys (with read_slang) | synthesis of the controller to sg13g2 cells |
+| OpenVAF | compiles the Verilog-A receiver model to OSDI for ngspice |
+| Verilator 5 and Icarus Verilog 13 | the controller's vector bench and reset test |
+| OpenROAD with ORFS in `$FLOW_HOME` | place, route and timing of the controller |
+| matplotlib | the datasheet's curves (`make datasheet` only) |
 | KLayout with its Python module | drawing the core from the kit's PCells, DRC |
 | Magic and netgen | extraction and LVS of the core, through `signoff` |
 | Python 3 with NumPy, and pytest | measurements and their tests |
@@ -123,9 +130,10 @@ signoff/pending, which CI prints.
 |---|---|
 | ip/ | one subcircuit a file, with the reason for each size beside the device |
 | bench/ | ngspice decks and their post scripts |
-| festoon/ | measurements (phasors, gain, image rejection, IIP3, settling, mu) |
-| rtl/, flow/ | the controller and its synthesis, and the finger merge of the extracted core |
+| festoon/ | measurements (phasors, gain, image rejection, IIP3, settling, mu) and the receiver model's fits and sweep |
+| rtl/, tb/, flow/ | the controller, its benches, its synthesis and OpenROAD flow, and the finger merge of the extracted core |
+| model/ | the Verilog-A receiver model (mixer and IF chain) and rx_model.spice around the lumped coupler and hybrid |
 | layout/ | the core's layout script and its picture |
 | signoff/ | the receiver's configuration, the core's own configuration, the locked limits, the pending list, and dev_crossings.toml (crossed corners, run by hand) |
-| doc/ | design review table and design notes |
+| doc/ | the datasheet and its generator, design review table and design notes |
 | tests/ | measurement tests, their cases and the planted fault patches |
