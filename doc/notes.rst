@@ -312,6 +312,20 @@ Run time with the extracted core
    crossed-corner runs by hand shared the machine for its first minutes.
    The faulted core run is the first thing to shorten.
 
+Run time with the model and the controller
+   In the CI run on commit 10c328e (8 cores, one thread an ngspice run, the
+   model bench running four at once), the model bench's transistor runs
+   took 3306 s of CPU at tt (rxtone's four runs included), 1943 s at
+   slow_hot, 1712 s at slow_cold and 1635 s at fast_cold, and each model
+   sweep 19 to 27 s. The controller's flow took 140 s in ORFS and the logic
+   bench a few seconds. The two configurations now run at once
+   (``make signoff``), so the core's faulted layout run (2800 s of its
+   fault check, slowed by the shared cores) overlaps the receiver's benches.
+   festoon_rx's spec check took 3449 s and its faults 479 s, rx_core's spec
+   472 s. ``bash .ci/run`` in a clean clone of commit 10c328e with an empty
+   HOME exited 0 in 3985 s, with SIGNOFF PASS for both configurations and
+   271 tests passed.
+
 Conversion gain at slow_cold
 ----------------------------
 
@@ -583,7 +597,10 @@ Tone spacing, three attempts at the rxtone row
       chain's intercept at its node was 0.70 V against 1.26 V at 100 MHz,
       so the products depend on the tone spacing.
    3. Mixer and IF chain fitted with tones 100 MHz apart: model +5.14 dBm,
-      rxtone +5.66 dBm, 0.52 dB apart, within the row's 1 dB. The conversion
+      rxtone +5.66 dBm (still at reltol 1e-3), 0.52 dB apart, within the
+      row's 1 dB. In the CI run on commit 10c328e, with rxtone at reltol
+      1e-4, rxtone read +5.19 dBm (slopes 2.79 and 2.88) and the model
+      +5.14 dBm, 0.06 dB apart. The conversion
       gain agreed within 0.38 dB and the image rejection of the model was
       25.2 to 27.3 dB against the transistors' 26.5 to 35.1 dB (the model's
       mixer has no conversion between sidebands).

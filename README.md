@@ -23,12 +23,13 @@ RF_IN -- coupler -+                                                          +--
 ## Results
 
 Every figure below comes from one run, `bash .ci/run` in a clean clone of
-commit 3f544c3, whose `signoff run` judged both configurations. The core
-(mixers and IF stages) is the extracted layout in every bench, with the IF
-coils, coupler, LO network, hybrid, bias generator, test path and controller
-as schematics, which is how they stay in the chip. Each figure is the worst
-over the corners the row names (tt, slow_hot, slow_cold, fast_cold), and the
-rows with mismatch take the worst of five samples at each corner.
+commit 10c328e, whose `signoff run` judged both configurations (SIGNOFF PASS
+for each). The core (mixers and IF stages) is the extracted layout in every
+bench, with the IF coils, coupler, LO network, hybrid, bias generator, test
+path and controller as schematics, which is how they stay in the chip. Each
+figure is the worst over the corners the row names (tt, slow_hot,
+slow_cold, fast_cold), and the rows with mismatch take the worst of five
+samples at each corner. doc/datasheet.rst has every corner.
 
 | figure | specification | result | where | view |
 |---|---|---|---|---|
@@ -38,7 +39,11 @@ rows with mismatch take the worst of five samples at each corner.
 | IF-chain IIP3, test mode | at least -6 dBm | -3.49 dBm (+3.98 at tt) | slow_cold | extracted core |
 | MGTR improvement in IF-chain IIP3 | at least 6 dB | 7.53 dB | tt | extracted core |
 | test-mode gain against in-circuit IF gain | within 1.5 dB | 0.85 dB | slow_hot | extracted core |
-| receiver in-band IIP3 | at least -3 dBm | not measured, model not built | | model |
+| receiver in-band IIP3, 24 to 30 GHz | at least -3 dBm | +3.17 dBm (+5.06 at tt) | slow_cold | model fitted on the extracted core |
+| model against transistors, conversion gain at 24, 27, 30 GHz | within 1 dB | 0.48 dB | slow_cold | model and extracted core |
+| model against the whole-receiver two-tone at 27 GHz (own row) | within 1 dB | 0.06 dB (transistors +5.19 dBm) | tt | model and extracted core |
+| controller, vector bench and reset test | no failure, no unknown | 0 and 0 | | RTL, Verilator and Icarus |
+| controller, routed with the stock OpenROAD flow | no violation, no negative slack | 0 violations, slack 4.55 ns slow, 4.35 ns fast | | routed gates, 5 % derate |
 | DC power | at most 20 mW | 18.26 mW | tt | extracted core |
 | S11 with the LO on (stretch) | at most -10 dB | -15.0 dB | slow_cold | extracted core |
 | DSB noise figure, estimate (stretch) | at most 15 dB | 10.3 dB | slow_hot | extracted core, estimate |
@@ -54,10 +59,11 @@ and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
 50 % duty switching mixer folds from the odd LO harmonics, plus the
 coupler's loss from an AC run into 50 ohm.
 
-What is not built yet (the receiver model, the controller's benches and
-flow, two of the four planted faults and the datasheet) is listed in
-signoff/pending, with the one design figure still outside its budget, the IF
-node's capacitance (533 to 553 fF against 0.5 pF).
+What is not built is listed in signoff/pending: one of the four planted
+faults (the circuit fault that must move a model figure past its limit; the
+eight slips tried are in the design notes) and one design figure still
+outside its budget, the IF node's capacitance (533 to 553 fF against
+0.5 pF).
 
 ## Design notes
 
