@@ -434,7 +434,13 @@ def main():
     print(f"mixer_slope_max = {max(slopes):.4f}")
 
     if corner == "tt":
-        iip3, (slope_low, slope_high), skirt_dbc = rxtone(work)
+        # A refused rxtone product leaves its rows unmeasured, which fails them,
+        # and keeps the model's figures above.
+        try:
+            iip3, (slope_low, slope_high), skirt_dbc = rxtone(work)
+        except MeasurementError as error:
+            print(f"rxtone refused: {error}", file=sys.stderr)
+            return
         print(f"rxtone drift skirts taken out up to {skirt_dbc:.1f} dBc")
         print(f"rxtone_iip3_dbm = {iip3:.4f}")
         print(f"rxtone_slope_low = {slope_low:.4f}")
