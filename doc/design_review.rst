@@ -113,10 +113,11 @@ list (signoff/pending) until it lands.
      - Minor
      - The fault that must move a model figure is chosen after a recorded run
        shows the model row failing with it.
-     - Not built: eight slips were run through the model bench at
-       slow_cold and none moved the receiver IIP3 below -3 dBm with a product
-       the bench accepts (design notes, Receiver model). The item stays on
-       the pending list as ``faults``.
+     - The fault tests/faults/lo_shunt_inductor_typo.patch (the LO shunt
+       inductor written 68 pH for 680 pH), fails = "spec:rx_iip3", chosen
+       after eleven slips were run through the model bench at slow_cold, the
+       last of which moved the model's receiver IIP3 to -5.60 dBm (design
+       notes, Receiver model).
    * - S1
      - The constant-gm cell stays in its zero-current state, every bias
        settles to a wrong value, and a settle time against the run's own end

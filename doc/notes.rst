@@ -628,12 +628,24 @@ The circuit fault that must move a model figure
    rx_bias, I mixer pull-down on AUX_ON            250 MHz                bench refused: slope 2.39
    rx_bias, cascode bias resistor 3 um for 30 um   100 MHz                +1.7 dBm, cg 9.1 dB
    rx_ifload, both trap coils 48 nH for 4.8 nH     100 MHz                +3.31 dBm
+   rx_bias, first auxiliary PMOS gate on VBM       100 MHz                +3.11 dBm
+   rx_lo, LO shunt inductor 180 pH for 680 pH      100 MHz                -0.09 dBm
+   rx_lo, LO shunt inductor 68 pH for 680 pH       100 MHz                -5.60 dBm (tt -4.97)
    ==============================================  =====================  =========================
 
    The mixers are passive and the receiver's IIP3 sits 6 dB over the row at
-   its worst corner, so no slip tried here moved it by 6 dB while leaving a
-   cubic product that the bench accepts. A slip that turns a mixer off
-   makes the bench refuse the product (a crash, which catches nothing).
+   its worst corner, so most slips moved it by 3 dB or less, and a slip that
+   turns one mixer off made the bench refuse the product (a crash, which
+   catches nothing). The LO network's shunt inductor written as 68 pH (a
+   dropped digit) shunts each LO input with about 11 ohm at 25 GHz, starves
+   both mixers' gates, and moves the model's receiver IIP3 below the row
+   while the products stay cubic (slopes 2.63 to 2.71). It is the planted
+   fault for the rx_iip3 row (tests/faults/lo_shunt_inductor_typo.patch).
+   At tt its rxtone products rose at 2.56 dB/dB and were refused, which now
+   leaves rxtone's own row unmeasured rather than the model's figures. In
+   ``signoff run signoff/festoon_rx.toml --only faults`` on a clean clone of
+   commit 23628df, the faulted model bench gave -4.97, -4.89, -5.60 and
+   -5.01 dBm at tt, slow_hot, slow_cold and fast_cold, each below the row.
 
 Open findings
 -------------

@@ -59,11 +59,12 @@ and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
 50 % duty switching mixer folds from the odd LO harmonics, plus the
 coupler's loss from an AC run into 50 ohm.
 
-What is not built is listed in signoff/pending: one of the four planted
-faults (the circuit fault that must move a model figure past its limit; the
-eight slips tried are in the design notes) and one design figure still
-outside its budget, the IF node's capacitance (533 to 553 fF against
-0.5 pF).
+Four planted faults are checked by `signoff run`: the auxiliary pull-downs
+driven from AUX_ON (mgtr), the MON_SEL decode off by one (logic bench), the
+LO shunt inductor written 68 pH for 680 pH (the model's receiver IIP3), and,
+in the core's own configuration, the IF2 outputs drawn without their shield
+(core balance). signoff/pending lists the one design figure still outside
+its budget, the IF node's capacitance (533 to 553 fF against 0.5 pF).
 
 ## Design notes
 
