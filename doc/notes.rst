@@ -646,6 +646,9 @@ The circuit fault that must move a model figure
    ``signoff run signoff/festoon_rx.toml --only faults`` on a clean clone of
    commit 23628df, the faulted model bench gave -4.97, -4.89, -5.60 and
    -5.01 dBm at tt, slow_hot, slow_cold and fast_cold, each below the row.
+   That run was stopped while it re-ran the whole clean spec as its
+   baseline, so it printed no verdict; the clean rx_iip3 figures are those
+   of the CI run on commit 10c328e (+3.17 to +5.46 dBm).
 
 Open findings
 -------------
