@@ -569,7 +569,8 @@ How the model is fitted
 
 Slow gain drift
    A whole-receiver two-tone run at tt, 27.00 and 27.05 GHz, -24 and -18 dBm
-   a tone, 24 ns (scratch decks from the main bench's deck), gave IM3 slopes
+   a tone, 24 ns (scratch decks from the main bench's deck, tree of commit
+   2aaa322 with the core extracted), gave IM3 slopes
    of -1.9 and 0.0 read plainly: the skirts of the drift (-47 dBc) sat on
    the IM3 bins. Runs with each tone alone at -24 dBm hold those skirts, and
    taken from the two-tone bins (scaled to each level) they left slopes of
@@ -579,12 +580,35 @@ Slow gain drift
 Port impedances
    The coupler was fitted against about 35 - j50 ohm (RF) and 85 - j15 ohm
    (image band). With those fixed in the model, its conversion gain missed
-   the transistors' by 0.78 dB at tt and 1.32 dB at slow_cold. The bench now
+   the transistors' by 0.78 dB at tt and 1.32 dB at slow_cold (model bench
+   runs by ``signoff sim`` on the working tree of commit 9e07167). The bench now
    solves each port's load from the measured port voltages through the
    coupler's own Y matrix (an AC run of rx_coupler at the same corner),
    which gave 22 - j41 and 24 - j46 ohm at 27 GHz and 68 - j33 and
    71 - j33 ohm at its image, at tt. The conversion gain then agreed within
-   0.28 dB at tt and 0.39 dB at slow_cold.
+   0.28 dB at tt and 0.39 dB at slow_cold (the same runs repeated by hand on
+   the working tree after commit 0574533).
+
+Spectrum of rxtone
+   The output spectrum of the CI run on commit 10c328e (tt, -24 dBm a tone,
+   20 ns, rectangular window of whole periods) was read from 1.8 to 2.2 GHz.
+   The tones sit at -18.8 and -19.1 dBV, and the IM3 bins at -67.6 and
+   -68.2 dBV. The runs with one tone alone put -68.0 and -68.3 dBV in the
+   same bins, a skirt that falls to -80 dBV 200 MHz from the tone, so at
+   this level the product left after the subtraction lies about 9 dB under
+   the skirts. It rises 12 dB by -18 dBm, and the two levels' slopes of 2.79
+   and 2.88 say the subtraction holds, but a numerical error of a few per
+   cent in the skirts would move the lower level's product by a dB. The
+   IIP3 taken is the lower of the two levels'.
+
+Bench slips while the model bench was written
+   The IF chain's fit first read a tone plan that the deck did not run: the
+   bench moved its test tones to 1.875 and 2.125 GHz without setting the
+   harness's ftest1 and ftest2, and read an IIP3 of 0.016 V at the IF node.
+   The deck now sets both. The same change first used a 4 ns window, which
+   holds 7.5 periods of 1.875 GHz, and the phasor code refused it; the
+   window is now a whole number of periods of every line it reads.
+
 
 Tone spacing, three attempts at the rxtone row
    The model's IIP3 at 27 GHz and tt against rxtone's transistor run
