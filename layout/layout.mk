@@ -17,8 +17,10 @@ doc/rx_core.png: build/rx_core.gds layout/plot_core.py
 # Magic's extraction writes a device a finger. The core's own configuration
 # judges that netlist as it is, and the receiver's benches take it merged back
 # into the schematic's units, with every capacitor kept.
+# The core's configuration simulates the merged netlist ($$units), so the
+# extraction blanks that entry to get Magic's own netlist.
 build/extracted/rx_core.spice: build/rx_core.gds signoff/rx_core.toml
-	signoff extract signoff/rx_core.toml rx_core
+	signoff extract -D units= signoff/rx_core.toml rx_core
 
 build/rx_core_units.spice: build/extracted/rx_core.spice flow/merge_fingers.py $(CORE_SCHEMATICS)
 	$(PYTHON) flow/merge_fingers.py $< $@ rx_core $(CORE_SCHEMATICS)
