@@ -484,6 +484,31 @@ within 0.76 dB of the in-circuit gain. The same benches on the first cut
 (main and startup at each crossing, before any of this work) had shown no
 failure either.
 
+The RF bench was not among those runs, and image rejection is the row that
+the crossings threaten most. The coupler's fit cancels the back end's own I/Q
+imbalance, which follows the MOS corner, while the coupler follows the MIM
+corner, and the locked corners always pair ss with wcs and ff with bcs. So rf
+was run at both passive crossings, nominal (``signoff sim
+signoff/dev_crossings.toml rf --corner C --samples 0`` on commit f7db166,
+extracted core, about 15 min of CPU each on a shared machine):
+
+===============  ============  ============  ============  ===========
+corner           irr 24 GHz    irr 27 GHz    irr 30 GHz    cg, S11
+===============  ============  ============  ============  ===========
+ss_bcs_passives  29.93 dB      32.88 dB      37.50 dB      12.46 dB, -18.4 dB
+ff_wcs_passives  29.64 dB      26.65 dB      27.31 dB      11.76 dB, -15.6 dB
+===============  ============  ============  ============  ===========
+
+Both crossings hold image rejection 6.6 dB or more above the 20 dB row.
+ss MOS with bcs passives gives 29.93 dB, more than slow_cold's 25.5 to
+27.4 dB over its samples, and ff MOS with wcs passives gives 26.65 dB, less
+than fast_cold's 28.8 to 32.9 dB but more than slow_hot's 23.7 dB, the least
+of the locked corners (those ranges from the CI run of commit 10c328e). So
+the crossings move image rejection by 2 to 6 dB against the paired corner of
+the same MOS, in either direction, and neither comes near the worst locked
+corner. Nothing failed, so nothing was mended, and no crossing is kept as a
+row. Mismatch samples were not run at the crossings.
+
 Gain over mismatch
 ------------------
 
