@@ -148,22 +148,23 @@ def interpolate(frequency, table):
     return complex(real, imag)
 
 
-def without_single_tones(two_tone, first, second, scale):
-    """Two-tone phasors less what each tone alone puts in the same bins.
+def interpolate_polar(frequency, table):
+    """Interpolation of a complex fitted value in magnitude and in unwrapped phase.
 
-    With the LO on, the gain drifts for tens of ns and each tone's skirts
-    land on the IM3 bins. The skirts are linear in the tone, so runs with
-    each tone alone (at a level scale times lower in amplitude) hold them
-    exactly, and only the products of both tones are left.
+    A straight complex line between two values of similar magnitude but
+    phases tens of degrees apart shrinks the magnitude midway, so the
+    magnitude and the phase are interpolated each on its own.
     """
-    if not set(two_tone) <= set(first) or not set(two_tone) <= set(second):
-        raise MeasurementError("the single-tone runs lack bins of the two-tone run")
-    if not np.isfinite(scale) or scale <= 0:
-        raise MeasurementError(f"level scale {scale!r} is not positive")
-    return {key: finite(two_tone[key], f"two-tone bin {key}")
-            - scale * (finite(first[key], f"first tone's bin {key}")
-                       + finite(second[key], f"second tone's bin {key}"))
-            for key in two_tone}
+    if len(table) < 2:
+        raise MeasurementError("interpolation needs at least two fit frequencies")
+    points = sorted(table)
+    values = [finite(table[point], f"fitted value at {point:.6g} Hz") for point in points]
+    if any(value == 0 for value in values):
+        raise MeasurementError("a fitted value of zero has no phase to interpolate")
+    magnitude = interpolate(frequency, dict(zip(points, [abs(value) for value in values]))).real
+    phases = np.unwrap(np.angle(values))
+    phase = interpolate(frequency, dict(zip(points, phases))).real
+    return complex(magnitude * np.exp(1j * phase))
 
 
 def mixer_a3_at_output(product, gains, tones, if_a3):

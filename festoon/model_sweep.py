@@ -19,7 +19,7 @@ from festoon import MeasurementError
 from festoon.bench import emf_of
 from festoon.iip3 import iip3_dbm
 from festoon.model_fit import (FIT_HZ, IF_HZ, amplifier_setting, checked_slope, finite,
-                               interpolate, mixer_gain_phase)
+                               interpolate, interpolate_polar, mixer_gain_phase)
 from festoon.phasor import phasors, read_wrdata
 from festoon.rf import conversion_gain_db, image_rejection_db
 
@@ -29,7 +29,8 @@ OSDI_FOLDER = ROOT / "build" / "model"
 OSDI_NAMES = ("rx_mixer_va.osdi", "rx_ifamp_va.osdi")
 KIT = "ihp-sg13g2"
 
-SWEEP_HZ = tuple(1e9 * ghz for ghz in range(24, 31))
+# every GHz of the band, and 28.5 GHz between fit points
+SWEEP_HZ = tuple(sorted([1e9 * ghz for ghz in range(24, 31)] + [28.5e9]))
 PATHS = ("I", "Q")
 RF_DBM = -40.0
 TWO_TONE_DBM = (-30.0, -20.0)
@@ -90,6 +91,7 @@ class SweepResult:
     amplifiers: dict
     cpu_seconds: float
     csv_path: Path
+    checks: dict = field(default_factory=dict)
 
 
 def _complex(value, what):
@@ -181,6 +183,7 @@ def mixer_at(path, frequency):
     Gain and phase are interpolated rather than the complex ratio, because the
     ratio's phase can turn by tens of degrees across the band (the LO network),
     and a straight line between two such points would shrink its magnitude.
+    The a3 is interpolated the same way.
     """
     gains, phases = {}, {}
     for hz in sorted(path.mixer_ratio):
@@ -189,7 +192,7 @@ def mixer_at(path, frequency):
     unwrapped = np.degrees(np.unwrap(np.radians([phases[hz] for hz in points])))
     gain = interpolate(frequency, gains).real
     phase = interpolate(frequency, dict(zip(points, unwrapped))).real
-    a3 = interpolate(frequency, path.mixer_a3)
+    a3 = interpolate_polar(frequency, path.mixer_a3)
     return gain, phase, a3
 
 
@@ -405,18 +408,19 @@ def single_tone(simulator, parameters, amplifiers, frequency, image, if_nodes=Fa
     return output, nodes
 
 
-def two_tone(simulator, parameters, amplifiers, frequency, level_dbm):
-    """Output lines (low, f1, f2, high) of tones at f and f + 50 MHz, each at level_dbm."""
+def two_tone(simulator, parameters, amplifiers, frequency, level_dbm, spacing=SPACING_HZ):
+    """Output lines (low, f1, f2, high) of tones at f and f + spacing, each at level_dbm."""
     ports = port_settings(parameters, frequency, False)
     emf = emf_of(level_dbm, SOURCE_OHM)
-    circuit = _bench([(frequency, emf), (frequency + SPACING_HZ, emf)])
+    circuit = _bench([(frequency, emf), (frequency + spacing, emf)])
     circuit.append(_model_line(model_settings(parameters, amplifiers, frequency, ports)))
-    name = f"two_tone_{frequency / 1e9:g}_{-level_dbm:g}"
-    record = simulator.run(name, f"two tones at {frequency / 1e9:g} GHz, {level_dbm:g} dBm each",
+    name = f"two_tone_{frequency / 1e9:g}_{spacing / 1e6:g}_{-level_dbm:g}"
+    record = simulator.run(name, f"two tones at {frequency / 1e9:g} GHz, {spacing / 1e6:g} MHz "
+                           f"apart, {level_dbm:g} dBm each",
                            circuit, _tran(parameters.max_step, TWO_TONE_WINDOW[1]),
                            ["v(if_p)", "v(if_n)"])
     time, (out_p, out_n) = read_wrdata(record, 2)
-    f1, f2 = IF_HZ, IF_HZ + SPACING_HZ
+    f1, f2 = IF_HZ, IF_HZ + spacing
     low, one, two, high = phasors(time, out_p - out_n, [2 * f1 - f2, f1, f2, 2 * f2 - f1],
                                   *TWO_TONE_WINDOW)
     return {"low": low, "f1": one, "f2": two, "high": high}
@@ -453,8 +457,12 @@ def write_csv(points, path, source):
                              f"{point.iip3_dbm:.3f}", f"{point.im3_slope:.3f}"])
 
 
-def sweep(parameters, log=print):
-    """Calibrate the IF amplifiers, then CG, IRR and IIP3 at every sweep frequency."""
+def sweep(parameters, log=print, checks=()):
+    """Calibrate the IF amplifiers, then CG, IRR and IIP3 at every sweep frequency.
+
+    checks are further two-tone plans (frequency, spacing, levels) whose IIP3
+    is wanted with the tones of a transistor run; each gives (IIP3, slope).
+    """
     _check_parameters(parameters)
     simulator = Simulator(parameters)
     amplifiers = calibrate_amplifiers(simulator, parameters)
@@ -479,12 +487,21 @@ def sweep(parameters, log=print):
             f"iip3_dbm {point.iip3_dbm:.3f} im3_slope {point.im3_slope:.3f}")
         points.append(point)
 
+    results = {}
+    for frequency, spacing, levels in checks:
+        lines = {level: two_tone(simulator, parameters, amplifiers, frequency, level, spacing)
+                 for level in levels}
+        results[(frequency, spacing)] = receiver_iip3(lines)
+        log(f"model {frequency / 1e9:g} GHz, tones {spacing / 1e6:g} MHz apart at "
+            f"{', '.join(f'{level:g}' for level in levels)} dBm: iip3_dbm "
+            f"{results[(frequency, spacing)][0]:.3f} im3_slope {results[(frequency, spacing)][1]:.3f}")
+
     csv_path = simulator.work / "model_sweep.csv"
     write_csv(points, csv_path,
               f"festoon.model_sweep, {parameters.header}, max step {parameters.max_step:g} s")
     log(f"model sweep CPU time {simulator.cpu_seconds:.1f} s (ngspice)")
     return SweepResult(points=points, amplifiers=amplifiers, cpu_seconds=simulator.cpu_seconds,
-                       csv_path=csv_path)
+                       csv_path=csv_path, checks=results)
 
 
 def main(argv=None):

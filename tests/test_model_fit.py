@@ -5,6 +5,7 @@ import pytest
 
 from festoon import MeasurementError
 from festoon.model_fit import (amplifier_setting, checked_slope, cubic_a3, interpolate,
+                               interpolate_polar,
                                intercept_amplitude, linear_ratio, lowpass, mixer_gain_phase,
                                two_level_a3)
 from festoon.phasor import phasors
@@ -223,3 +224,34 @@ def test_interpolation_of_garbled_table_refused():
         interpolate(25e9, {24e9: float("nan"), 27e9: 1.0, 30e9: 1.0})
     with pytest.raises(MeasurementError):
         interpolate(25e9, {24e9: 1.0})
+
+
+# a3 between fit points, in magnitude and phase
+
+def test_polar_interpolation_keeps_the_magnitude():
+    # equal magnitudes 160 degrees apart: a complex line would give 3.5 at the middle
+    table = {27e9: -20.0 + 0j, 30e9: 20.0 * np.exp(1j * np.radians(-20.0))}
+    middle = interpolate_polar(28.5e9, table)
+    assert abs(middle) == pytest.approx(20.0)
+    assert np.degrees(np.angle(middle)) == pytest.approx(-100.0)
+    assert abs(interpolate(28.5e9, table)) < 4.0
+
+
+@pytest.mark.parametrize("table", [
+    {24e9: 4.0, 30e9: 10.0 * np.exp(0.5j)},
+    {24e9: 10.0 * np.exp(0.5j), 30e9: 4.0},
+])
+def test_polar_interpolation_both_orders(table):
+    value = interpolate_polar(26e9, table)
+    low, high = table[24e9], table[30e9]
+    assert abs(value) == pytest.approx(abs(low) + (abs(high) - abs(low)) / 3.0)
+    assert np.angle(value) == pytest.approx(np.angle(low) + (np.angle(high) - np.angle(low)) / 3.0)
+
+
+def test_polar_interpolation_refuses_zero_and_garbled():
+    with pytest.raises(MeasurementError):
+        interpolate_polar(25e9, {24e9: 0.0, 27e9: 1.0})
+    with pytest.raises(MeasurementError):
+        interpolate_polar(25e9, {24e9: float("nan"), 27e9: 1.0})
+    with pytest.raises(MeasurementError):
+        interpolate_polar(31e9, {24e9: 1.0, 27e9: 1.0})

@@ -178,3 +178,14 @@ def test_ports_interpolated_by_path(deck_files, tmp_path):
     assert port_impedance(parameters, "I", 27e9, True) == pytest.approx(parameters.port_image)
     again = parameters_from_json(parameters_to_json(parameters), *deck_files, tmp_path)
     assert again.port_desired["I"][30e9] == pytest.approx(40 - 60j)
+
+
+def test_mixer_a3_between_fit_points_keeps_its_magnitude():
+    from festoon.model_sweep import PathFit, mixer_at
+    a3 = {24e9: -12.0 + 0j, 27e9: 12.0 * np.exp(-1j * np.radians(170.0)),
+          30e9: 12.0 * np.exp(1j * np.radians(40.0))}
+    path = PathFit(if_ratio=1.0, if_a3=0j, mixer_ratio={hz: 0.4 + 0.1j for hz in a3}, mixer_a3=a3)
+    _, _, between = mixer_at(path, 28.5e9)
+    assert abs(between) == pytest.approx(12.0)
+    # -170 deg at 27 GHz turns the short way, by -150 deg, to +40 deg at 30 GHz
+    assert np.degrees(np.angle(between)) == pytest.approx(115.0)
