@@ -16,7 +16,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from festoon import MeasurementError  # noqa: E402
-from festoon import model_fit, model_sweep  # noqa: E402
+from festoon import drift, model_fit, model_sweep  # noqa: E402
 from festoon.bench import emf_of  # noqa: E402
 from festoon.iip3 import two_tone_iip3_dbm  # noqa: E402
 from festoon.phasor import phasors, read_wrdata  # noqa: E402
@@ -25,21 +25,20 @@ from festoon.rf import conversion_gain_db, image_rejection_db, largest_abs_diffe
 FIT_GHZ = (24, 27, 30)
 PATHS = ("I", "Q")
 
-# Mixer fit: tones 100 MHz apart, read over 10 ns after 4 ns, two levels.
-# With the LO on the gain drifts for tens of ns, and the drift's skirts
-# around each tone land on the IM3 bins. Runs with each tone alone at the
-# lower level hold exactly those skirts, scaled by the level, so they are
-# subtracted from the two-tone runs' bins before IM3 is read. The products
-# are read at the output, because at the IF nodes the LO's feedthrough
-# leaves a numerical floor near -60 dBc on the IM3 bins. At 250 MHz the
-# products were 1.7 dB stronger than at rxtone's 50 MHz; at 100 MHz the
-# model lands within 0.5 dB of it.
-MIXER_SPACING = 100e6
-MIXER_SETTLE = 4e-9
-MIXER_WINDOW = 10e-9
-MIXER_LEVELS = (-24.0, -18.0)
+# Normal-mode two-tone runs: tones 100 MHz apart, read over 20 ns after 4 ns,
+# two levels. With the LO on the gain drifts for tens of ns while the IF
+# coupling networks settle, so each record is read through festoon.drift,
+# which fits the drift and leaves the bin midway between the tones as a
+# guard. The mixers' products are read at the output, because at the IF
+# nodes the LO's feedthrough leaves a numerical floor near -60 dBc on the
+# IM3 bins.
+TWO_TONE_SPACING = 100e6
+TWO_TONE_SETTLE = 4e-9
+TWO_TONE_WINDOW = 20e-9
+TWO_TONE_LEVELS = (-24.0, -18.0)
+TWO_TONE_OPTIONS = "method=gear reltol=1e-4"
 
-# IF chain in test mode with the LO off, one level, at the mixers' spacing.
+# IF chain in test mode with the LO off, one level, at the same spacing.
 # Its products are referred to the IF node through the chain's own gain at
 # their frequency.
 IF_LEVEL = -30.0
@@ -47,12 +46,11 @@ IF_TONES = (2.0e9, 2.1e9)
 IF_SETTLE = 4e-9
 IF_WINDOW = 10e-9
 
-# whole receiver at 27.00 and 27.05 GHz, tt only, drift taken out as above
-RXTONE_GHZ = 27.0
-RXTONE_SPACING = 50e6
-RXTONE_SETTLE = 4e-9
-RXTONE_WINDOW = 20e-9
-RXTONE_LEVELS = (-24.0, -18.0)
+# Whole receiver between fit points, against the model. Its lower level
+# gives the transistors' conversion gain there at every corner, and both
+# levels give rxtone's IIP3 at the corners listed.
+RXTONE_GHZ = 28.5
+RXTONE_CORNERS = ("tt", "slow_cold")
 
 # chain gain from the IF node to the output, on a 25 MHz grid that holds
 # every tone and product of the two-tone plans
@@ -88,7 +86,7 @@ def harness_text(cells):
     return "\n".join(lines)
 
 
-def write_deck(work, name, control, options="method=gear reltol=1e-3"):
+def write_deck(work, name, control, options=TWO_TONE_OPTIONS):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = {"rx_core", "rx_coupler", "rx_lo", "rx_ifload", "rx_hybrid", "rx_bias", "rx_testpath"}
@@ -126,19 +124,18 @@ def run_deck(path):
     return path, time.perf_counter() - started
 
 
-def normal_control(name, fdes_ghz, level, spacing, settle, window, tones, saved):
-    """Normal mode, tones 'both', 'first' or 'second' at level dBm each."""
-    first, second = {"both": (1, 1), "first": (1, 0), "second": (0, 1)}[tones]
+def normal_control(name, fdes_ghz, level, saved):
+    """Normal mode, both tones at level dBm each."""
     vectors = " ".join(f"v({node})" for node in saved)
     return f"""
 alterparam fdes_ghz = {fdes_ghz}
 alterparam prf = {level}
-alterparam rf_on = {first}
-alterparam rf2_on = {second}
-alterparam df2 = {spacing:.6g}
+alterparam rf_on = 1
+alterparam rf2_on = 1
+alterparam df2 = {TWO_TONE_SPACING:.6g}
 reset
 save {vectors}
-tran 2p {settle + window:.6g} {settle - LEAD:.6g} 2p
+tran 2p {TWO_TONE_SETTLE + TWO_TONE_WINDOW:.6g} {TWO_TONE_SETTLE - LEAD:.6g} 2p
 wrdata {name}.txt {vectors}
 """
 
@@ -185,31 +182,30 @@ wrdata {name}.txt {vectors}
 """
 
 
+def level_name(prefix, level):
+    return f"{prefix}_{int(-level)}"
+
+
+def rxtone_levels(corner):
+    return TWO_TONE_LEVELS if corner in RXTONE_CORNERS else TWO_TONE_LEVELS[:1]
+
+
 def jobs(corner):
     """(name, control, options) of every transistor run of this corner."""
     listed = []
     for fdes_ghz in FIT_GHZ:
-        low = MIXER_LEVELS[0]
-        for tones, level in (("first", low), ("second", low), ("both", MIXER_LEVELS[0]),
-                             ("both", MIXER_LEVELS[1])):
-            name = f"mixer_{fdes_ghz}_{tones}_{int(-level)}"
-            listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SPACING, MIXER_SETTLE,
-                                                MIXER_WINDOW, tones, MIXER_SAVED),
-                           "method=gear reltol=1e-3"))
+        for level in TWO_TONE_LEVELS:
+            name = level_name(f"mixer_{fdes_ghz}", level)
+            listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SAVED), TWO_TONE_OPTIONS))
     for path in PATHS:
         name = f"iftone_{path}"
-        listed.append((name, if_control(path, name), "method=gear reltol=1e-4"))
+        listed.append((name, if_control(path, name), TWO_TONE_OPTIONS))
     for fdes_ghz in FIT_GHZ:
         name = f"image_{fdes_ghz}"
-        listed.append((name, image_control(fdes_ghz, name), "method=gear reltol=1e-3"))
-    if corner == "tt":
-        low = RXTONE_LEVELS[0]
-        for tones, level in (("first", low), ("second", low), ("both", RXTONE_LEVELS[0]),
-                             ("both", RXTONE_LEVELS[1])):
-            name = f"rxtone_{tones}_{int(-level)}"
-            listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SPACING,
-                                                RXTONE_SETTLE, RXTONE_WINDOW, tones, RXTONE_SAVED),
-                           "method=gear reltol=1e-4"))
+        listed.append((name, image_control(fdes_ghz, name), TWO_TONE_OPTIONS))
+    for level in rxtone_levels(corner):
+        name = level_name("rxtone", level)
+        listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SAVED), TWO_TONE_OPTIONS))
     return listed
 
 
@@ -219,30 +215,69 @@ def lines_of(times, signal, frequencies, start, stop):
     return dict(zip(frequencies, phasors(times, signal, frequencies, start, stop)))
 
 
-def tone_plan(fdes_ghz, spacing):
+def tone_plan(fdes_ghz):
     """RF tones, their IF images and the two IM3 products at the IF, low-side LO."""
     f1 = fdes_ghz * 1e9
-    f2 = f1 + spacing
+    f2 = f1 + TWO_TONE_SPACING
     flo = f1 - 2e9
     return {"rf": (f1, f2), "if": (f1 - flo, f2 - flo),
             "im3": (2 * f1 - f2 - flo, 2 * f2 - f1 - flo)}
 
 
-def normal_lines(work, name, saved, plan, settle, window):
-    """Phasors of a normal-mode run: ports at RF, IF nodes and output at the IF."""
+def normal_lines(work, name, saved, plan):
+    """Two-tone readings of a normal-mode run: ports at RF, IF nodes and output at the IF."""
     times, signals = read_wrdata(work / f"{name}.txt", len(saved))
     trace = dict(zip(saved, signals))
-    start, stop = settle, settle + window
-    bins = list(plan["if"]) + list(plan["im3"])
-    lines = {"out": lines_of(times, trace["if_p"] - trace["if_n"], bins, start, stop)}
+    start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_WINDOW
+
+    def read(signal, tones):
+        return drift.two_tone(times, signal, start, stop, *tones)
+
+    lines = {"out": read(trace["if_p"] - trace["if_n"], plan["if"])}
     if "rf_emf" in trace:
-        lines["emf"] = lines_of(times, trace["rf_emf"], list(plan["rf"]), start, stop)
+        lines["emf"] = read(trace["rf_emf"], plan["rf"])
     for path in PATHS:
         plus, minus = IF_NODES[path]
         if plus in trace:
-            lines[path] = lines_of(times, trace[plus] - trace[minus], bins, start, stop)
-            lines[path + "_port"] = lines_of(times, trace[PORTS[path]], list(plan["rf"]), start, stop)
+            lines[path] = read(trace[plus] - trace[minus], plan["if"])
+            lines[path + "_port"] = read(trace[PORTS[path]], plan["rf"])
     return lines
+
+
+def spectrum_rows(work, name, reading, plan):
+    """Plain DFT and drift-read lines of a run's output from 1.6 to 2.5 GHz, for reading by eye."""
+    times, signals = read_wrdata(work / f"{name}.txt", len(RXTONE_SAVED) if name.startswith("rxtone")
+                                 else len(MIXER_SAVED))
+    saved = RXTONE_SAVED if name.startswith("rxtone") else MIXER_SAVED
+    trace = dict(zip(saved, signals))
+    start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    bins = [1.6e9 + 50e6 * k for k in range(19)]
+    plain = phasors(times, trace["if_p"] - trace["if_n"], bins, start, stop)
+    fitted = {plan["if"][0]: reading.f1, plan["if"][1]: reading.f2, plan["im3"][0]: reading.low,
+              plan["im3"][1]: reading.high, reading.frequencies["guard"]: reading.guard}
+    rows = ["# bin_ghz plain_dbv drift_read_dbv"]
+    for frequency, value in zip(bins, plain):
+        read_value = fitted.get(frequency)
+        read_text = f"{20 * math.log10(abs(read_value)):.2f}" if read_value is not None else "-"
+        rows.append(f"{frequency / 1e9:.2f} {20 * math.log10(max(abs(value), 1e-30)):.2f} {read_text}")
+    (work / f"{name}_spectrum.txt").write_text("\n".join(rows) + "\n")
+
+
+def two_tone_levels(work, prefix, saved, plan, levels):
+    """Readings at each level, their guard margin and the products' slopes."""
+    runs = [{"level": level, "lines": normal_lines(work, level_name(prefix, level), saved, plan)}
+            for level in levels]
+    for run in runs:
+        spectrum_rows(work, level_name(prefix, run["level"]), run["lines"]["out"], plan)
+    outputs = [run["lines"]["out"] for run in runs]
+    margin = drift.checked_guard(outputs[0], outputs, f"{prefix} at {plan['rf'][0] / 1e9:g} GHz")
+    slopes = []
+    if len(runs) > 1:
+        for product in ("low", "high"):
+            slopes.append(model_fit.checked_slope(
+                runs[0]["level"], getattr(outputs[0], product), runs[1]["level"],
+                getattr(outputs[1], product), f"{prefix} IM3 ({product})"))
+    return runs, margin, slopes
 
 
 def chain_gains(work, path):
@@ -273,57 +308,36 @@ def if_fit(work, path):
     return {"ratio": ratio, "a3": a3, "amplitude": amplitude, "gains": gains}
 
 
-def drift_free_levels(work, prefix, saved, plan, settle, window, levels):
-    """Output and IF-node phasors at both levels, the output's IM3 bins drift-free."""
-    low = levels[0]
-    first = normal_lines(work, f"{prefix}_first_{int(-low)}", saved, plan, settle, window)
-    second = normal_lines(work, f"{prefix}_second_{int(-low)}", saved, plan, settle, window)
-    runs = []
-    for level in levels:
-        both = normal_lines(work, f"{prefix}_both_{int(-level)}", saved, plan, settle, window)
-        scale = 10 ** ((level - low) / 20)
-        products = {key: both["out"][key] for key in plan["im3"]}
-        clean = model_fit.without_single_tones(products, first["out"], second["out"], scale)
-        skirt = max(abs(products[key] - clean[key]) for key in plan["im3"])
-        runs.append({"level": level, "lines": both, "im3": clean,
-                     "skirt_dbc": 20 * math.log10(skirt / abs(both["out"][plan["if"][0]]))})
-    return runs, first
-
-
 def mixer_fit(work, fdes_ghz, chains, coupler):
     """Both mixers' ratio r = V_if / V_port, port impedance and shared a3, one frequency."""
-    plan = tone_plan(fdes_ghz, MIXER_SPACING)
-    runs, first = drift_free_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan, MIXER_SETTLE,
-                                    MIXER_WINDOW, MIXER_LEVELS)
+    plan = tone_plan(fdes_ghz)
+    runs, margin, slopes = two_tone_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan,
+                                           TWO_TONE_LEVELS)
     (i1, i2), (low, high) = plan["if"], plan["im3"]
-    slopes = [model_fit.checked_slope(runs[0]["level"], runs[0]["im3"][key], runs[1]["level"],
-                                      runs[1]["im3"][key], f"receiver IM3 at {key / 1e9:g} GHz IF")
-              for key in (low, high)]
     fits = []
     for run in runs:
         lines = run["lines"]
-        tones = {path: (lines[path][i1], lines[path][i2]) for path in PATHS}
+        tones = {path: (lines[path].f1, lines[path].f2) for path in PATHS}
         chain_a3 = {path: chains[path]["a3"] for path in PATHS}
         candidates = []
-        for key, order in ((low, (0, 1)), (high, (1, 0))):
+        for key, product, order in ((low, "low", (0, 1)), (high, "high", (1, 0))):
             gains = {path: gain_at(chains[path]["gains"], key) for path in PATHS}
             pairs = {path: (tones[path][order[0]], tones[path][order[1]]) for path in PATHS}
-            candidates.append(model_fit.mixer_a3_at_output(run["im3"][key], gains, pairs, chain_a3))
+            candidates.append(model_fit.mixer_a3_at_output(getattr(lines["out"], product), gains,
+                                                           pairs, chain_a3))
         fits.append(max(candidates, key=abs))
     a3 = max(fits, key=abs)
-    both = runs[0]["lines"]
-    ratios = {path: model_fit.linear_ratio([both[path][i1], both[path][i2]],
-                                           [both[path + "_port"][plan["rf"][0]],
-                                            both[path + "_port"][plan["rf"][1]]])
+    lower = runs[0]["lines"]
+    ratios = {path: model_fit.linear_ratio([lower[path].f1, lower[path].f2],
+                                           [lower[path + "_port"].f1, lower[path + "_port"].f2])
               for path in PATHS}
-    cg = conversion_gain_db(abs(first["out"][i1]), 100.0, emf_of(MIXER_LEVELS[0], 50.0), 50.0)
+    cg = conversion_gain_db(abs(lower["out"].f1), 100.0, emf_of(TWO_TONE_LEVELS[0], 50.0), 50.0)
     f1 = plan["rf"][0]
-    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], first["emf"][f1],
-                                                     first["I_port"][f1], first["Q_port"][f1])))
-    out_per_emf = first["out"][i1] / first["emf"][f1]
+    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], lower["emf"].f1,
+                                                     lower["I_port"].f1, lower["Q_port"].f1)))
+    out_per_emf = lower["out"].f1 / lower["emf"].f1
     return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg, "ports": ports,
-            "out_per_emf": out_per_emf,
-            "skirt_dbc": max(run["skirt_dbc"] for run in runs)}
+            "out_per_emf": out_per_emf, "guard_db": margin}
 
 
 def image_fit(work, fdes_ghz, coupler):
@@ -340,20 +354,16 @@ def image_fit(work, fdes_ghz, coupler):
     return {"ports": ports, "out_per_emf": out / rf["rf_emf"]}
 
 
-def rxtone(work):
-    """Whole-receiver IIP3 at 27.00 and 27.05 GHz, drift-free, and its slopes."""
-    plan = tone_plan(RXTONE_GHZ, RXTONE_SPACING)
-    runs, _ = drift_free_levels(work, "rxtone", RXTONE_SAVED, plan, RXTONE_SETTLE,
-                                RXTONE_WINDOW, RXTONE_LEVELS)
-    (i1, i2), (low, high) = plan["if"], plan["im3"]
-    slopes = [model_fit.checked_slope(runs[0]["level"], runs[0]["im3"][key], runs[1]["level"],
-                                      runs[1]["im3"][key], f"receiver IM3 at {key / 1e9:g} GHz IF")
-              for key in (low, high)]
-    figures = [two_tone_iip3_dbm(run["level"], {"f1": run["lines"]["out"][i1],
-                                                "f2": run["lines"]["out"][i2],
-                                                "low": run["im3"][low], "high": run["im3"][high]})
-               for run in runs]
-    return min(figures), slopes, max(run["skirt_dbc"] for run in runs)
+def rxtone(work, corner):
+    """Whole receiver at 28.50 and 28.60 GHz: conversion gain, and IIP3 where both levels ran."""
+    plan = tone_plan(RXTONE_GHZ)
+    runs, margin, slopes = two_tone_levels(work, "rxtone", RXTONE_SAVED, plan, rxtone_levels(corner))
+    cg = conversion_gain_db(abs(runs[0]["lines"]["out"].f1), 100.0, emf_of(TWO_TONE_LEVELS[0], 50.0),
+                            50.0)
+    iip3 = None
+    if len(runs) > 1:
+        iip3 = min(two_tone_iip3_dbm(run["level"], run["lines"]["out"].lines()) for run in runs)
+    return {"cg_db": cg, "iip3_dbm": iip3, "slopes": slopes, "guard_db": margin}
 
 
 def main():
@@ -397,8 +407,22 @@ def main():
         mixers[fdes_ghz] = fit
         print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
               f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
-              f"drift skirts taken out up to {fit['skirt_dbc']:.1f} dBc, cg {fit['cg_db']:.3f} dB, "
-              f"ports {fit['ports']['I']:.1f} and {fit['ports']['Q']:.1f} ohm")
+              f"guard {fit['guard_db']:.1f} dB under the lower level's product, "
+              f"cg {fit['cg_db']:.3f} dB, ports {fit['ports']['I']:.1f} and "
+              f"{fit['ports']['Q']:.1f} ohm")
+
+    # Between fit points: the lower level's gain at every corner, and the IIP3
+    # where both levels ran. A refused product leaves rxtone's figures
+    # unprinted, which fails its row, and keeps the model's.
+    between = {"cg_db": None, "iip3_dbm": None}
+    plan = tone_plan(RXTONE_GHZ)
+    lower = normal_lines(work, level_name("rxtone", TWO_TONE_LEVELS[0]), RXTONE_SAVED, plan)
+    between["cg_db"] = conversion_gain_db(abs(lower["out"].f1), 100.0,
+                                          emf_of(TWO_TONE_LEVELS[0], 50.0), 50.0)
+    try:
+        between.update(rxtone(work, corner))
+    except MeasurementError as error:
+        print(f"rxtone refused: {error}", file=sys.stderr)
 
     paths = {path: model_sweep.PathFit(
         if_ratio=chains[path]["ratio"], if_a3=chains[path]["a3"],
@@ -413,8 +437,11 @@ def main():
                                              port_image=images)
     (work / "model" / "parameters.json").write_text(
         json.dumps(model_sweep.parameters_to_json(parameters), indent=1) + "\n")
-    result = model_sweep.sweep(parameters, log=print)
-    model_at = {round(point.freq_ghz): point for point in result.points}
+    checks = []
+    if between["iip3_dbm"] is not None:
+        checks.append((RXTONE_GHZ * 1e9, TWO_TONE_SPACING, TWO_TONE_LEVELS))
+    result = model_sweep.sweep(parameters, log=print, checks=checks)
+    model_at = {round(point.freq_ghz, 3): point for point in result.points}
     shutil.copy(result.csv_path, work / "model_sweep.csv")
 
     errors = []
@@ -425,7 +452,11 @@ def main():
               f"{model_at[ghz].cg_db:.3f} dB; irr transistors {irr:.2f} dB, model "
               f"{model_at[ghz].irr_db:.2f} dB; image ports {mixers[ghz]['image']['ports']['I']:.1f} "
               f"and {mixers[ghz]['image']['ports']['Q']:.1f} ohm")
+    errors.append(model_at[RXTONE_GHZ].cg_db - between["cg_db"])
+    print(f"{RXTONE_GHZ} GHz: cg transistors {between['cg_db']:.3f} dB, model "
+          f"{model_at[RXTONE_GHZ].cg_db:.3f} dB")
     slopes = [slope for ghz in FIT_GHZ for slope in mixers[ghz]["slopes"]]
+    print(f"mixer guard margin = {min(mixers[ghz]['guard_db'] for ghz in FIT_GHZ):.2f} dB")
     print(f"rx_iip3_dbm = {min(point.iip3_dbm for point in result.points):.4f}")
     print(f"cg_error_db = {largest_abs_difference(errors):.4f}")
     print(f"model_cg_db = {min(point.cg_db for point in result.points):.4f}")
@@ -433,19 +464,13 @@ def main():
     print(f"mixer_slope_min = {min(slopes):.4f}")
     print(f"mixer_slope_max = {max(slopes):.4f}")
 
-    if corner == "tt":
-        # A refused rxtone product leaves its rows unmeasured, which fails them,
-        # and keeps the model's figures above.
-        try:
-            iip3, (slope_low, slope_high), skirt_dbc = rxtone(work)
-        except MeasurementError as error:
-            print(f"rxtone refused: {error}", file=sys.stderr)
-            return
-        print(f"rxtone drift skirts taken out up to {skirt_dbc:.1f} dBc")
-        print(f"rxtone_iip3_dbm = {iip3:.4f}")
-        print(f"rxtone_slope_low = {slope_low:.4f}")
-        print(f"rxtone_slope_high = {slope_high:.4f}")
-        print(f"rxtone_error_db = {abs(iip3 - model_at[int(RXTONE_GHZ)].iip3_dbm):.4f}")
+    if between["iip3_dbm"] is not None:
+        model_iip3, _ = result.checks[(RXTONE_GHZ * 1e9, TWO_TONE_SPACING)]
+        print(f"rxtone guard margin = {between['guard_db']:.2f} dB")
+        print(f"rxtone_iip3_dbm = {between['iip3_dbm']:.4f}")
+        print(f"rxtone_slope_low = {between['slopes'][0]:.4f}")
+        print(f"rxtone_slope_high = {between['slopes'][1]:.4f}")
+        print(f"rxtone_error_db = {abs(between['iip3_dbm'] - model_iip3):.4f}")
 
 
 if __name__ == "__main__":
