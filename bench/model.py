@@ -270,7 +270,7 @@ def two_tone_levels(work, prefix, saved, plan, levels):
     for run in runs:
         spectrum_rows(work, level_name(prefix, run["level"]), run["lines"]["out"], plan)
     outputs = [run["lines"]["out"] for run in runs]
-    margin = drift.checked_guard(outputs[0], outputs, f"{prefix} at {plan['rf'][0] / 1e9:g} GHz")
+    margin = drift.checked_guard(outputs, f"{prefix} at {plan['rf'][0] / 1e9:g} GHz")
     slopes = []
     if len(runs) > 1:
         for product in ("low", "high"):
@@ -407,7 +407,7 @@ def main():
         mixers[fdes_ghz] = fit
         print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
               f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
-              f"guard {fit['guard_db']:.1f} dB under the lower level's product, "
+              f"guard {fit['guard_db']:.1f} dB under the weaker product, "
               f"cg {fit['cg_db']:.3f} dB, ports {fit['ports']['I']:.1f} and "
               f"{fit['ports']['Q']:.1f} ohm")
 

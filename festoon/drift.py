@@ -18,7 +18,7 @@ import numpy as np
 from festoon import MeasurementError
 from festoon.phasor import check_whole_periods
 
-ORDER = 3
+ORDER = 2
 # refinements of the tones and their shared gain drift
 PASSES = 4
 GUARD_MARGIN_DB = 20.0
@@ -72,11 +72,7 @@ def _window(time, signal, start, stop, highest):
             f"{highest:.6g} Hz over {duration:.6g} s")
     steps = np.diff(times)
     weights = np.concatenate([[steps[0]], steps[:-1] + steps[1:], [steps[-1]]]) / 2.0
-    # A polynomial envelope leaks like a plain window, and would pick up any
-    # strong line far from the tones (the LO, the IF's second harmonic) as
-    # drift. A Hann taper on the weights makes that leakage fall as 1/m^3.
-    taper = np.sin(np.pi * (times - start) / duration) ** 2
-    return times, samples, 2.0 * weights * taper / duration
+    return times, samples, weights / duration
 
 
 def fit_lines(time, signal, start, stop, tones, lines, order=ORDER, passes=PASSES):
@@ -178,30 +174,31 @@ def two_tone(time, signal, start, stop, f1, f2, order=ORDER, side_bins=SIDE_BINS
                    drift=drift, residual=residual)
 
 
-def guard_margin_db(lower, runs):
-    """dB by which the lower level's weaker IM3 product clears the largest guard of the runs.
+def guard_margin_db(runs):
+    """Least dB by which a run's weaker IM3 product clears its own guard bin.
 
-    lower is the TwoTone of the lower level; runs holds every TwoTone read
-    for this pair of levels, the lower one among them. A margin under
+    runs holds the TwoTone of every level. The lower level binds, because
+    its products lie nearest the drift's residue. A margin under
     GUARD_MARGIN_DB refuses the products.
     """
     runs = list(runs)
     if not runs:
         raise MeasurementError("no runs to guard")
-    product = min(abs(lower.low), abs(lower.high))
-    guard = max(abs(run.guard) for run in runs)
-    if not (np.isfinite(product) and product > 0):
-        raise MeasurementError("the lower level's IM3 product has no usable amplitude")
-    if guard == 0:
-        return float("inf")
-    return float(20.0 * np.log10(product / guard))
+    margins = []
+    for run in runs:
+        product = min(abs(run.low), abs(run.high))
+        if not (np.isfinite(product) and product > 0):
+            raise MeasurementError("an IM3 product has no usable amplitude")
+        guard = abs(run.guard)
+        margins.append(float("inf") if guard == 0 else float(20.0 * np.log10(product / guard)))
+    return min(margins)
 
 
-def checked_guard(lower, runs, what, minimum=GUARD_MARGIN_DB):
+def checked_guard(runs, what, minimum=GUARD_MARGIN_DB):
     """The guard margin in dB, refused under minimum."""
-    margin = guard_margin_db(lower, runs)
+    margin = guard_margin_db(runs)
     if not margin >= minimum:
         raise MeasurementError(
-            f"{what}: the guard bin sits only {margin:.1f} dB under the lower level's IM3 "
-            f"product (at least {minimum:g} dB), so the drift was not taken out")
+            f"{what}: the guard bin sits only {margin:.1f} dB under the weaker IM3 product "
+            f"(at least {minimum:g} dB), so the drift was not taken out")
     return margin

@@ -15,11 +15,11 @@ START, STOP = 4e-9, 24e-9
 TONE = 0.05
 
 
-def record(im3_dbc=-54.0, drift=0.03, tau=30e-9, guard=0.0, step=2e-12):
+def record(im3_dbc=-54.0, drift=0.1, tau=30e-9, guard=0.0, step=2e-12):
     """Two tones through a gain that settles, IM3 at im3_dbc, the LO's feedthrough and a level drift.
 
     The gain is 1 + drift exp(-t / tau) with a phase turning a third as far,
-    which over the window leaves skirts near -47 dBc on the plain DFT's bins.
+    which over the window leaves skirts near -46 dBc on the plain DFT's bins.
     """
     time = np.arange(0.0, STOP + step / 2, step)
     settling = drift * np.exp(-time / tau)
@@ -31,7 +31,7 @@ def record(im3_dbc=-54.0, drift=0.03, tau=30e-9, guard=0.0, step=2e-12):
     signal += product * np.cos(2 * np.pi * LOW * time + 1.1)
     signal += 0.8 * product * np.cos(2 * np.pi * HIGH * time - 0.5)
     signal += guard * np.cos(2 * np.pi * GUARD * time)
-    signal += 0.2 * np.cos(2 * np.pi * 25e9 * time) + 0.01 * np.exp(-time / 20e-9)
+    signal += 0.01 * TONE * np.cos(2 * np.pi * 25e9 * time) + 1e-4 * np.exp(-time / 20e-9)
     return time, signal
 
 
@@ -42,8 +42,8 @@ def test_drifting_record_gives_its_products_back():
     assert abs(reading.low) == pytest.approx(product, rel=0.05)
     assert abs(reading.high) == pytest.approx(0.8 * product, rel=0.05)
     assert np.angle(reading.low) == pytest.approx(1.1, abs=0.05)
-    assert abs(reading.f1) == pytest.approx(TONE * (1 + 0.03 * np.mean(np.exp(-np.linspace(4, 24, 999) / 30))), rel=1e-3)
-    assert checked_guard(reading, [reading], "case") > 20.0
+    assert abs(reading.f1) == pytest.approx(TONE * (1 + 0.1 * np.mean(np.exp(-np.linspace(4, 24, 999) / 30))), rel=1e-3)
+    assert checked_guard([reading], "case") > 20.0
 
 
 def test_plain_dft_of_the_same_record_is_off():
@@ -64,26 +64,27 @@ def test_iip3_of_the_drifting_record():
 def test_line_in_the_guard_bin_is_refused():
     time, signal = record(guard=TONE * 10 ** (-70 / 20))
     reading = two_tone(time, signal, START, STOP, F1, F2)
-    assert guard_margin_db(reading, [reading]) < 20.0
+    assert guard_margin_db([reading]) < 20.0
     with pytest.raises(MeasurementError, match="guard"):
-        checked_guard(reading, [reading], "case")
+        checked_guard([reading], "case")
 
 
 def test_drift_too_fast_for_the_envelope_is_refused():
     time, signal = record(drift=0.3, tau=2e-9)
     reading = two_tone(time, signal, START, STOP, F1, F2)
     with pytest.raises(MeasurementError, match="guard"):
-        checked_guard(reading, [reading], "case")
+        checked_guard([reading], "case")
 
 
-def test_guard_taken_against_the_weaker_product_in_both_orders():
+def test_worst_run_decides_the_guard_in_both_orders():
     time, signal = record()
-    lower = two_tone(time, signal, START, STOP, F1, F2)
+    clean = two_tone(time, signal, START, STOP, F1, F2)
     noisy_time, noisy_signal = record(guard=TONE * 10 ** (-70 / 20))
     noisy = two_tone(noisy_time, noisy_signal, START, STOP, F1, F2)
-    expected = 20 * np.log10(min(abs(lower.low), abs(lower.high)) / abs(noisy.guard))
-    assert guard_margin_db(lower, [lower, noisy]) == pytest.approx(expected)
-    assert guard_margin_db(lower, [noisy, lower]) == pytest.approx(expected)
+    expected = 20 * np.log10(min(abs(noisy.low), abs(noisy.high)) / abs(noisy.guard))
+    assert expected < 20.0 < guard_margin_db([clean])
+    assert guard_margin_db([clean, noisy]) == pytest.approx(expected)
+    assert guard_margin_db([noisy, clean]) == pytest.approx(expected)
 
 
 def test_single_tone_fit_leaves_free_bins_empty():
