@@ -197,15 +197,16 @@ def jobs(corner):
         for level in TWO_TONE_LEVELS:
             name = level_name(f"mixer_{fdes_ghz}", level)
             listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SAVED), TWO_TONE_OPTIONS))
+    for level in rxtone_levels(corner):
+        name = level_name("rxtone", level)
+        listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SAVED), TWO_TONE_OPTIONS))
+    # the short runs last, so that the workers finish together
     for path in PATHS:
         name = f"iftone_{path}"
         listed.append((name, if_control(path, name), TWO_TONE_OPTIONS))
     for fdes_ghz in FIT_GHZ:
         name = f"image_{fdes_ghz}"
         listed.append((name, image_control(fdes_ghz, name), TWO_TONE_OPTIONS))
-    for level in rxtone_levels(corner):
-        name = level_name("rxtone", level)
-        listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SAVED), TWO_TONE_OPTIONS))
     return listed
 
 
