@@ -18,7 +18,7 @@ import numpy as np
 from festoon import MeasurementError
 from festoon.phasor import check_whole_periods
 
-ORDER = 2
+ORDER = 1
 # refinements of the tones and their shared gain drift
 PASSES = 4
 GUARD_MARGIN_DB = 20.0
