@@ -712,3 +712,55 @@ Waveforms read
    are in the table above. The if_iip3 two-tone spectra were read only as the
    printed slopes and figures in this change, not as spectra.
 
+
+Two-tone runs read through the drift
+------------------------------------
+
+Where the drift comes from
+   One tone at 27 GHz and -24 dBm was run in normal mode for 100 ns at tt
+   with the LO on from t = 0 (bench/drift.sp, run as
+   ``signoff sim signoff/dev_drift.toml drift --corner tt`` on the tree of
+   commit 651e464 with the deck added, extracted core, 30 min of wall time).
+   The tone's output amplitude and the DC levels were read over 10 ns
+   windows (phasors of festoon.phasor, and time averages of each node):
+
+   ========  =========  =========  =========  =======  =======  =======
+   window    output     IF node    IF node    IF1      IF2      VBMI
+   (ns)      2 GHz      2 GHz      DC         gate     gate
+   ========  =========  =========  =========  =======  =======  =======
+   0-10      101.9 mV   23.73 mV   -8.92 mV   546.6    550.6    445.5
+   10-20     111.9 mV   23.67 mV   -9.22 mV   547.8    550.2    445.6
+   20-30     113.0 mV   23.66 mV   -9.24 mV   549.0    550.0    445.7
+   40-50     114.6 mV   23.65 mV   -9.26 mV   550.7    549.8    446.0
+   90-100    116.8 mV   23.64 mV   -9.28 mV   552.9    549.7    446.4
+   ========  =========  =========  =========  =======  =======  =======
+
+   The gate and VBMI columns are in mV. VBM sat at 553.5 to 553.9 mV,
+   VBM2 at 549.8 mV and VBA1 at 419.9 to 421.0 mV throughout.
+
+   The tone at the IF node holds within 0.01 dB from 10 ns on, so the
+   mixers do not drift. The output rises by 0.37 dB between the second
+   window and the last one and is still rising, so the drift is IF1's gain.
+   When the LO starts, the IF nodes' DC level falls by 9 mV within 1 ns.
+   The 1.9 pF coupling capacitors carry about 8 mV of that step onto IF1's
+   main gates, which then recover towards VBM through their 20 kohm rppd.
+   Exponentials fitted to the 1 ns averages from 5 ns on give:
+
+   ===============================  ======  =======  ==================================
+   node                             step    tau      set by
+   ===============================  ======  =======  ==================================
+   IF1 main gates (VBM less gate)   8.0 mV  46 ns    20 kohm rppd, 1.9 pF MIM and gate
+   IF1 auxiliary gates (VBA1 less)  4.5 mV  7 ns     20 kohm rppd, 0.22 pF MIM and gate
+   IF2 main gates                   0.8 mV  22 ns    IF1's output level, 20 kohm, 1.9 pF
+   IF1 output DC (M1IP)             1.0 mV  46 ns    IF1's current, following its gates
+   VBMI                             1.6 mV  90 ns    the mixer bias line and its MIM
+   output tone amplitude            -7 %    51 ns    IF1's main gates
+   ===============================  ======  =======  ==================================
+
+   Over a window from 4 to 24 ns the output's gain therefore rises about
+   2.5 %, almost linearly. A plain 20 ns DFT of the same record from 4 to
+   24 ns spreads that rise into the bins next to the tone, -49 dBc one bin
+   (50 MHz) away and -55 dBc two bins away, which is where a two-tone run's
+   IM3 products sit. Shorter coupling time constants are not the cure (a
+   530 ohm gate resistor would cost IF1's tank 3 dB), so the runs read the
+   drift out of the record instead.
