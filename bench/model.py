@@ -245,11 +245,9 @@ def normal_lines(work, name, saved, plan):
     return lines
 
 
-def spectrum_rows(work, name, reading, plan):
+def spectrum_rows(work, name, saved, reading, plan):
     """Plain DFT and drift-read lines of a run's output from 1.6 to 2.5 GHz, for reading by eye."""
-    times, signals = read_wrdata(work / f"{name}.txt", len(RXTONE_SAVED) if name.startswith("rxtone")
-                                 else len(MIXER_SAVED))
-    saved = RXTONE_SAVED if name.startswith("rxtone") else MIXER_SAVED
+    times, signals = read_wrdata(work / f"{name}.txt", len(saved))
     trace = dict(zip(saved, signals))
     start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_WINDOW
     bins = [1.6e9 + 50e6 * k for k in range(19)]
@@ -269,7 +267,7 @@ def two_tone_levels(work, prefix, saved, plan, levels):
     runs = [{"level": level, "lines": normal_lines(work, level_name(prefix, level), saved, plan)}
             for level in levels]
     for run in runs:
-        spectrum_rows(work, level_name(prefix, run["level"]), run["lines"]["out"], plan)
+        spectrum_rows(work, level_name(prefix, run["level"]), saved, run["lines"]["out"], plan)
     outputs = [run["lines"]["out"] for run in runs]
     margin = drift.checked_guard(outputs, f"{prefix} at {plan['rf'][0] / 1e9:g} GHz")
     slopes = []
