@@ -764,3 +764,52 @@ Where the drift comes from
    IM3 products sit. Shorter coupling time constants are not the cure (a
    530 ohm gate resistor would cost IF1's tank 3 dB), so the runs read the
    drift out of the record instead.
+
+Reading the products through the drift
+   Every normal-mode two-tone run of the model bench (the mixer fits at 24,
+   27 and 30 GHz and rxtone) now runs both tones 100 MHz apart, at two
+   levels, from 4 to 24 ns, and festoon.drift reads its output. The record
+   is fitted by least squares, on the simulator's own time points with
+   trapezoid weights, as both tones riding on one complex gain
+   1 + g1 L1(t) (L1 the first Legendre polynomial on the window, so the
+   tones' phasors are their window means), constant lines on the IM3 bins
+   and on the three free bins between and beside the tones, and a slowly
+   moving differential level. The bin midway between the tones holds no
+   product of the tones and the LO, because every tone, LO and product
+   frequency of these plans is a multiple of 100 MHz. What the fit leaves
+   there is the guard. In every run the guard must sit at least 20 dB
+   under that run's weaker IM3 product (the lower level binds), or the
+   bench refuses the products. No single-tone run is needed: the
+   conversion gain and the port voltages come from the lower level's
+   two-tone run. Every run writes NAME_spectrum.txt beside its record, the
+   plain DFT and the fitted lines from 1.6 to 2.5 GHz.
+
+   The fit went through four versions before it held on the transistor
+   records:
+
+   1. Each tone with its own third-order envelope, a Hann taper and four
+      free bins a side. On a synthetic record the two envelopes together
+      built the midway line, so the guard read anything. Fixed by one gain
+      shared by both tones, which a line in one bin cannot imitate.
+   2. The record resampled onto a uniform grid. A 25 GHz line at four
+      times the tones came back as 0.1 V in the guard bin, from the
+      interpolation error mixed down. Fixed by fitting the simulator's own
+      points.
+   3. A shared second-order gain with the taper, on the first tt records
+      (24 GHz, -24 and -18 dBm a tone, levels of the runs then): guard
+      -51 dBV against products of -79 dBV. Without the taper and with two
+      free bins a side it gave margins of 20.6 dB at 24 GHz and 11.8 dB at
+      27 GHz.
+   4. A shared linear gain (the one kept): 21.5 dB at 24 GHz and 18.8 dB at
+      27 GHz at -24 dBm, 29.8 and 33.2 dB at -18 dBm. The products of
+      versions 3 and 4 and of eight other variants (tapers, free bins,
+      exponential drift shapes) agreed within 0.6 dB while their guards
+      spread over 20 dB, so what is left in the guard is the fit's own
+      residue near the products, and it grows about 1 dB/dB with the level
+      while the products grow 3 dB/dB.
+
+   The levels were therefore raised from -24 and -18 dBm to -21 and
+   -16 dBm a tone, which gives the lower level about 6 dB more margin.
+   Those records are from scratch runs of the model bench's decks at tt
+   (mixer_24_* and mixer_27_* of a ``signoff sim`` run of commit c8eef59,
+   stopped before its 30 GHz runs).
