@@ -810,6 +810,7 @@ Reading the products through the drift
 
    The levels were therefore raised from -24 and -18 dBm to -21 and
    -16 dBm a tone, which gives the lower level about 6 dB more margin.
-   Those records are from scratch runs of the model bench's decks at tt
-   (mixer_24_* and mixer_27_* of a ``signoff sim`` run of commit c8eef59,
-   stopped before its 30 GHz runs).
+   Those records are the mixer_24 and mixer_27 runs of
+   ``signoff sim signoff/festoon_rx.toml model --corner tt`` with the decks
+   of commit 4f194f4 (run from the working tree just before it), stopped
+   before its 30 GHz runs, and read by hand with each version.
