@@ -159,11 +159,14 @@ def interpolate_polar(frequency, table):
         raise MeasurementError("interpolation needs at least two fit frequencies")
     points = sorted(table)
     values = [finite(table[point], f"fitted value at {point:.6g} Hz") for point in points]
-    if any(value == 0 for value in values):
-        raise MeasurementError("a fitted value of zero has no phase to interpolate")
     magnitude = interpolate(frequency, dict(zip(points, [abs(value) for value in values]))).real
-    phases = np.unwrap(np.angle(values))
-    phase = interpolate(frequency, dict(zip(points, phases))).real
+    nonzero = [index for index, value in enumerate(values) if value != 0]
+    if not nonzero:
+        return 0j
+    # a zero has no phase of its own, so it takes its nearest neighbour's
+    angles = [np.angle(values[min(nonzero, key=lambda other: abs(other - index))])
+              for index in range(len(values))]
+    phase = interpolate(frequency, dict(zip(points, np.unwrap(angles)))).real
     return complex(magnitude * np.exp(1j * phase))
 
 

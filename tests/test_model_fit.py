@@ -248,9 +248,12 @@ def test_polar_interpolation_both_orders(table):
     assert np.angle(value) == pytest.approx(np.angle(low) + (np.angle(high) - np.angle(low)) / 3.0)
 
 
-def test_polar_interpolation_refuses_zero_and_garbled():
-    with pytest.raises(MeasurementError):
-        interpolate_polar(25e9, {24e9: 0.0, 27e9: 1.0})
+def test_polar_interpolation_through_zero():
+    assert interpolate_polar(25e9, {24e9: 0.0, 27e9: 3.0j}) == pytest.approx(1.0j)
+    assert interpolate_polar(26e9, {24e9: 0.0, 27e9: 0.0}) == 0
+
+
+def test_polar_interpolation_refuses_garbled():
     with pytest.raises(MeasurementError):
         interpolate_polar(25e9, {24e9: float("nan"), 27e9: 1.0})
     with pytest.raises(MeasurementError):
