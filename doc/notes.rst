@@ -809,7 +809,18 @@ Reading the products through the drift
       while the products grow 3 dB/dB.
 
    The levels were therefore raised from -24 and -18 dBm to -21 and
-   -16 dBm a tone, which gives the lower level about 6 dB more margin.
+   -16 dBm a tone, expecting about 6 dB more margin at the lower level. It
+   did not come: at tt the guard rose with the products, to 20.8 dB under
+   them at 24 GHz and 18.6 dB at 27 GHz, and the slopes at 24 GHz rose to
+   3.31 and 3.33. At slow_cold the one run made at -24 dBm (24 GHz) left
+   13.5 dB. So whatever sits in the guard bin grows about 3 dB/dB, like a
+   product, and is not the LO's drift, which grows 1 dB/dB. A likely source
+   is the tones' own rectification moving the same bias nodes, which a
+   lead-in with the LO alone would not settle either. Giving the fit more
+   freedom (a second-order gain, or an exponential of 3 to 14 ns beside the
+   linear term) raised the guard rather than lowering it, and a line of
+   -80 dBV added to a record in the guard bin was read back within 1.5 dB
+   by the joint fit, so the guard reading is not blind.
    Those records are the mixer_24 and mixer_27 runs of
    ``signoff sim signoff/festoon_rx.toml model --corner tt`` with the decks
    of commit 4f194f4 (run from the working tree just before it), stopped
