@@ -825,3 +825,62 @@ Reading the products through the drift
    ``signoff sim signoff/festoon_rx.toml model --corner tt`` with the decks
    of commit 4f194f4 (run from the working tree just before it), stopped
    before its 30 GHz runs, and read by hand with each version.
+
+Figures at tt, read with the guard set aside
+   The model bench's decks of commit afa52a4 (levels -21 and -16 dBm)
+   were written by
+   ``MODEL_WORKERS=0 signoff sim signoff/festoon_rx.toml model --corner tt --out build/signoff/model_tt``,
+   run one ngspice a deck, three at a time, and read by
+   ``python3 bench/model.py --reuse`` in that folder with signoff's
+   variables set (extracted core). The bench refused the products at
+   27 GHz, as it must with a guard of 18.6 dB. Read once more with the
+   guard check replaced by a print, the same records gave:
+
+   ========================  ==========  =========================================
+   figure                    tt          note
+   ========================  ==========  =========================================
+   rx_iip3_dbm               +4.67 dBm   model, least at 29 GHz
+   rxtone_iip3_dbm           +4.82 dBm   transistors, 28.50 and 28.60 GHz
+   rxtone_error_db           0.19 dB     model +4.62 dBm with the same tones
+   cg_error_db               0.32 dB     24, 27, 30 and 28.5 GHz
+   rxtone guard margin       21.6 dB     passes
+   mixer guard margin        18.2 dB     20.8, 18.6 and 18.2 dB at 24, 27, 30 GHz
+   mixer slopes              3.19-3.37   rxtone 3.24 and 3.15, model 2.98 to 3.01
+   ========================  ==========  =========================================
+
+   The transistors' conversion gain at 28.5 GHz was 12.03 dB against the
+   model's 12.30 dB. The a3 between fit points now comes from magnitude
+   and phase, and the model's IIP3 at 28.5 GHz sits 0.19 dB under the
+   transistors', so the interpolation holds there at tt.
+
+Spectrum of rxtone at tt
+   The output of rxtone's -21 dBm run from 1.6 to 2.5 GHz (the bench's
+   rxtone_21_spectrum.txt) has the tones at -15.95 and -16.53 dBV. A plain
+   20 ns DFT puts -60.4 dBV (-44 dBc) in the midway bin and -71.4 and
+   -68.7 dBV on the IM3 bins, with skirts that fall to about -80 dBV
+   300 MHz from the tones and -84 dBV at 2.5 GHz. Read through the drift,
+   the products are -69.4 and -69.1 dBV and the midway bin -91.1 dBV. The
+   lower product is 2 dB weaker than the plain bin, the upper one 0.4 dB
+   stronger, which is the size of error the single-tone subtraction had
+   to take out.
+
+Run time
+   The CPU time of each deck at tt, from ``/usr/bin/time``, on a machine
+   shared with other simulations (load 10 to 13 on 8 cores):
+
+   ==================================  ======  ========
+   runs                                decks   CPU
+   ==================================  ======  ========
+   mixer two-tone, 24 ns, reltol 1e-4  6       5339 s
+   rxtone, 24 ns, reltol 1e-4          2       1833 s
+   IF chain in test mode               2       354 s
+   image, 5 ns                         3       718 s
+   model sweep (Verilog-A)             -       64 s
+   ==================================  ======  ========
+
+   That is 8246 s of transistor CPU at tt against 3306 s before (CI run on
+   commit 10c328e), and it would be about 7300 s at the corners without
+   rxtone's second level. A 24 ns normal-mode run at reltol 1e-4 costs 800
+   to 980 s here, so the eight two-tone runs a corner that the brief's
+   reading needs cannot come under the old figure. The fault's rerun of
+   the model bench doubles it.
