@@ -35,7 +35,7 @@ PATHS = ("I", "Q")
 TWO_TONE_SPACING = 100e6
 TWO_TONE_SETTLE = 4e-9
 TWO_TONE_WINDOW = 20e-9
-TWO_TONE_LEVELS = (-21.0, -16.0)
+TWO_TONE_LEVELS = (-24.0, -18.0)
 TWO_TONE_OPTIONS = "method=gear reltol=1e-4"
 
 # IF chain in test mode with the LO off, one level, at the same spacing.

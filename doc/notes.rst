@@ -881,6 +881,12 @@ Run time
    That is 8246 s of transistor CPU at tt against 3306 s before (CI run on
    commit 10c328e), and it would be about 7300 s at the corners without
    rxtone's second level. A 24 ns normal-mode run at reltol 1e-4 costs 800
-   to 980 s here, so the eight two-tone runs a corner that the brief's
-   reading needs cannot come under the old figure. The fault's rerun of
-   the model bench doubles it.
+   to 980 s here, so eight two-tone runs a corner (two levels at three fit
+   points, and rxtone's two) cannot come under the old figure. The fault's
+   rerun of the model bench doubles it.
+
+Levels
+   The committed bench is back at -24 and -18 dBm a tone. The higher levels
+   bought no guard margin (above) and moved the mixers' slopes from 2.85 to
+   3.05 up to 3.19 to 3.37, near the 3.4 at which the bench refuses a
+   product, and the slow corners have less IIP3 to spare.
