@@ -885,6 +885,13 @@ Run time
    points, and rxtone's two) cannot come under the old figure. The fault's
    rerun of the model bench doubles it.
 
+   The two 27 GHz decks were also run at reltol 1e-3 (the same decks with
+   the option changed, same folder): 356 s of CPU each against 888 and
+   908 s. The tones came out 0.18 dB lower, the products 0.2 to 0.6 dB
+   lower, the slopes 3.37 and 3.20 against 3.37 and 3.26, and the guard
+   margin 16.6 dB against 18.6 dB, so the looser tolerance moves IIP3 by
+   about 0.3 dB at less than half the cost.
+
 Levels
    The committed bench is back at -24 and -18 dBm a tone. The higher levels
    bought no guard margin (above) and moved the mixers' slopes from 2.85 to
