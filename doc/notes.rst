@@ -897,3 +897,17 @@ Levels
    bought no guard margin (above) and moved the mixers' slopes from 2.85 to
    3.05 up to 3.19 to 3.37, near the 3.4 at which the bench refuses a
    product, and the slow corners have less IIP3 to spare.
+
+What was and was not run
+   At slow_cold only rxtone's two decks were run (levels -21 and -16 dBm,
+   written by the same ``MODEL_WORKERS=0 signoff sim`` command with
+   ``--corner slow_cold``, 918 and 931 s of CPU): guard 21.0 dB under the
+   weaker product, slopes 2.88 and 2.80, IIP3 +3.31 dBm and conversion gain
+   12.15 dB at 28.5 GHz, read by hand through festoon.drift. One mixer deck
+   of the earlier plan (24 GHz, -24 dBm) left a guard of 13.5 dB there. The
+   rest of the slow_cold model bench, so its model figures and
+   rxtone_error_db, was not run, and neither was the model bench with
+   tests/faults/lo_shunt_inductor_typo.patch applied. With the 20 dB guard
+   the committed bench refuses the mixers' products at tt (27 and 30 GHz),
+   which leaves rx_iip3_dbm and cg_error_db unprinted there. A settled
+   start from an LO-only lead-in was not tried.
