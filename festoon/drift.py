@@ -1,14 +1,13 @@
 """Two-tone lines read through a slow gain drift.
 
 With the LO on, the receiver's gain keeps drifting for tens of ns while the
-IF coupling networks and bias lines settle, and a plain DFT spreads each
-tone's drift into its neighbouring bins, on top of the IM3 products. Here
-each tone is fitted with a complex envelope that is a low-order polynomial
-in time, jointly with lines of constant amplitude on the other bins near the
-tones (the products among them), by least squares over the window. Tones
-100 MHz apart in a 20 ns window sit two bins apart, and the bin midway
-between them holds no product of the tones or the LO, so whatever the fit
-leaves there (the guard) is drift that the envelopes did not follow.
+IF coupling networks settle, and a plain DFT spreads each tone's drift into
+its neighbouring bins, on top of the IM3 products. Here both tones ride on
+one complex gain that is a low-order polynomial in time, fitted by least
+squares jointly with constant lines on the other bins near the tones (the
+products among them). Tones 100 MHz apart in a 20 ns window sit two bins
+apart, and the bin midway between them holds no product of the tones or the
+LO, so whatever the fit leaves there (the guard) is drift it did not follow.
 """
 
 from dataclasses import dataclass
