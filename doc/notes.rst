@@ -737,3 +737,202 @@ Waveforms read
    are in the table above. The if_iip3 two-tone spectra were read only as the
    printed slopes and figures in this change, not as spectra.
 
+
+Two-tone runs read through the drift
+------------------------------------
+
+Where the drift comes from
+   One tone at 27 GHz and -24 dBm was run in normal mode for 100 ns at tt
+   with the LO on from t = 0 (bench/drift.sp, run as
+   ``signoff sim signoff/dev_drift.toml drift --corner tt`` on the tree of
+   commit 651e464 with the deck added, extracted core, 30 min of wall time).
+   The tone's output amplitude and the DC levels were read over 10 ns
+   windows (phasors of festoon.phasor, and time averages of each node):
+
+   ========  =========  =========  =========  =======  =======  =======
+   window    output     IF node    IF node    IF1      IF2      VBMI
+   (ns)      2 GHz      2 GHz      DC         gate     gate
+   ========  =========  =========  =========  =======  =======  =======
+   0-10      101.9 mV   23.73 mV   -8.92 mV   546.6    550.6    445.5
+   10-20     111.9 mV   23.67 mV   -9.22 mV   547.8    550.2    445.6
+   20-30     113.0 mV   23.66 mV   -9.24 mV   549.0    550.0    445.7
+   40-50     114.6 mV   23.65 mV   -9.26 mV   550.7    549.8    446.0
+   90-100    116.8 mV   23.64 mV   -9.28 mV   552.9    549.7    446.4
+   ========  =========  =========  =========  =======  =======  =======
+
+   The gate and VBMI columns are in mV. VBM sat at 553.5 to 553.9 mV,
+   VBM2 at 549.8 mV and VBA1 at 419.9 to 421.0 mV throughout.
+
+   The tone at the IF node holds within 0.01 dB from 10 ns on, so the
+   mixers do not drift. The output rises by 0.37 dB between the second
+   window and the last one and is still rising, so the drift is IF1's gain.
+   When the LO starts, the IF nodes' DC level falls by 9 mV within 1 ns.
+   The 1.9 pF coupling capacitors carry about 8 mV of that step onto IF1's
+   main gates, which then recover towards VBM through their 20 kohm rppd.
+   Exponentials fitted to the 1 ns averages from 5 ns on give:
+
+   ===============================  ======  =======  ==================================
+   node                             step    tau      set by
+   ===============================  ======  =======  ==================================
+   IF1 main gates (VBM less gate)   8.0 mV  46 ns    20 kohm rppd, 1.9 pF MIM and gate
+   IF1 auxiliary gates (VBA1 less)  4.5 mV  7 ns     20 kohm rppd, 0.22 pF MIM and gate
+   IF2 main gates                   0.8 mV  22 ns    IF1's output level, 20 kohm, 1.9 pF
+   IF1 output DC (M1IP)             1.0 mV  46 ns    IF1's current, following its gates
+   VBMI                             1.6 mV  90 ns    the mixer bias line and its MIM
+   output tone amplitude            -7 %    51 ns    IF1's main gates
+   ===============================  ======  =======  ==================================
+
+   Over a window from 4 to 24 ns the output's gain therefore rises about
+   2.5 %, almost linearly. A plain 20 ns DFT of the same record from 4 to
+   24 ns spreads that rise into the bins next to the tone, -49 dBc one bin
+   (50 MHz) away and -55 dBc two bins away, which is where a two-tone run's
+   IM3 products sit. Shorter coupling time constants are not the cure (a
+   530 ohm gate resistor would cost IF1's tank 3 dB), so the runs read the
+   drift out of the record instead.
+
+Reading the products through the drift
+   Every normal-mode two-tone run of the model bench (the mixer fits at 24,
+   27 and 30 GHz and rxtone) now runs both tones 100 MHz apart, at two
+   levels, from 4 to 24 ns, and festoon.drift reads its output. The record
+   is fitted by least squares, on the simulator's own time points with
+   trapezoid weights, as both tones riding on one complex gain
+   1 + g1 L1(t) (L1 the first Legendre polynomial on the window, so the
+   tones' phasors are their window means), constant lines on the IM3 bins
+   and on the three free bins between and beside the tones, and a slowly
+   moving differential level. The bin midway between the tones holds no
+   product of the tones and the LO, because every tone, LO and product
+   frequency of these plans is a multiple of 100 MHz. What the fit leaves
+   there is the guard. In every run the guard must sit at least 20 dB
+   under that run's weaker IM3 product (the lower level binds), or the
+   bench refuses the products. No single-tone run is needed: the
+   conversion gain and the port voltages come from the lower level's
+   two-tone run. Every run writes NAME_spectrum.txt beside its record, the
+   plain DFT and the fitted lines from 1.6 to 2.5 GHz.
+
+   The fit went through four versions before it held on the transistor
+   records:
+
+   1. Each tone with its own third-order envelope, a Hann taper and four
+      free bins a side. On a synthetic record the two envelopes together
+      built the midway line, so the guard read anything. Fixed by one gain
+      shared by both tones, which a line in one bin cannot imitate.
+   2. The record resampled onto a uniform grid. A 25 GHz line at four
+      times the tones came back as 0.1 V in the guard bin, from the
+      interpolation error mixed down. Fixed by fitting the simulator's own
+      points.
+   3. A shared second-order gain with the taper, on the first tt records
+      (24 GHz, -24 and -18 dBm a tone, levels of the runs then): guard
+      -51 dBV against products of -79 dBV. Without the taper and with two
+      free bins a side it gave margins of 20.6 dB at 24 GHz and 11.8 dB at
+      27 GHz.
+   4. A shared linear gain (the one kept): 21.5 dB at 24 GHz and 18.8 dB at
+      27 GHz at -24 dBm, 29.8 and 33.2 dB at -18 dBm. The products of
+      versions 3 and 4 and of eight other variants (tapers, free bins,
+      exponential drift shapes) agreed within 0.6 dB while their guards
+      spread over 20 dB, so what is left in the guard is the fit's own
+      residue near the products, and it grows about 1 dB/dB with the level
+      while the products grow 3 dB/dB.
+
+   The levels were therefore raised from -24 and -18 dBm to -21 and
+   -16 dBm a tone, expecting about 6 dB more margin at the lower level. It
+   did not come: at tt the guard rose with the products, to 20.8 dB under
+   them at 24 GHz and 18.6 dB at 27 GHz, and the slopes at 24 GHz rose to
+   3.31 and 3.33. At slow_cold the one run made at -24 dBm (24 GHz) left
+   13.5 dB. So whatever sits in the guard bin grows about 3 dB/dB, like a
+   product, and is not the LO's drift, which grows 1 dB/dB. A likely source
+   is the tones' own rectification moving the same bias nodes, which a
+   lead-in with the LO alone would not settle either. Giving the fit more
+   freedom (a second-order gain, or an exponential of 3 to 14 ns beside the
+   linear term) raised the guard rather than lowering it, and a line of
+   -80 dBV added to a record in the guard bin was read back within 1.5 dB
+   by the joint fit, so the guard reading is not blind.
+   Those records are the mixer_24 and mixer_27 runs of
+   ``signoff sim signoff/festoon_rx.toml model --corner tt`` with the decks
+   of commit 4f194f4 (run from the working tree just before it), stopped
+   before its 30 GHz runs, and read by hand with each version.
+
+Figures at tt, read with the guard set aside
+   The model bench's decks of commit afa52a4 (levels -21 and -16 dBm)
+   were written by
+   ``MODEL_WORKERS=0 signoff sim signoff/festoon_rx.toml model --corner tt --out build/signoff/model_tt``,
+   run one ngspice a deck, three at a time, and read by
+   ``python3 bench/model.py --reuse`` in that folder with signoff's
+   variables set (extracted core). The bench refused the products at
+   27 GHz, as it must with a guard of 18.6 dB. Read once more with the
+   guard check replaced by a print, the same records gave:
+
+   ========================  ==========  =========================================
+   figure                    tt          note
+   ========================  ==========  =========================================
+   rx_iip3_dbm               +4.67 dBm   model, least at 29 GHz
+   rxtone_iip3_dbm           +4.82 dBm   transistors, 28.50 and 28.60 GHz
+   rxtone_error_db           0.19 dB     model +4.62 dBm with the same tones
+   cg_error_db               0.32 dB     24, 27, 30 and 28.5 GHz
+   rxtone guard margin       21.6 dB     passes
+   mixer guard margin        18.2 dB     20.8, 18.6 and 18.2 dB at 24, 27, 30 GHz
+   mixer slopes              3.19-3.37   rxtone 3.24 and 3.15, model 2.98 to 3.01
+   ========================  ==========  =========================================
+
+   The transistors' conversion gain at 28.5 GHz was 12.03 dB against the
+   model's 12.30 dB. The a3 between fit points now comes from magnitude
+   and phase, and the model's IIP3 at 28.5 GHz sits 0.19 dB under the
+   transistors', so the interpolation holds there at tt.
+
+Spectrum of rxtone at tt
+   The output of rxtone's -21 dBm run from 1.6 to 2.5 GHz (the bench's
+   rxtone_21_spectrum.txt) has the tones at -15.95 and -16.53 dBV. A plain
+   20 ns DFT puts -60.4 dBV (-44 dBc) in the midway bin and -71.4 and
+   -68.7 dBV on the IM3 bins, with skirts that fall to about -80 dBV
+   300 MHz from the tones and -84 dBV at 2.5 GHz. Read through the drift,
+   the products are -69.4 and -69.1 dBV and the midway bin -91.1 dBV. The
+   lower product is 2 dB weaker than the plain bin, the upper one 0.4 dB
+   stronger, which is the size of error the single-tone subtraction had
+   to take out.
+
+Run time
+   The CPU time of each deck at tt, from ``/usr/bin/time``, on a machine
+   shared with other simulations (load 10 to 13 on 8 cores):
+
+   ==================================  ======  ========
+   runs                                decks   CPU
+   ==================================  ======  ========
+   mixer two-tone, 24 ns, reltol 1e-4  6       5339 s
+   rxtone, 24 ns, reltol 1e-4          2       1833 s
+   IF chain in test mode               2       354 s
+   image, 5 ns                         3       718 s
+   model sweep (Verilog-A)             -       64 s
+   ==================================  ======  ========
+
+   That is 8246 s of transistor CPU at tt against 3306 s before (CI run on
+   commit 10c328e), and it would be about 7300 s at the corners without
+   rxtone's second level. A 24 ns normal-mode run at reltol 1e-4 costs 800
+   to 980 s here, so eight two-tone runs a corner (two levels at three fit
+   points, and rxtone's two) cannot come under the old figure. The fault's
+   rerun of the model bench doubles it.
+
+   The two 27 GHz decks were also run at reltol 1e-3 (the same decks with
+   the option changed, same folder): 356 s of CPU each against 888 and
+   908 s. The tones came out 0.18 dB lower, the products 0.2 to 0.6 dB
+   lower, the slopes 3.37 and 3.20 against 3.37 and 3.26, and the guard
+   margin 16.6 dB against 18.6 dB, so the looser tolerance moves IIP3 by
+   about 0.3 dB at less than half the cost.
+
+Levels
+   The committed bench is back at -24 and -18 dBm a tone. The higher levels
+   bought no guard margin (above) and moved the mixers' slopes from 2.85 to
+   3.05 up to 3.19 to 3.37, near the 3.4 at which the bench refuses a
+   product, and the slow corners have less IIP3 to spare.
+
+What was and was not run
+   At slow_cold only rxtone's two decks were run (levels -21 and -16 dBm,
+   written by the same ``MODEL_WORKERS=0 signoff sim`` command with
+   ``--corner slow_cold``, 918 and 931 s of CPU): guard 21.0 dB under the
+   weaker product, slopes 2.88 and 2.80, IIP3 +3.31 dBm and conversion gain
+   12.15 dB at 28.5 GHz, read by hand through festoon.drift. One mixer deck
+   of the earlier plan (24 GHz, -24 dBm) left a guard of 13.5 dB there. The
+   rest of the slow_cold model bench, so its model figures and
+   rxtone_error_db, was not run, and neither was the model bench with
+   tests/faults/lo_shunt_inductor_typo.patch applied. With the 20 dB guard
+   the committed bench refuses the mixers' products at tt (27 and 30 GHz),
+   which leaves rx_iip3_dbm and cg_error_db unprinted there. A settled
+   start from an LO-only lead-in was not tried.
