@@ -25,20 +25,20 @@ from festoon.rf import conversion_gain_db, image_rejection_db, largest_abs_diffe
 FIT_GHZ = (24, 27, 30)
 PATHS = ("I", "Q")
 
-# Normal-mode two-tone runs: tones 100 MHz apart, read over 20 ns after 4 ns,
-# two levels. With the LO on the gain drifts for tens of ns while the IF
-# coupling networks settle, so each record is read through festoon.drift,
-# which fits the drift and leaves the bin midway between the tones as a
-# guard. The mixers' products are read at the output, because at the IF
-# nodes the LO's feedthrough leaves a numerical floor near -60 dBc on the
-# IM3 bins.
-TWO_TONE_SPACING = 100e6
-TWO_TONE_SETTLE = 4e-9
-TWO_TONE_WINDOW = 20e-9
-TWO_TONE_LEVELS = (-24.0, -18.0)
-TWO_TONE_OPTIONS = "method=gear reltol=1e-4"
+# Mixer fit: tones 100 MHz apart, read over 10 ns after 4 ns, two levels.
+# With the LO on the gain drifts for tens of ns, and the drift's skirts
+# around each tone land on the IM3 bins. Runs with each tone alone at the
+# lower level hold exactly those skirts, scaled by the level, so they are
+# subtracted from the two-tone runs' bins before IM3 is read. The products
+# are read at the output, because at the IF nodes the LO's feedthrough
+# leaves a numerical floor near -60 dBc on the IM3 bins.
+MIXER_SPACING = 100e6
+MIXER_SETTLE = 4e-9
+MIXER_WINDOW = 10e-9
+MIXER_LEVELS = (-24.0, -18.0)
+MIXER_OPTIONS = "method=gear reltol=1e-3"
 
-# IF chain in test mode with the LO off, one level, at the same spacing.
+# IF chain in test mode with the LO off, one level, at the mixers' spacing.
 # Its products are referred to the IF node through the chain's own gain at
 # their frequency.
 IF_LEVEL = -30.0
@@ -46,11 +46,20 @@ IF_TONES = (2.0e9, 2.1e9)
 IF_SETTLE = 4e-9
 IF_WINDOW = 10e-9
 
-# Whole receiver between fit points, against the model. Its lower level
-# gives the transistors' conversion gain there at every corner, and both
-# levels give rxtone's IIP3 at the corners listed.
+# Whole receiver between fit points (rxtone), against the model, at the
+# corners listed. Tones 100 MHz apart over 20 ns after 4 ns, read through
+# festoon.drift with no single-tone run: the drift is fitted out of the
+# record and the bin midway between the tones is the guard.
 RXTONE_GHZ = 28.5
 RXTONE_CORNERS = ("tt", "slow_cold")
+RXTONE_SPACING = 100e6
+RXTONE_SETTLE = 4e-9
+RXTONE_WINDOW = 20e-9
+RXTONE_LEVELS = (-21.0, -16.0)
+RXTONE_OPTIONS = "method=gear reltol=1e-4"
+
+# conversion gain between fit points at every corner, read as rf reads it
+BETWEEN_LEVEL = -40.0
 
 # chain gain from the IF node to the output, on a 25 MHz grid that holds
 # every tone and product of the two-tone plans
@@ -86,7 +95,7 @@ def harness_text(cells):
     return "\n".join(lines)
 
 
-def write_deck(work, name, control, options=TWO_TONE_OPTIONS):
+def write_deck(work, name, control, options):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = {"rx_core", "rx_coupler", "rx_lo", "rx_ifload", "rx_hybrid", "rx_bias", "rx_testpath"}
@@ -124,18 +133,19 @@ def run_deck(path):
     return path, time.perf_counter() - started
 
 
-def normal_control(name, fdes_ghz, level, saved):
-    """Normal mode, both tones at level dBm each."""
+def normal_control(name, fdes_ghz, level, spacing, settle, window, tones, saved):
+    """Normal mode, tones 'both', 'first' or 'second' at level dBm each."""
+    first, second = {"both": (1, 1), "first": (1, 0), "second": (0, 1)}[tones]
     vectors = " ".join(f"v({node})" for node in saved)
     return f"""
 alterparam fdes_ghz = {fdes_ghz}
 alterparam prf = {level}
-alterparam rf_on = 1
-alterparam rf2_on = 1
-alterparam df2 = {TWO_TONE_SPACING:.6g}
+alterparam rf_on = {first}
+alterparam rf2_on = {second}
+alterparam df2 = {spacing:.6g}
 reset
 save {vectors}
-tran 2p {TWO_TONE_SETTLE + TWO_TONE_WINDOW:.6g} {TWO_TONE_SETTLE - LEAD:.6g} 2p
+tran 2p {settle + window:.6g} {settle - LEAD:.6g} 2p
 wrdata {name}.txt {vectors}
 """
 
@@ -168,13 +178,13 @@ wrdata {name}_ac.txt real(gain) imag(gain)
 """
 
 
-def image_control(fdes_ghz, name):
-    """The image tone alone at -40 dBm, read over the last ns of 5 ns as rf reads it."""
+def single_control(fdes_ghz, image, level, name):
+    """One tone at level dBm, the desired one or its image, read over the last ns of 5 ns as rf reads it."""
     vectors = " ".join(f"v({node})" for node in IMAGE_SAVED)
     return f"""
 alterparam fdes_ghz = {fdes_ghz}
-alterparam prf = -40
-alterparam image = 1
+alterparam prf = {level}
+alterparam image = {image}
 reset
 save {vectors}
 tran 1p 5n {IMAGE_WINDOW[0] - LEAD:.6g} 1p
@@ -186,27 +196,28 @@ def level_name(prefix, level):
     return f"{prefix}_{int(-level)}"
 
 
-def rxtone_levels(corner):
-    return TWO_TONE_LEVELS if corner in RXTONE_CORNERS else TWO_TONE_LEVELS[:1]
-
-
 def jobs(corner):
     """(name, control, options) of every transistor run of this corner."""
     listed = []
+    if corner in RXTONE_CORNERS:
+        for level in RXTONE_LEVELS:
+            name = level_name("rxtone", level)
+            listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SPACING, RXTONE_SETTLE,
+                                                RXTONE_WINDOW, "both", RXTONE_SAVED), RXTONE_OPTIONS))
     for fdes_ghz in FIT_GHZ:
-        for level in TWO_TONE_LEVELS:
-            name = level_name(f"mixer_{fdes_ghz}", level)
-            listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SAVED), TWO_TONE_OPTIONS))
-    for level in rxtone_levels(corner):
-        name = level_name("rxtone", level)
-        listed.append((name, normal_control(name, RXTONE_GHZ, level, RXTONE_SAVED), TWO_TONE_OPTIONS))
-    # the short runs last, so that the workers finish together
+        low = MIXER_LEVELS[0]
+        for tones, level in (("first", low), ("second", low), ("both", MIXER_LEVELS[0]),
+                             ("both", MIXER_LEVELS[1])):
+            name = f"mixer_{fdes_ghz}_{tones}_{int(-level)}"
+            listed.append((name, normal_control(name, fdes_ghz, level, MIXER_SPACING, MIXER_SETTLE,
+                                                MIXER_WINDOW, tones, MIXER_SAVED), MIXER_OPTIONS))
     for path in PATHS:
         name = f"iftone_{path}"
-        listed.append((name, if_control(path, name), TWO_TONE_OPTIONS))
+        listed.append((name, if_control(path, name), "method=gear reltol=1e-4"))
     for fdes_ghz in FIT_GHZ:
         name = f"image_{fdes_ghz}"
-        listed.append((name, image_control(fdes_ghz, name), TWO_TONE_OPTIONS))
+        listed.append((name, single_control(fdes_ghz, 1, -40, name), MIXER_OPTIONS))
+    listed.append(("between", single_control(RXTONE_GHZ, 0, BETWEEN_LEVEL, "between"), MIXER_OPTIONS))
     return listed
 
 
@@ -216,40 +227,45 @@ def lines_of(times, signal, frequencies, start, stop):
     return dict(zip(frequencies, phasors(times, signal, frequencies, start, stop)))
 
 
-def tone_plan(fdes_ghz):
+def tone_plan(fdes_ghz, spacing):
     """RF tones, their IF images and the two IM3 products at the IF, low-side LO."""
     f1 = fdes_ghz * 1e9
-    f2 = f1 + TWO_TONE_SPACING
+    f2 = f1 + spacing
     flo = f1 - 2e9
     return {"rf": (f1, f2), "if": (f1 - flo, f2 - flo),
             "im3": (2 * f1 - f2 - flo, 2 * f2 - f1 - flo)}
 
 
-def normal_lines(work, name, saved, plan):
-    """Two-tone readings of a normal-mode run: ports at RF, IF nodes and output at the IF."""
+def normal_lines(work, name, saved, plan, settle, window):
+    """Phasors of a normal-mode run: ports at RF, IF nodes and output at the IF."""
     times, signals = read_wrdata(work / f"{name}.txt", len(saved))
     trace = dict(zip(saved, signals))
-    start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_WINDOW
-
-    def read(signal, tones):
-        return drift.two_tone(times, signal, start, stop, *tones)
-
-    lines = {"out": read(trace["if_p"] - trace["if_n"], plan["if"])}
+    start, stop = settle, settle + window
+    bins = list(plan["if"]) + list(plan["im3"])
+    lines = {"out": lines_of(times, trace["if_p"] - trace["if_n"], bins, start, stop)}
     if "rf_emf" in trace:
-        lines["emf"] = read(trace["rf_emf"], plan["rf"])
+        lines["emf"] = lines_of(times, trace["rf_emf"], list(plan["rf"]), start, stop)
     for path in PATHS:
         plus, minus = IF_NODES[path]
         if plus in trace:
-            lines[path] = read(trace[plus] - trace[minus], plan["if"])
-            lines[path + "_port"] = read(trace[PORTS[path]], plan["rf"])
+            lines[path] = lines_of(times, trace[plus] - trace[minus], bins, start, stop)
+            lines[path + "_port"] = lines_of(times, trace[PORTS[path]], list(plan["rf"]), start, stop)
     return lines
+
+
+def drift_lines(work, name, saved, plan):
+    """Two-tone readings of an rxtone run through the drift: output at the IF."""
+    times, signals = read_wrdata(work / f"{name}.txt", len(saved))
+    trace = dict(zip(saved, signals))
+    start, stop = RXTONE_SETTLE, RXTONE_SETTLE + RXTONE_WINDOW
+    return {"out": drift.two_tone(times, trace["if_p"] - trace["if_n"], start, stop, *plan["if"])}
 
 
 def spectrum_rows(work, name, saved, reading, plan):
     """Plain DFT and drift-read lines of a run's output from 1.6 to 2.5 GHz, for reading by eye."""
     times, signals = read_wrdata(work / f"{name}.txt", len(saved))
     trace = dict(zip(saved, signals))
-    start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    start, stop = RXTONE_SETTLE, RXTONE_SETTLE + RXTONE_WINDOW
     bins = [1.6e9 + 50e6 * k for k in range(19)]
     plain = phasors(times, trace["if_p"] - trace["if_n"], bins, start, stop)
     fitted = {plan["if"][0]: reading.f1, plan["if"][1]: reading.f2, plan["im3"][0]: reading.low,
@@ -264,7 +280,7 @@ def spectrum_rows(work, name, saved, reading, plan):
 
 def two_tone_levels(work, prefix, saved, plan, levels):
     """Readings at each level, their guard margin and the products' slopes."""
-    runs = [{"level": level, "lines": normal_lines(work, level_name(prefix, level), saved, plan)}
+    runs = [{"level": level, "lines": drift_lines(work, level_name(prefix, level), saved, plan)}
             for level in levels]
     for run in runs:
         spectrum_rows(work, level_name(prefix, run["level"]), saved, run["lines"]["out"], plan)
@@ -307,36 +323,57 @@ def if_fit(work, path):
     return {"ratio": ratio, "a3": a3, "amplitude": amplitude, "gains": gains}
 
 
+def drift_free_levels(work, prefix, saved, plan, settle, window, levels):
+    """Output and IF-node phasors at both levels, the output's IM3 bins drift-free."""
+    low = levels[0]
+    first = normal_lines(work, f"{prefix}_first_{int(-low)}", saved, plan, settle, window)
+    second = normal_lines(work, f"{prefix}_second_{int(-low)}", saved, plan, settle, window)
+    runs = []
+    for level in levels:
+        both = normal_lines(work, f"{prefix}_both_{int(-level)}", saved, plan, settle, window)
+        scale = 10 ** ((level - low) / 20)
+        products = {key: both["out"][key] for key in plan["im3"]}
+        clean = model_fit.without_single_tones(products, first["out"], second["out"], scale)
+        skirt = max(abs(products[key] - clean[key]) for key in plan["im3"])
+        runs.append({"level": level, "lines": both, "im3": clean,
+                     "skirt_dbc": 20 * math.log10(skirt / abs(both["out"][plan["if"][0]]))})
+    return runs, first
+
+
 def mixer_fit(work, fdes_ghz, chains, coupler):
     """Both mixers' ratio r = V_if / V_port, port impedance and shared a3, one frequency."""
-    plan = tone_plan(fdes_ghz)
-    runs, margin, slopes = two_tone_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan,
-                                           TWO_TONE_LEVELS)
+    plan = tone_plan(fdes_ghz, MIXER_SPACING)
+    runs, first = drift_free_levels(work, f"mixer_{fdes_ghz}", MIXER_SAVED, plan, MIXER_SETTLE,
+                                    MIXER_WINDOW, MIXER_LEVELS)
     (i1, i2), (low, high) = plan["if"], plan["im3"]
+    slopes = [model_fit.checked_slope(runs[0]["level"], runs[0]["im3"][key], runs[1]["level"],
+                                      runs[1]["im3"][key], f"receiver IM3 at {key / 1e9:g} GHz IF")
+              for key in (low, high)]
     fits = []
     for run in runs:
         lines = run["lines"]
-        tones = {path: (lines[path].f1, lines[path].f2) for path in PATHS}
+        tones = {path: (lines[path][i1], lines[path][i2]) for path in PATHS}
         chain_a3 = {path: chains[path]["a3"] for path in PATHS}
         candidates = []
-        for key, product, order in ((low, "low", (0, 1)), (high, "high", (1, 0))):
+        for key, order in ((low, (0, 1)), (high, (1, 0))):
             gains = {path: gain_at(chains[path]["gains"], key) for path in PATHS}
             pairs = {path: (tones[path][order[0]], tones[path][order[1]]) for path in PATHS}
-            candidates.append(model_fit.mixer_a3_at_output(getattr(lines["out"], product), gains,
-                                                           pairs, chain_a3))
+            candidates.append(model_fit.mixer_a3_at_output(run["im3"][key], gains, pairs, chain_a3))
         fits.append(max(candidates, key=abs))
     a3 = max(fits, key=abs)
-    lower = runs[0]["lines"]
-    ratios = {path: model_fit.linear_ratio([lower[path].f1, lower[path].f2],
-                                           [lower[path + "_port"].f1, lower[path + "_port"].f2])
+    both = runs[0]["lines"]
+    ratios = {path: model_fit.linear_ratio([both[path][i1], both[path][i2]],
+                                           [both[path + "_port"][plan["rf"][0]],
+                                            both[path + "_port"][plan["rf"][1]]])
               for path in PATHS}
-    cg = conversion_gain_db(abs(lower["out"].f1), 100.0, emf_of(TWO_TONE_LEVELS[0], 50.0), 50.0)
+    cg = conversion_gain_db(abs(first["out"][i1]), 100.0, emf_of(MIXER_LEVELS[0], 50.0), 50.0)
     f1 = plan["rf"][0]
-    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], lower["emf"].f1,
-                                                     lower["I_port"].f1, lower["Q_port"].f1)))
-    out_per_emf = lower["out"].f1 / lower["emf"].f1
+    ports = dict(zip(PATHS, model_fit.port_impedances(coupler[f1], first["emf"][f1],
+                                                     first["I_port"][f1], first["Q_port"][f1])))
+    out_per_emf = first["out"][i1] / first["emf"][f1]
     return {"ratios": ratios, "a3": a3, "slopes": slopes, "cg_db": cg, "ports": ports,
-            "out_per_emf": out_per_emf, "guard_db": margin}
+            "out_per_emf": out_per_emf,
+            "skirt_dbc": max(run["skirt_dbc"] for run in runs)}
 
 
 def image_fit(work, fdes_ghz, coupler):
@@ -353,16 +390,20 @@ def image_fit(work, fdes_ghz, coupler):
     return {"ports": ports, "out_per_emf": out / rf["rf_emf"]}
 
 
-def rxtone(work, corner):
-    """Whole receiver at 28.50 and 28.60 GHz: conversion gain, and IIP3 where both levels ran."""
-    plan = tone_plan(RXTONE_GHZ)
-    runs, margin, slopes = two_tone_levels(work, "rxtone", RXTONE_SAVED, plan, rxtone_levels(corner))
-    cg = conversion_gain_db(abs(runs[0]["lines"]["out"].f1), 100.0, emf_of(TWO_TONE_LEVELS[0], 50.0),
-                            50.0)
-    iip3 = None
-    if len(runs) > 1:
-        iip3 = min(two_tone_iip3_dbm(run["level"], run["lines"]["out"].lines()) for run in runs)
-    return {"cg_db": cg, "iip3_dbm": iip3, "slopes": slopes, "guard_db": margin}
+def between_gain(work):
+    """Transistors' conversion gain at RXTONE_GHZ from one tone at BETWEEN_LEVEL."""
+    times, signals = read_wrdata(work / "between.txt", len(IMAGE_SAVED))
+    trace = dict(zip(IMAGE_SAVED, signals))
+    (out,) = lines_of(times, trace["if_p"] - trace["if_n"], [2e9], *IMAGE_WINDOW).values()
+    return conversion_gain_db(abs(out), 100.0, emf_of(BETWEEN_LEVEL, 50.0), 50.0)
+
+
+def rxtone(work):
+    """Whole receiver at 28.50 and 28.60 GHz, read through the drift: IIP3, slopes and guard."""
+    plan = tone_plan(RXTONE_GHZ, RXTONE_SPACING)
+    runs, margin, slopes = two_tone_levels(work, "rxtone", RXTONE_SAVED, plan, RXTONE_LEVELS)
+    iip3 = min(two_tone_iip3_dbm(run["level"], run["lines"]["out"].lines()) for run in runs)
+    return {"iip3_dbm": iip3, "slopes": slopes, "guard_db": margin}
 
 
 def main():
@@ -406,22 +447,18 @@ def main():
         mixers[fdes_ghz] = fit
         print(f"mixers at {fdes_ghz} GHz: IIP3 {model_fit.intercept_amplitude(fit['a3']):.3f} V peak "
               f"at the IF node, IM3 slopes {fit['slopes'][0]:.2f} {fit['slopes'][1]:.2f}, "
-              f"guard {fit['guard_db']:.1f} dB under the weaker product, "
-              f"cg {fit['cg_db']:.3f} dB, ports {fit['ports']['I']:.1f} and "
-              f"{fit['ports']['Q']:.1f} ohm")
+              f"drift skirts taken out up to {fit['skirt_dbc']:.1f} dBc, cg {fit['cg_db']:.3f} dB, "
+              f"ports {fit['ports']['I']:.1f} and {fit['ports']['Q']:.1f} ohm")
 
-    # Between fit points: the lower level's gain at every corner, and the IIP3
-    # where both levels ran. A refused product leaves rxtone's figures
-    # unprinted, which fails its row, and keeps the model's.
-    between = {"cg_db": None, "iip3_dbm": None}
-    plan = tone_plan(RXTONE_GHZ)
-    lower = normal_lines(work, level_name("rxtone", TWO_TONE_LEVELS[0]), RXTONE_SAVED, plan)
-    between["cg_db"] = conversion_gain_db(abs(lower["out"].f1), 100.0,
-                                          emf_of(TWO_TONE_LEVELS[0], 50.0), 50.0)
-    try:
-        between.update(rxtone(work, corner))
-    except MeasurementError as error:
-        print(f"rxtone refused: {error}", file=sys.stderr)
+    # Between fit points: the gain at every corner, and rxtone's IIP3 at the
+    # corners listed. A refused product leaves rxtone's figures unprinted,
+    # which fails its row, and keeps the model's.
+    between = {"cg_db": between_gain(work), "iip3_dbm": None}
+    if corner in RXTONE_CORNERS:
+        try:
+            between.update(rxtone(work))
+        except MeasurementError as error:
+            print(f"rxtone refused: {error}", file=sys.stderr)
 
     paths = {path: model_sweep.PathFit(
         if_ratio=chains[path]["ratio"], if_a3=chains[path]["a3"],
@@ -438,7 +475,7 @@ def main():
         json.dumps(model_sweep.parameters_to_json(parameters), indent=1) + "\n")
     checks = []
     if between["iip3_dbm"] is not None:
-        checks.append((RXTONE_GHZ * 1e9, TWO_TONE_SPACING, TWO_TONE_LEVELS))
+        checks.append((RXTONE_GHZ * 1e9, RXTONE_SPACING, RXTONE_LEVELS))
     result = model_sweep.sweep(parameters, log=print, checks=checks)
     model_at = {round(point.freq_ghz, 3): point for point in result.points}
     shutil.copy(result.csv_path, work / "model_sweep.csv")
@@ -455,7 +492,6 @@ def main():
     print(f"{RXTONE_GHZ} GHz: cg transistors {between['cg_db']:.3f} dB, model "
           f"{model_at[RXTONE_GHZ].cg_db:.3f} dB")
     slopes = [slope for ghz in FIT_GHZ for slope in mixers[ghz]["slopes"]]
-    print(f"mixer guard margin = {min(mixers[ghz]['guard_db'] for ghz in FIT_GHZ):.2f} dB")
     print(f"rx_iip3_dbm = {min(point.iip3_dbm for point in result.points):.4f}")
     print(f"cg_error_db = {largest_abs_difference(errors):.4f}")
     print(f"model_cg_db = {min(point.cg_db for point in result.points):.4f}")
@@ -464,8 +500,8 @@ def main():
     print(f"mixer_slope_max = {max(slopes):.4f}")
 
     if between["iip3_dbm"] is not None:
-        model_iip3, _ = result.checks[(RXTONE_GHZ * 1e9, TWO_TONE_SPACING)]
-        print(f"rxtone guard margin = {between['guard_db']:.2f} dB")
+        model_iip3, _ = result.checks[(RXTONE_GHZ * 1e9, RXTONE_SPACING)]
+        print(f"rxtone_guard_db = {between['guard_db']:.4f}")
         print(f"rxtone_iip3_dbm = {between['iip3_dbm']:.4f}")
         print(f"rxtone_slope_low = {between['slopes'][0]:.4f}")
         print(f"rxtone_slope_high = {between['slopes'][1]:.4f}")

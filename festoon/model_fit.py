@@ -148,6 +148,24 @@ def interpolate(frequency, table):
     return complex(real, imag)
 
 
+def without_single_tones(two_tone, first, second, scale):
+    """Two-tone phasors less what each tone alone puts in the same bins.
+
+    With the LO on, the gain drifts for tens of ns and each tone's skirts
+    land on the IM3 bins. The skirts are linear in the tone, so runs with
+    each tone alone (at a level scale times lower in amplitude) hold them
+    exactly, and only the products of both tones are left.
+    """
+    if not set(two_tone) <= set(first) or not set(two_tone) <= set(second):
+        raise MeasurementError("the single-tone runs lack bins of the two-tone run")
+    if not np.isfinite(scale) or scale <= 0:
+        raise MeasurementError(f"level scale {scale!r} is not positive")
+    return {key: finite(two_tone[key], f"two-tone bin {key}")
+            - scale * (finite(first[key], f"first tone's bin {key}")
+                       + finite(second[key], f"second tone's bin {key}"))
+            for key in two_tone}
+
+
 def interpolate_polar(frequency, table):
     """Interpolation of a complex fitted value in magnitude and in unwrapped phase.
 

@@ -2,9 +2,35 @@ import numpy as np
 import pytest
 
 from festoon import MeasurementError
-from festoon.model_fit import mixer_a3_at_output
+from festoon.model_fit import mixer_a3_at_output, without_single_tones
 
 LOW, HIGH = 1.75e9, 2.5e9
+
+
+def test_skirts_taken_out_at_both_levels():
+    skirt = {LOW: 1e-4 * np.exp(0.4j), HIGH: 2e-4 * np.exp(-1.1j)}
+    first = {LOW: 0.7 * skirt[LOW], HIGH: 0.2 * skirt[HIGH]}
+    second = {LOW: 0.3 * skirt[LOW], HIGH: 0.8 * skirt[HIGH]}
+    product = {LOW: 3e-6 * np.exp(2.0j), HIGH: 5e-6 * np.exp(0.5j)}
+    for scale in (1.0, 2.0):
+        two_tone = {key: scale * skirt[key] + scale ** 3 * product[key] for key in skirt}
+        clean = without_single_tones(two_tone, first, second, scale)
+        for key in skirt:
+            assert clean[key] == pytest.approx(scale ** 3 * product[key], rel=1e-9)
+
+
+def test_skirts_at_the_wrong_scale_leave_them_in():
+    two_tone = {LOW: 2e-4 + 0j}
+    first, second = {LOW: 1e-4 + 0j}, {LOW: 0j}
+    assert abs(without_single_tones(two_tone, first, second, 1.0)[LOW]) == pytest.approx(1e-4)
+    assert abs(without_single_tones(two_tone, first, second, 2.0)[LOW]) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, scale", [({}, 1.0), ({LOW: np.nan}, 1.0), ({LOW: 0j}, 0.0),
+                                          ({LOW: 0j}, -1.0)])
+def test_garbled_single_tones_refused(first, scale):
+    with pytest.raises(MeasurementError):
+        without_single_tones({LOW: 1e-5 + 0j}, first, {LOW: 0j}, scale)
 
 
 def output_product(a3_mixer, a3_chain, gains, tones):
