@@ -17,8 +17,11 @@ doc/rx_core.png: build/rx_core.gds layout/plot_core.py
 # Magic's extraction writes a device a finger. The core's own configuration
 # judges that netlist as it is, and the receiver's benches take it merged back
 # into the schematic's units, with every capacitor kept.
+# The configuration names the merged netlist as its extracted one, which does
+# not exist before this step, so we extract through a copy without that key.
 build/extracted/rx_core.spice: build/rx_core.gds signoff/rx_core.toml
-	signoff extract signoff/rx_core.toml rx_core
+	grep -v '^extracted *=' signoff/rx_core.toml > build/rx_core_extract.toml
+	signoff extract build/rx_core_extract.toml rx_core --out build/signoff/rx_core_extract
 
 build/rx_core_units.spice: build/extracted/rx_core.spice flow/merge_fingers.py $(CORE_SCHEMATICS)
 	$(PYTHON) flow/merge_fingers.py $< $@ rx_core $(CORE_SCHEMATICS)
