@@ -93,17 +93,19 @@ PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD"
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2", "VB2A1", "VB2A2", "VB2A3"}
 
 # The auxiliary units of P and N sit interleaved in each half, so their gate
-# lines are pairs on two tracks, like the nets that cross between blocks.
+# lines are pairs on two tracks. Each block stacks them P outwards from the
+# middle and N in mirror order, which gives every P lane the twin of each
+# neighbour that its N lane has.
 AUX_GATES = [(f"{key}.ga{k}p", f"{key}.ga{k}n") for key in ("if1", "if2") for k in (1, 2, 3)]
 PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")] + AUX_GATES
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
     "mix": ["gap", "GIP", "gap", "VBMI"],
-    "if1": ["if1.gmp", "if1.ga1p", "if1.ga1n", "if1.ga2p", "if1.ga2n", "if1.ga3p", "if1.ga3n", "TRAPRI", "TRAPI",
-            "shield", "gap",
+    "if1": ["if1.gmp", "gap", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga3n", "if1.ga2n", "if1.ga1n", "gap",
+            "TRAPRI", "TRAPI", "shield", "gap",
             "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
     "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "gap", "if2.gmp", "gap", "gap",
-            "if2.ga1p", "if2.ga1n", "if2.ga2p", "if2.ga2n", "if2.ga3p", "if2.ga3n"],
+            "if2.ga1p", "if2.ga2p", "if2.ga3p", "if2.ga3n", "if2.ga2n", "if2.ga1n"],
 }
 
 
