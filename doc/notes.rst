@@ -712,3 +712,112 @@ Waveforms read
    are in the table above. The if_iip3 two-tone spectra were read only as the
    printed slopes and figures in this change, not as spectra.
 
+
+Auxiliary bias over mismatch and supply
+---------------------------------------
+
+The auxiliaries of both IF stages run in subthreshold, where a few mV of
+threshold move the current by about 10 %, one TRIM_AUX step. Each auxiliary
+device, each auxiliary replica and each PMOS leg that feeds one was a single
+instance, and IF2's auxiliaries sat at VDD while their replicas were diodes.
+This section covers the unit version and IF2's own auxiliary bias.
+
+Unit instances
+   Every auxiliary device is now split into units of whole 1 um fingers, so
+   the kit's per-instance length draw (2 nm, not scaled by area) averages
+   over the units as it does for the main devices. The threshold draw is
+   scaled by area and does not change.
+
+   ==================  ==================  ==================  ==================
+   device              IF1                 IF2                 replica
+   ==================  ==================  ==================  ==================
+   first auxiliary     3 x 5 fingers       3 x 1 finger        6 x 2 x 1.04 um
+   second auxiliary    3 x 4 fingers       3 x 3 fingers       6 x 3 x 0.98 um
+   third auxiliary     2 x 4 fingers       3 x 7 fingers       12 x 3 x 1.01 um
+   ==================  ==================  ==================  ==================
+
+   The replica column is IF1's (VBA1 to VBA3), with the finger widths that
+   the old parameters gave, so the densities stay 0.96, 0.34 and 0.11 uA/um.
+   The PMOS legs that feed the replicas are 1 um units of the master's
+   L 0.5 um (6, 3 and 2 units). In the layout the auxiliary units of P and N
+   sit interleaved in each half (P N P for the first two devices of IF1, for
+   example), and the mirror gives the twin order, as for the main devices.
+
+IF2's own auxiliary lines
+   IF2's auxiliaries now take VB2A1 to VB2A3, three new core pins. Each line
+   comes from a loop built like VBM2's: a replica equal to one IF2 auxiliary
+   device (three units of the same geometry) has its drain one PMOS diode
+   below VDD, a 1:1 copy of its current is returned against reference legs
+   from the auxiliary master, and the loop settles where the replica carries
+   the reference current. The reference legs (2 x 1.09, 2 x 1.25 and
+   2 x 1.01 um) were sized so that IF2's auxiliaries keep the currents that
+   the chain's two-tone runs were tuned with at tt (6.2, 7.5 and 6.2 uA a
+   device). Each loop draws three times its reference, about 60 uA in all.
+   Each line has its own pull-down on AUX_ON's inverse and its own 1.4 pF.
+   The monitor mux still reaches VBA1 to VBA3 only, because MON_SEL has no
+   free code. The modes bench now checks all six auxiliary lines against
+   AUX_EN, and the startup bench waits for all six.
+
+Auxiliary master on a cascode
+   With IF2's replicas following the supply, the master itself was what
+   still moved. Its NMOS legs had their drains at VPAUX, one PMOS diode
+   below VDD, and at L 0.13 um their current rose 25 % from 1.08 to
+   1.32 V (VBA1 rose 8 mV). The legs now sit under a 20 um cascode on VBC,
+   which puts their drains near the main replica's drain (0.31 V against
+   0.29 V at tt), so the master keeps the main replica's density. That cut
+   the master's current by a quarter, so XPAUX went from 50 to 37 um, which
+   brings IF1's first auxiliary back to 12.7 uA at tt (12.68 uA before).
+
+Auxiliary currents over the supply
+   Operating points in test mode on the schematic, each auxiliary device of
+   the I path (P side) and the auxiliary share of each stage's current, read
+   from the coils with AUX_EN 1 against 0. The runs were made with a
+   development deck (an op of the if_iip3 harness with device probes, not
+   kept) through ``signoff sim ... --schematic --samples 0 --at
+   vdd=1.08,1.2,1.32``, before and after the change (working trees of
+   commits fae5139 and 5e3f3f2, the latter before the last trim of IF2's
+   reference legs).
+
+   ================  =====  ===========  ===========  ==========  ==========
+   run               VDD    IF1 aux 1    IF2 aux 1    IF1 share   IF2 share
+   ================  =====  ===========  ===========  ==========  ==========
+   before, tt        1.08   11.19 uA     5.25 uA      1.375 %     0.673 %
+   before, tt        1.20   12.68 uA     6.21 uA      1.512 %     0.804 %
+   before, tt        1.32   14.12 uA     7.21 uA      1.642 %     0.941 %
+   after, tt         1.08   11.79 uA     6.42 uA      1.449 %     0.843 %
+   after, tt         1.20   12.68 uA     6.42 uA      1.513 %     0.840 %
+   after, tt         1.32   13.47 uA     6.42 uA      1.567 %     0.840 %
+   after, slow_cold  1.08   7.79 uA      5.32 uA      1.109 %     0.800 %
+   after, slow_cold  1.32   9.14 uA      5.33 uA      1.222 %     0.794 %
+   after, fast_cold  1.08   12.59 uA     6.54 uA      1.545 %     0.900 %
+   after, fast_cold  1.32   14.30 uA     6.59 uA      1.661 %     0.899 %
+   ================  =====  ===========  ===========  ==========  ==========
+
+   IF2's share now holds within 0.8 % from 1.08 to 1.32 V at every corner,
+   against 40 % before. IF1's share still moves 8 to 10 % over the supply,
+   because IF1's auxiliary drains (the cascode's source) follow VDD through
+   the cascode's own DIBL while VBA1 to VBA3 come from diodes.
+
+Drawing the units
+   Three slips were met while the units were drawn, each caught before any
+   bench ran on the core:
+
+   - A one-finger unit (IF2's first auxiliary) has a gate bar of 0.26 um,
+     which holds no riser column. Its riser was first put at the bar's
+     centre, off the riser grid, and it touched the drop of IF2's VBM2
+     resistor, which LVS showed as every IF2 main gate on VBM2. Such a bar
+     now runs on in Metal1 to the nearest free column of the riser grid.
+   - With the P and N units interleaved, the gate lines of a pair can no
+     longer share one track (P left, N right), so each is a pair on two
+     tracks. Stacked as P N P N, each N lane had a P neighbour that its twin
+     lacked, and core_balance's P/N share rose to 0.00318 at tt and 0.00364
+     at fast_cold (``signoff run signoff/rx_core.toml`` on commit 5e3f3f2,
+     extracted core), against 0.0007 to 0.0011 in earlier runs. The lanes are now stacked
+     P outwards and N in mirror order (ga1p ga2p ga3p ga3n ga2n ga1n), with
+     an empty track at each end in IF1, which gives 0.00136 at tt and
+     0.00137 at fast_cold (``signoff sim signoff/rx_core.toml core_balance
+     --corner tt,fast_cold`` on commit 2a13fc7).
+   - The core's configuration names the merged netlist as its extracted
+     one, and ``signoff extract`` refuses to run while that file is missing,
+     so a clean clone could not build. The layout makefile now extracts
+     through a copy of the configuration without that key.

@@ -47,10 +47,10 @@ BLOCKS = [
             dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
                  strap_gap=1.4, risers={"OUTP": "middle", "sp": "middle"}),
             dict(
-                units=["XMA3P1", "XMA3N1", "XMA2P1", "XMA2N1", "XMA2P2", "XMA1P1", "XMA1N1", "XMA1P2", "+",
+                units=["XMA3P1", "XMA2P1", "XMA1P1", "XMA3P2", "XMA2P2", "XMA1P2", "XMA2P3", "XMA1P3", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
-                       "+", "XMA1N2", "XMA1P3", "XMA1N3", "XMA2N2", "XMA2P3", "XMA2N3", "XMA3P2", "XMA3N2"],
+                       "+", "XMA1N3", "XMA2N3", "XMA1N2", "XMA2N2", "XMA3N2", "XMA1N1", "XMA2N1", "XMA3N1"],
                 gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], strap_gap=1.4,
                 risers={"gmn": "none", "sn": "middle", "sp": "middle"},
             ),
@@ -63,9 +63,9 @@ BLOCKS = [
     dict(
         key="if2", instance="XIF2", gap=6.0,
         rows=[dict(
-            units=["XMA3P1", "XMA3N1", "XMA3P2", "XMA2P1", "XMA2N1", "XMA2P2", "XMA1P1", "XMA1N1", "XMA1P2", "+",
+            units=["XMA3P1", "XMA2P1", "XMA1P1", "XMA3P2", "XMA2P2", "XMA1P2", "XMA3P3", "XMA2P3", "XMA1P3", "+",
                    "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
-                   "+", "XMA1N2", "XMA1P3", "XMA1N3", "XMA2N2", "XMA2P3", "XMA2N3", "XMA3N2", "XMA3P3", "XMA3N3"],
+                   "+", "XMA1N3", "XMA2N3", "XMA3N3", "XMA1N2", "XMA2N2", "XMA3N2", "XMA1N1", "XMA2N1", "XMA3N1"],
             gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], strap_gap=1.4,
             risers={"gmn": "none"},
         )],
@@ -91,21 +91,14 @@ PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD"
               "VBA2", "VBA3", "VBM", "VBM2", "VB2A1", "VB2A2", "VB2A3", "gap", "gap", "IIP", "gap", "gap",
               "IIN", "gap", "gap", "shield"]
 SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2", "VB2A1", "VB2A2", "VB2A3"}
-
-# The auxiliary units of P and N sit interleaved in each half, so their gate
-# lines are pairs on two tracks. Each block stacks them P outwards from the
-# middle and N in mirror order, which gives every P lane the twin of each
-# neighbour that its N lane has.
-AUX_GATES = [(f"{key}.ga{k}p", f"{key}.ga{k}n") for key in ("if1", "if2") for k in (1, 2, 3)]
-PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")] + AUX_GATES
+PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
     "mix": ["gap", "GIP", "gap", "VBMI"],
-    "if1": ["if1.gmp", "gap", "if1.ga1p", "if1.ga2p", "if1.ga3p", "if1.ga3n", "if1.ga2n", "if1.ga1n", "gap",
-            "TRAPRI", "TRAPI", "shield", "gap",
+    "if1": ["if1.gmp", "if1.ga1p", "if1.ga2p", "if1.ga3p", "TRAPRI", "TRAPI", "shield", "gap",
             "if1.sp", "gap", "gap", "if1.sn", "gap", "shield"],
     "if2": ["gap", "OIP", "gap", "gap", "OIN", "gap", "shield", "gap", "if2.gmp", "gap", "gap",
-            "if2.ga1p", "if2.ga2p", "if2.ga3p", "if2.ga3n", "if2.ga2n", "if2.ga1n"],
+            "if2.ga1p", "if2.ga2p", "if2.ga3p"],
 }
 
 
