@@ -739,24 +739,29 @@ Unit instances
    The replica column is IF1's (VBA1 to VBA3), with the finger widths that
    the old parameters gave, so the densities stay 0.96, 0.34 and 0.11 uA/um.
    The PMOS legs that feed the replicas are 1 um units of the master's
-   L 0.5 um (6, 3 and 2 units). In the layout the auxiliary units of P and N
-   sit interleaved in each half (P N P for the first two devices of IF1, for
-   example), and the mirror gives the twin order, as for the main devices.
+   L 0.5 um (6, 3 and 2 units). In the layout each half holds the P units of
+   the three auxiliaries interleaved (3 2 1 3 2 1 2 1 in IF1, for example),
+   and the mirror places the N units in twin order. P and N are not
+   interleaved with each other, for the reason given under the drawing
+   slips below.
 
 IF2's own auxiliary lines
    IF2's auxiliaries now take VB2A1 to VB2A3, three new core pins. Each line
-   comes from a loop built like VBM2's: a replica equal to one IF2 auxiliary
-   device (three units of the same geometry) has its drain one PMOS diode
+   comes from a loop built like VBM2's: a replica of four IF2 auxiliary
+   devices (twelve units of the same geometry) has its drain one PMOS diode
    below VDD, a 1:1 copy of its current is returned against reference legs
    from the auxiliary master, and the loop settles where the replica carries
-   the reference current. The reference legs (2 x 1.09, 2 x 1.25 and
-   2 x 1.01 um) were sized so that IF2's auxiliaries keep the currents that
+   the reference current. The reference legs (8 x 1.09, 8 x 1.25 and
+   8 x 1.01 um) were sized so that IF2's auxiliaries keep the currents that
    the chain's two-tone runs were tuned with at tt (6.2, 7.5 and 6.2 uA a
-   device). Each loop draws three times its reference, about 60 uA in all.
-   Each line has its own pull-down on AUX_ON's inverse and its own 1.4 pF.
-   The monitor mux still reaches VBA1 to VBA3 only, because MON_SEL has no
-   free code. The modes bench now checks all six auxiliary lines against
-   AUX_EN, and the startup bench waits for all six.
+   device). The three loops draw about 230 uA. A first version ran one
+   device's current in mirrors a quarter the size, and its five samples at
+   slow_cold moved whole lines by 20 to 50 %, so the loops were scaled by
+   four, with 5.6 pF on each line to keep the loop's unity gain where it was.
+   Each line has its own pull-down on AUX_ON's inverse. The monitor mux still
+   reaches VBA1 to VBA3 only, because MON_SEL has no free code. The modes
+   bench now checks all six auxiliary lines against AUX_EN, and the startup
+   bench waits for all six.
 
 Auxiliary master on a cascode
    With IF2's replicas following the supply, the master itself was what
@@ -799,25 +804,113 @@ Auxiliary currents over the supply
    the cascode's own DIBL while VBA1 to VBA3 come from diodes.
 
 Drawing the units
-   Three slips were met while the units were drawn, each caught before any
-   bench ran on the core:
+   Three slips were met while the units were drawn:
 
    - A one-finger unit (IF2's first auxiliary) has a gate bar of 0.26 um,
      which holds no riser column. Its riser was first put at the bar's
      centre, off the riser grid, and it touched the drop of IF2's VBM2
      resistor, which LVS showed as every IF2 main gate on VBM2. Such a bar
      now runs on in Metal1 to the nearest free column of the riser grid.
-   - With the P and N units interleaved, the gate lines of a pair can no
-     longer share one track (P left, N right), so each is a pair on two
-     tracks. Stacked as P N P N, each N lane had a P neighbour that its twin
-     lacked, and core_balance's P/N share rose to 0.00318 at tt and 0.00364
-     at fast_cold (``signoff run signoff/rx_core.toml`` on commit 5e3f3f2,
-     extracted core), against 0.0007 to 0.0011 in earlier runs. The lanes are now stacked
-     P outwards and N in mirror order (ga1p ga2p ga3p ga3n ga2n ga1n), with
-     an empty track at each end in IF1, which gives 0.00136 at tt and
-     0.00137 at fast_cold (``signoff sim signoff/rx_core.toml core_balance
-     --corner tt,fast_cold`` on commit 2a13fc7).
+   - With the P and N units interleaved within each half, the gate lines
+     of a pair can no longer share one track (P left, N right), so each
+     became a pair on two tracks. Stacked as P N P N, each N lane had a P
+     neighbour that its twin lacked, and core_balance's P/N share rose to
+     0.00318 at tt and 0.00364 at fast_cold (``signoff run
+     signoff/rx_core.toml`` on commit 5e3f3f2), against 0.0007 to 0.0011 in
+     earlier runs. Stacked P outwards and N in mirror order it fell to
+     0.00136 (``signoff sim signoff/rx_core.toml core_balance --corner
+     tt,fast_cold`` on commit 2a13fc7). Lanes that span the whole block and
+     a riser a unit put 57 to 77 fF on each auxiliary gate against 19 to
+     30 fF before (capacitors summed from the merged extracted netlists),
+     which takes about a tenth off the auxiliaries' swing behind their
+     0.22 pF couplings. if_iip3 on that core gave +1.53 dBm at tt and
+     -1.00 dBm at slow_hot (``signoff sim signoff/festoon_rx.toml if_iip3
+     --corner tt`` and ``--corner slow_hot`` on commit 1c82ab8) against
+     +3.98 and -0.71 dBm in the CI run on commit 10c328e. The units of P
+     and N now sit in their own halves again, interleaved across the three
+     auxiliaries of each side, which leaves 24 to 44 fF on the gates
+     (commit 63c38b1).
    - The core's configuration names the merged netlist as its extracted
      one, and ``signoff extract`` refuses to run while that file is missing,
      so a clean clone could not build. The layout makefile now extracts
      through a copy of the configuration without that key.
+
+Auxiliary currents over mismatch
+   The five mismatch samples at slow_cold of the first loop version, one
+   operating point each in test mode on the schematic (the development deck
+   above, ``signoff sim ... --corner slow_cold --schematic``, samples 1 to 5
+   on the tree of commit 1c82ab8), in uA for the I path's P devices unless
+   marked:
+
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+   sample    IF1 1   IF1 2   IF1 3   IF2 1   IF2 2   IF2 3   IF2 3N  share 1  share 2
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+   nominal   7.79    2.33    0.520   5.13    6.37    5.24    5.24    1.109 %  0.762 %
+   1         7.45    2.03    0.565   5.35    5.53    3.97    4.21    1.08 %   0.754 %
+   2         7.76    2.19    0.533   5.46    6.49    4.72    5.77    1.14 %   0.812 %
+   3         8.42    2.72    0.497   4.38    6.12    6.28    5.87    1.24 %   0.816 %
+   4         8.57    2.97    0.642   6.17    4.94    7.81    7.60    1.31 %   0.935 %
+   5         8.59    2.18    0.553   4.73    6.32    5.45    6.28    1.23 %   0.802 %
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+
+   The shares are read from the coils, AUX_EN 1 against 0. Most of what was
+   left moved a whole line, not one device: in sample 4 IF2's third
+   auxiliary is 45 to 50 % high in the I path's P and N devices and 38 % in
+   the Q path's, and in sample 1 all three are 20 to 24 % low. That spread
+   comes from the lines' own mirrors and replica, which is why the loops
+   were scaled by four.
+
+   With the scaled loops (commit 9daf7c7), 30 samples at slow_cold of the
+   same deck (``--samples 30``) give a sigma of 16.6, 15.8 and 14.5 % on
+   IF1's three auxiliaries and 21.0, 14.4 and 12.3 % on IF2's (I path, P
+   side), 11.2 % on IF2's third N device and 8.6 % on the Q path's. The
+   shares have a sigma of 12.7 % (IF1) and 10.0 % (IF2). Sample 18 did not
+   converge in its operating point (gmin and source stepping failed, then a
+   transient operating point ran for five minutes) and was stopped, so 29
+   samples count. The old loops were not run over the same 30 seeds, and
+   adding devices reshuffles the draws, so the two versions are not compared
+   sample by sample. What is left is mostly each device against its
+   replica in subthreshold, where 1 mV of threshold is about 3 % of current
+   at -20 C. Units average the length draw but not the threshold draw,
+   which only area can reduce.
+
+Runs on the changed core
+   Each run below is one ``signoff sim signoff/festoon_rx.toml BENCH
+   --corner C`` (or ``signoff/rx_core.toml`` for the core's rows) on the
+   extracted core, one ngspice thread, on a machine shared with other runs,
+   so the wall times are two to three times a run alone. The bias generator
+   of commit 9daf7c7 and the layout of commit 63c38b1 are meant unless a
+   row says otherwise.
+
+   ================================  ===========  ===============================  ============
+   bench and corner                  commit       figure                           wall time
+   ================================  ===========  ===============================  ============
+   rx_core drc and lvs               63c38b1      0 errors, match                  2 min
+   core_balance, tt                  63c38b1      share 0.00089                    2 min
+   core_balance, tt, layout fault    63c38b1      share 0.01697 (caught)           2.5 min
+   mgtr, tt                          9daf7c7      7.321 dB (on +4.76, off -2.56)   28 min
+   if_iip3, slow_cold                5e3f3f2      -3.483 dBm                       27 min
+   if_iip3, tt                       1c82ab8      +1.528 dBm (wiring slip)         25 min
+   if_iip3, slow_hot                 1c82ab8      -1.001 dBm (wiring slip)         25 min
+   startup, tt and slow_cold         9daf7c7      0.733 and 0.885 us               5 min
+   modes, tt                         9daf7c7      0 errors in 16 steps, 0.13 mV    2.5 min
+   power, tt                         1c82ab8      18.33 mW (first loop version)    3.5 min
+   ================================  ===========  ===============================  ============
+
+   The two-tone spectrum of the slow_cold run was read for the Q path
+   (differential output, 20 ns rectangular window). At -40 dBm a tone the
+   tones sit at -34.2 and -35.8 dBV and both IM3 bins at -110.8 and
+   -110.3 dBV, no higher than the empty bins at 1.90 and 2.00 GHz
+   (-110.1 and -113.2 dBV). The slow_cold figure is therefore set by a
+   floor, not by the circuit, and its IM3 slopes (1.21 to 2.67) say the
+   same. At -30 dBm the upper product stands 13 dB clear of the floor. In
+   the mgtr run at tt every slope lies between 2.71 and 3.22.
+
+The samples row
+   The if_iip3_samples row holds the IF-chain IIP3 at slow_cold at each of
+   five mismatch samples. A full if_iip3 run takes about 10 CPU minutes on
+   the extracted core, so the row is carried by if_iip3_short, which is
+   if_iip3 with the -30 dBm runs left out (the same tones, the same
+   operating points and shares, the same referral through the passband).
+   The -40 dBm level is kept because it sets if_iip3's figure at
+   slow_cold. Five samples and the nominal run cost about 30 CPU minutes.
