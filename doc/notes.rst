@@ -779,9 +779,9 @@ Auxiliary currents over the supply
    from the coils with AUX_EN 1 against 0. The runs were made with a
    development deck (an op of the if_iip3 harness with device probes, not
    kept) through ``signoff sim ... --schematic --samples 0 --at
-   vdd=1.08,1.2,1.32``, before and after the change (working trees of
-   commits fae5139 and 5e3f3f2, the latter before the last trim of IF2's
-   reference legs).
+   vdd=1.08,1.2,1.32``, before the change (working tree of commit fae5139)
+   and after it (commit 1c82ab8, whose nominal currents the scaled loops of
+   commit 9daf7c7 repeat within 0.1 %).
 
    ================  =====  ===========  ===========  ==========  ==========
    run               VDD    IF1 aux 1    IF2 aux 1    IF1 share   IF2 share
@@ -789,17 +789,17 @@ Auxiliary currents over the supply
    before, tt        1.08   11.19 uA     5.25 uA      1.375 %     0.673 %
    before, tt        1.20   12.68 uA     6.21 uA      1.512 %     0.804 %
    before, tt        1.32   14.12 uA     7.21 uA      1.642 %     0.941 %
-   after, tt         1.08   11.79 uA     6.42 uA      1.449 %     0.843 %
-   after, tt         1.20   12.68 uA     6.42 uA      1.513 %     0.840 %
-   after, tt         1.32   13.47 uA     6.42 uA      1.567 %     0.840 %
-   after, slow_cold  1.08   7.79 uA      5.32 uA      1.109 %     0.800 %
-   after, slow_cold  1.32   9.14 uA      5.33 uA      1.222 %     0.794 %
-   after, fast_cold  1.08   12.59 uA     6.54 uA      1.545 %     0.900 %
-   after, fast_cold  1.32   14.30 uA     6.59 uA      1.661 %     0.899 %
+   after, tt         1.08   11.79 uA     6.19 uA      1.449 %     0.803 %
+   after, tt         1.20   12.68 uA     6.19 uA      1.513 %     0.801 %
+   after, tt         1.32   13.47 uA     6.19 uA      1.567 %     0.800 %
+   after, slow_cold  1.08   7.79 uA      5.13 uA      1.109 %     0.762 %
+   after, slow_cold  1.32   9.14 uA      5.14 uA      1.222 %     0.755 %
+   after, fast_cold  1.08   12.59 uA     6.32 uA      1.545 %     0.859 %
+   after, fast_cold  1.32   14.30 uA     6.37 uA      1.661 %     0.859 %
    ================  =====  ===========  ===========  ==========  ==========
 
-   IF2's share now holds within 0.8 % from 1.08 to 1.32 V at every corner,
-   against 40 % before. IF1's share still moves 8 to 10 % over the supply,
+   IF2's share now holds within 1 % from 1.08 to 1.32 V at every corner,
+   against 40 % before. IF1's share still moves 7 to 10 % over the supply,
    because IF1's auxiliary drains (the cascode's source) follow VDD through
    the cascode's own DIBL while VBA1 to VBA3 come from diodes.
 
@@ -912,5 +912,21 @@ The samples row
    the extracted core, so the row is carried by if_iip3_short, which is
    if_iip3 with the -30 dBm runs left out (the same tones, the same
    operating points and shares, the same referral through the passband).
-   The -40 dBm level is kept because it sets if_iip3's figure at
-   slow_cold. Five samples and the nominal run cost about 30 CPU minutes.
+   The -40 dBm level is kept because it sets if_iip3's figure at slow_cold
+   (on the floor described above), so the short bench reads what if_iip3
+   reads there. Five samples and the nominal run should cost about 30 CPU
+   minutes. The post script was checked on the records of the slow_cold run
+   above, where it gives the same -3.483 dBm.
+
+Not run
+   The machine was shared, and a two-tone run took 25 to 28 minutes of
+   wall time, so the following were not run on the changed core: if_iip3
+   at slow_hot and fast_cold on the final layout, if_iip3 at ff with
+   1.08 V, mgtr at ss with 1.32 V and at ff with 1.08 V, the samples row
+   itself (if_iip3_short at slow_cold with five samples), testgain at
+   slow_hot, rf at slow_hot, the mgtr fault on the changed bias generator
+   and core_balance's layout fault at the corners other than tt. The
+   planted mgtr fault still flips only VBA1 to VBA3, which now bias IF1
+   alone, so whether it still fails the mgtr row is open until that run is
+   made. A step test of the new loops was not made either. Their start-up
+   from both ramps settles without overshoot.
