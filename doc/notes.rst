@@ -895,6 +895,9 @@ Runs on the changed core
    startup, tt and slow_cold         9daf7c7      0.733 and 0.885 us               5 min
    modes, tt                         9daf7c7      0 errors in 16 steps, 0.13 mV    2.5 min
    power, tt                         1c82ab8      18.33 mW (first loop version)    3.5 min
+   if_iip3, slow_cold at 1.32 V      9daf7c7      -1.932 dBm                       29 min
+   power, tt                         9daf7c7      18.44 mW                         3.5 min
+   mgtr, tt, pull-down fault         9daf7c7      5.25 dB (caught)                 27 min
    ================================  ===========  ===============================  ============
 
    The two-tone spectrum of the slow_cold run was read for the Q path
@@ -905,6 +908,11 @@ Runs on the changed core
    floor, not by the circuit, and its IM3 slopes (1.21 to 2.67) say the
    same. At -30 dBm the upper product stands 13 dB clear of the floor. In
    the mgtr run at tt every slope lies between 2.71 and 3.22.
+
+   The run at ss, -20 C and 1.32 V (``--corner slow_cold --at vdd=1.32``)
+   printed shares of 1.222 % (IF1) and 0.755 % (IF2), against 1.109 % and
+   0.762 % at slow_cold's 1.08 V in the operating points above, and its
+   IM3 slopes lie between 2.48 and 2.64.
 
 The samples row
    The if_iip3_samples row holds the IF-chain IIP3 at slow_cold at each of
@@ -921,12 +929,14 @@ The samples row
 Not run
    The machine was shared, and a two-tone run took 25 to 28 minutes of
    wall time, so the following were not run on the changed core: if_iip3
-   at slow_hot and fast_cold on the final layout, if_iip3 at ff with
+   at tt, slow_hot and fast_cold on the final layout, if_iip3 at ff with
    1.08 V, mgtr at ss with 1.32 V and at ff with 1.08 V, the samples row
    itself (if_iip3_short at slow_cold with five samples), testgain at
-   slow_hot, rf at slow_hot, the mgtr fault on the changed bias generator
-   and core_balance's layout fault at the corners other than tt. The
-   planted mgtr fault still flips only VBA1 to VBA3, which now bias IF1
-   alone, so whether it still fails the mgtr row is open until that run is
-   made. A step test of the new loops was not made either. Their start-up
-   from both ramps settles without overshoot.
+   slow_hot and slow_cold, rf at slow_hot, and core_balance and its layout
+   fault at the corners other than tt. A step test of the new loops was not
+   made either. Their start-up from both ramps settles without overshoot.
+
+   The planted pull-down fault still flips only VBA1 to VBA3, which now
+   bias IF1 alone, while IF2's own lines still follow AUX_EN. It moves the
+   MGTR improvement from 7.32 to 5.25 dB at tt (auxiliaries on +3.50 dBm,
+   off -1.75 dBm), so the row still fails under it, but by 0.75 dB only.
