@@ -749,7 +749,8 @@ Where the drift comes from
    The tone's output amplitude and the DC levels were read over 10 ns
    windows (phasors of festoon.phasor, and time averages of each node):
 
-   ========  =========  =========  =========  =======  =======  =======
+   ========  =========  =========  =========  =======  =======  
+
    window    output     IF node    IF node    IF1      IF2      VBMI
    (ns)      2 GHz      2 GHz      DC         gate     gate
    ========  =========  =========  =========  =======  =======  =======
@@ -936,3 +937,231 @@ What was and was not run
    the committed bench refuses the mixers' products at tt (27 and 30 GHz),
    which leaves rx_iip3_dbm and cg_error_db unprinted there. A settled
    start from an LO-only lead-in was not tried.
+=======
+Auxiliary bias over mismatch and supply
+---------------------------------------
+
+The auxiliaries of both IF stages run in subthreshold, where a few mV of
+threshold move the current by about 10 %, one TRIM_AUX step. Each auxiliary
+device, each auxiliary replica and each PMOS leg that feeds one was a single
+instance, and IF2's auxiliaries sat at VDD while their replicas were diodes.
+This section covers the unit version and IF2's own auxiliary bias.
+
+Unit instances
+   Every auxiliary device is now split into units of whole 1 um fingers, so
+   the kit's per-instance length draw (2 nm, not scaled by area) averages
+   over the units as it does for the main devices. The threshold draw is
+   scaled by area and does not change.
+
+   ==================  ==================  ==================  ==================
+   device              IF1                 IF2                 replica
+   ==================  ==================  ==================  ==================
+   first auxiliary     3 x 5 fingers       3 x 1 finger        6 x 2 x 1.04 um
+   second auxiliary    3 x 4 fingers       3 x 3 fingers       6 x 3 x 0.98 um
+   third auxiliary     2 x 4 fingers       3 x 7 fingers       12 x 3 x 1.01 um
+   ==================  ==================  ==================  ==================
+
+   The replica column is IF1's (VBA1 to VBA3), with the finger widths that
+   the old parameters gave, so the densities stay 0.96, 0.34 and 0.11 uA/um.
+   The PMOS legs that feed the replicas are 1 um units of the master's
+   L 0.5 um (6, 3 and 2 units). In the layout each half holds the P units of
+   the three auxiliaries interleaved (3 2 1 3 2 1 2 1 in IF1, for example),
+   and the mirror places the N units in twin order. P and N are not
+   interleaved with each other, for the reason given under the drawing
+   slips below.
+
+IF2's own auxiliary lines
+   IF2's auxiliaries now take VB2A1 to VB2A3, three new core pins. Each line
+   comes from a loop built like VBM2's: a replica of four IF2 auxiliary
+   devices (twelve units of the same geometry) has its drain one PMOS diode
+   below VDD, a 1:1 copy of its current is returned against reference legs
+   from the auxiliary master, and the loop settles where the replica carries
+   the reference current. The reference legs (8 x 1.09, 8 x 1.25 and
+   8 x 1.01 um) were sized so that IF2's auxiliaries keep the currents that
+   the chain's two-tone runs were tuned with at tt (6.2, 7.5 and 6.2 uA a
+   device). The three loops draw about 230 uA. A first version ran one
+   device's current in mirrors a quarter the size, and its five samples at
+   slow_cold moved whole lines by 20 to 50 %, so the loops were scaled by
+   four, with 5.6 pF on each line to keep the loop's unity gain where it was.
+   Each line has its own pull-down on AUX_ON's inverse. The monitor mux still
+   reaches VBA1 to VBA3 only, because MON_SEL has no free code. The modes
+   bench now checks all six auxiliary lines against AUX_EN, and the startup
+   bench waits for all six.
+
+Auxiliary master on a cascode
+   With IF2's replicas following the supply, the master itself was what
+   still moved. Its NMOS legs had their drains at VPAUX, one PMOS diode
+   below VDD, and at L 0.13 um their current rose 25 % from 1.08 to
+   1.32 V (VBA1 rose 8 mV). The legs now sit under a 20 um cascode on VBC,
+   which puts their drains near the main replica's drain (0.31 V against
+   0.29 V at tt), so the master keeps the main replica's density. That cut
+   the master's current by a quarter, so XPAUX went from 50 to 37 um, which
+   brings IF1's first auxiliary back to 12.7 uA at tt (12.68 uA before).
+
+Auxiliary currents over the supply
+   Operating points in test mode on the schematic, each auxiliary device of
+   the I path (P side) and the auxiliary share of each stage's current, read
+   from the coils with AUX_EN 1 against 0. The runs were made with a
+   development deck (an op of the if_iip3 harness with device probes, not
+   kept) through ``signoff sim ... --schematic --samples 0 --at
+   vdd=1.08,1.2,1.32``, before the change (working tree of commit fae5139)
+   and after it (commit 1c82ab8, whose nominal currents the scaled loops of
+   commit 9daf7c7 repeat within 0.1 %).
+
+   ================  =====  ===========  ===========  ==========  ==========
+   run               VDD    IF1 aux 1    IF2 aux 1    IF1 share   IF2 share
+   ================  =====  ===========  ===========  ==========  ==========
+   before, tt        1.08   11.19 uA     5.25 uA      1.375 %     0.673 %
+   before, tt        1.20   12.68 uA     6.21 uA      1.512 %     0.804 %
+   before, tt        1.32   14.12 uA     7.21 uA      1.642 %     0.941 %
+   after, tt         1.08   11.79 uA     6.19 uA      1.449 %     0.803 %
+   after, tt         1.20   12.68 uA     6.19 uA      1.513 %     0.801 %
+   after, tt         1.32   13.47 uA     6.19 uA      1.567 %     0.800 %
+   after, slow_cold  1.08   7.79 uA      5.13 uA      1.109 %     0.762 %
+   after, slow_cold  1.32   9.14 uA      5.14 uA      1.222 %     0.755 %
+   after, fast_cold  1.08   12.59 uA     6.32 uA      1.545 %     0.859 %
+   after, fast_cold  1.32   14.30 uA     6.37 uA      1.661 %     0.859 %
+   ================  =====  ===========  ===========  ==========  ==========
+
+   IF2's share now holds within 1 % from 1.08 to 1.32 V at every corner,
+   against 40 % before. IF1's share still moves 7 to 10 % over the supply,
+   because IF1's auxiliary drains (the cascode's source) follow VDD through
+   the cascode's own DIBL while VBA1 to VBA3 come from diodes.
+
+Drawing the units
+   Three slips were met while the units were drawn:
+
+   - A one-finger unit (IF2's first auxiliary) has a gate bar of 0.26 um,
+     which holds no riser column. Its riser was first put at the bar's
+     centre, off the riser grid, and it touched the drop of IF2's VBM2
+     resistor, which LVS showed as every IF2 main gate on VBM2. Such a bar
+     now runs on in Metal1 to the nearest free column of the riser grid.
+   - With the P and N units interleaved within each half, the gate lines
+     of a pair can no longer share one track (P left, N right), so each
+     became a pair on two tracks. Stacked as P N P N, each N lane had a P
+     neighbour that its twin lacked, and core_balance's P/N share rose to
+     0.00318 at tt and 0.00364 at fast_cold (``signoff run
+     signoff/rx_core.toml`` on commit 5e3f3f2), against 0.0007 to 0.0011 in
+     earlier runs. Stacked P outwards and N in mirror order it fell to
+     0.00136 (``signoff sim signoff/rx_core.toml core_balance --corner
+     tt,fast_cold`` on commit 2a13fc7). Lanes that span the whole block and
+     a riser a unit put 57 to 77 fF on each auxiliary gate against 19 to
+     30 fF before (capacitors summed from the merged extracted netlists),
+     which takes about a tenth off the auxiliaries' swing behind their
+     0.22 pF couplings. if_iip3 on that core gave +1.53 dBm at tt and
+     -1.00 dBm at slow_hot (``signoff sim signoff/festoon_rx.toml if_iip3
+     --corner tt`` and ``--corner slow_hot`` on commit 1c82ab8) against
+     +3.98 and -0.71 dBm in the CI run on commit 10c328e. The units of P
+     and N now sit in their own halves again, interleaved across the three
+     auxiliaries of each side, which leaves 24 to 44 fF on the gates
+     (commit 63c38b1).
+   - The core's configuration names the merged netlist as its extracted
+     one, and ``signoff extract`` refuses to run while that file is missing,
+     so a clean clone could not build. The layout makefile now extracts
+     through a copy of the configuration without that key.
+
+Auxiliary currents over mismatch
+   The five mismatch samples at slow_cold of the first loop version, one
+   operating point each in test mode on the schematic (the development deck
+   above, ``signoff sim ... --corner slow_cold --schematic``, samples 1 to 5
+   on the tree of commit 1c82ab8), in uA for the I path's P devices unless
+   marked:
+
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+   sample    IF1 1   IF1 2   IF1 3   IF2 1   IF2 2   IF2 3   IF2 3N  share 1  share 2
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+   nominal   7.79    2.33    0.520   5.13    6.37    5.24    5.24    1.109 %  0.762 %
+   1         7.45    2.03    0.565   5.35    5.53    3.97    4.21    1.08 %   0.754 %
+   2         7.76    2.19    0.533   5.46    6.49    4.72    5.77    1.14 %   0.812 %
+   3         8.42    2.72    0.497   4.38    6.12    6.28    5.87    1.24 %   0.816 %
+   4         8.57    2.97    0.642   6.17    4.94    7.81    7.60    1.31 %   0.935 %
+   5         8.59    2.18    0.553   4.73    6.32    5.45    6.28    1.23 %   0.802 %
+   ========  ======  ======  ======  ======  ======  ======  ======  =======  =======
+
+   The shares are read from the coils, AUX_EN 1 against 0. Most of what was
+   left moved a whole line, not one device: in sample 4 IF2's third
+   auxiliary is 45 to 50 % high in the I path's P and N devices and 38 % in
+   the Q path's, and in sample 1 all three are 20 to 24 % low. That spread
+   comes from the lines' own mirrors and replica, which is why the loops
+   were scaled by four.
+
+   With the scaled loops (commit 9daf7c7), 30 samples at slow_cold of the
+   same deck (``--samples 30``) give a sigma of 16.6, 15.8 and 14.5 % on
+   IF1's three auxiliaries and 21.0, 14.4 and 12.3 % on IF2's (I path, P
+   side), 11.2 % on IF2's third N device and 8.6 % on the Q path's. The
+   shares have a sigma of 12.7 % (IF1) and 10.0 % (IF2). Sample 18 did not
+   converge in its operating point (gmin and source stepping failed, then a
+   transient operating point ran for five minutes) and was stopped, so 29
+   samples count. The old loops were not run over the same 30 seeds, and
+   adding devices reshuffles the draws, so the two versions are not compared
+   sample by sample. What is left is mostly each device against its
+   replica in subthreshold, where 1 mV of threshold is about 3 % of current
+   at -20 C. Units average the length draw but not the threshold draw,
+   which only area can reduce.
+
+Runs on the changed core
+   Each run below is one ``signoff sim signoff/festoon_rx.toml BENCH
+   --corner C`` (or ``signoff/rx_core.toml`` for the core's rows) on the
+   extracted core, one ngspice thread, on a machine shared with other runs,
+   so the wall times are two to three times a run alone. The bias generator
+   of commit 9daf7c7 and the layout of commit 63c38b1 are meant unless a
+   row says otherwise.
+
+   ================================  ===========  ===============================  ============
+   bench and corner                  commit       figure                           wall time
+   ================================  ===========  ===============================  ============
+   rx_core drc and lvs               63c38b1      0 errors, match                  2 min
+   core_balance, tt                  63c38b1      share 0.00089                    2 min
+   core_balance, tt, layout fault    63c38b1      share 0.01697 (caught)           2.5 min
+   mgtr, tt                          9daf7c7      7.321 dB (on +4.76, off -2.56)   28 min
+   if_iip3, slow_cold                5e3f3f2      -3.483 dBm                       27 min
+   if_iip3, tt                       1c82ab8      +1.528 dBm (wiring slip)         25 min
+   if_iip3, slow_hot                 1c82ab8      -1.001 dBm (wiring slip)         25 min
+   startup, tt and slow_cold         9daf7c7      0.733 and 0.885 us               5 min
+   modes, tt                         9daf7c7      0 errors in 16 steps, 0.13 mV    2.5 min
+   power, tt                         1c82ab8      18.33 mW (first loop version)    3.5 min
+   if_iip3, slow_cold at 1.32 V      9daf7c7      -1.932 dBm                       29 min
+   power, tt                         9daf7c7      18.44 mW                         3.5 min
+   mgtr, tt, pull-down fault         9daf7c7      5.25 dB (caught)                 27 min
+   ================================  ===========  ===============================  ============
+
+   The two-tone spectrum of the slow_cold run was read for the Q path
+   (differential output, 20 ns rectangular window). At -40 dBm a tone the
+   tones sit at -34.2 and -35.8 dBV and both IM3 bins at -110.8 and
+   -110.3 dBV, no higher than the empty bins at 1.90 and 2.00 GHz
+   (-110.1 and -113.2 dBV). The slow_cold figure is therefore set by a
+   floor, not by the circuit, and its IM3 slopes (1.21 to 2.67) say the
+   same. At -30 dBm the upper product stands 13 dB clear of the floor. In
+   the mgtr run at tt every slope lies between 2.71 and 3.22.
+
+   The run at ss, -20 C and 1.32 V (``--corner slow_cold --at vdd=1.32``)
+   printed shares of 1.222 % (IF1) and 0.755 % (IF2), against 1.109 % and
+   0.762 % at slow_cold's 1.08 V in the operating points above, and its
+   IM3 slopes lie between 2.48 and 2.64.
+
+The samples row
+   The if_iip3_samples row holds the IF-chain IIP3 at slow_cold at each of
+   five mismatch samples. A full if_iip3 run takes about 10 CPU minutes on
+   the extracted core, so the row is carried by if_iip3_short, which is
+   if_iip3 with the -30 dBm runs left out (the same tones, the same
+   operating points and shares, the same referral through the passband).
+   The -40 dBm level is kept because it sets if_iip3's figure at slow_cold
+   (on the floor described above), so the short bench reads what if_iip3
+   reads there. Five samples and the nominal run should cost about 30 CPU
+   minutes. The post script was checked on the records of the slow_cold run
+   above, where it gives the same -3.483 dBm.
+
+Not run
+   The machine was shared, and a two-tone run took 25 to 28 minutes of
+   wall time, so the following were not run on the changed core: if_iip3
+   at tt, slow_hot and fast_cold on the final layout, if_iip3 at ff with
+   1.08 V, mgtr at ss with 1.32 V and at ff with 1.08 V, the samples row
+   itself (if_iip3_short at slow_cold with five samples), testgain at
+   slow_hot and slow_cold, rf at slow_hot, and core_balance and its layout
+   fault at the corners other than tt. A step test of the new loops was not
+   made either. Their start-up from both ramps settles without overshoot.
+
+   The planted pull-down fault still flips only VBA1 to VBA3, which now
+   bias IF1 alone, while IF2's own lines still follow AUX_EN. It moves the
+   MGTR improvement from 7.32 to 5.25 dB at tt (auxiliaries on +3.50 dBm,
+   off -1.75 dBm), so the row still fails under it, but by 0.75 dB only.
