@@ -37,7 +37,7 @@ def _finite(value, what):
 FIT_CONDITION = 1e4
 
 
-def envelope_phasors(time, signal, frequencies, start, stop, lines, order=1, step=1e-12):
+def envelope_phasors(time, signal, frequencies, start, stop, lines, order=1, step=2e-12):
     """Phasors at the window's centre, each line fitted with a polynomial envelope.
 
     A strong line whose amplitude still ramps inside the window leaks into its

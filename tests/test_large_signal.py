@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ from festoon import MeasurementError
 from festoon.bench import emf_of
 from festoon.phasor import phasors
 from festoon.large_signal import (envelope_phasors, gain_loss_db, guaranteed_level, guard_margin_db, im3_slopes,
-                                  one_db_point, settled_gain_db, slope_departure, tone_gain_db,
+                                  one_db_point, run_gains, settled_gain_db, slope_departure, tone_gain_db,
                                   worst_level)
 
 
@@ -183,3 +184,45 @@ def test_envelope_fit_refuses_bad_windows():
         envelope_phasors(time, signal, [2.1e9], 0.0, 10e-9, LINES)
     with pytest.raises(MeasurementError, match="ill-conditioned"):
         envelope_phasors(time, signal, [2.0e9], 5e-9, 10e-9, LINES)
+
+
+def write_record(path, gain_db, blocker_dbm=None, drift_db=0.0):
+    """A wrdata file of rf_emf, rf_tone2, if_p, if_n: the tone at 27.00 GHz, a blocker at 27.20 GHz."""
+    time = np.linspace(0.0, 20e-9, 40001)
+    tone = emf_of(-50.0, 50.0) * np.cos(2 * np.pi * 27.0e9 * time)
+    blocker = np.zeros_like(time)
+    if blocker_dbm is not None:
+        blocker = emf_of(blocker_dbm, 50.0) * np.cos(2 * np.pi * 27.2e9 * time)
+    peak = math.sqrt(2 * 100.0 * 1e-3 * 10 ** ((-50.0 + gain_db) / 10))
+    envelope = 10 ** (drift_db * time / 20e-9 / 20)
+    output = peak * envelope * np.cos(2 * np.pi * 2.0e9 * time) + 0.2 * np.cos(2 * np.pi * 2.2e9 * time)
+    columns = [time, tone + blocker, time, blocker, time, output / 2, time, -output / 2]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_run_gains_known_answer(tmp_path):
+    path = write_record(tmp_path / "blocker.txt", 11.5, blocker_dbm=-10.0)
+    early, late = run_gains(path, -50.0, -10.0)
+    assert early == pytest.approx(11.5, abs=0.02)
+    assert late == pytest.approx(11.5, abs=0.02)
+
+
+def test_run_gains_show_a_drifting_run(tmp_path):
+    path = write_record(tmp_path / "blocker.txt", 11.5, blocker_dbm=-10.0, drift_db=0.6)
+    early, late = run_gains(path, -50.0, -10.0)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_gain_db(early, late)
+
+
+def test_run_gains_refuse_a_wrong_blocker_level(tmp_path):
+    path = write_record(tmp_path / "blocker.txt", 11.5, blocker_dbm=-10.0)
+    with pytest.raises(MeasurementError, match="blocker reads"):
+        run_gains(path, -50.0, -7.0)
+
+
+def test_run_gains_refuse_missing_and_garbled_records(tmp_path):
+    with pytest.raises(MeasurementError):
+        run_gains(tmp_path / "absent.txt", -50.0)
+    with pytest.raises(MeasurementError):
+        run_gains(Path(__file__).parent / "cases" / "garbled_wrdata.txt", -50.0)
