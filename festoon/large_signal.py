@@ -93,17 +93,20 @@ def envelope_phasors(time, signal, frequencies, start, stop, lines, order=1, ste
 
 def tone_gain_db(time, emf, output, rf_hz, if_hz, window, emf_expected, lines,
                  load_ohm=100.0, source_ohm=50.0):
-    """Conversion gain of one tone over one window, from its own source EMF and the IF output.
+    """Conversion gain of one tone over one window, from the IF output and the source's own EMF.
 
     The output is read by an envelope fit over `lines`, so that a blocker
-    still settling beside the tone cannot leak into its bin.
+    still settling beside the tone cannot leak into its bin. The gain is taken
+    against the EMF the source was set to, after the record's EMF is checked
+    against it: a 27 GHz tone resampled from a 2 ps record reads up to 0.08 dB
+    low, depending on how the grid falls on the samples.
     """
     (v_emf,) = phasors(time, emf, [rf_hz], *window)
     if abs(abs(v_emf) - emf_expected) > EMF_TOLERANCE * emf_expected:
         raise MeasurementError(
             f"source tone at {rf_hz:.6g} Hz reads {abs(v_emf):.4g} V, expected {emf_expected:.4g} V")
     (v_if,) = envelope_phasors(time, output, [if_hz], *window, lines)
-    return float(conversion_gain_db(v_if, load_ohm, v_emf, source_ohm))
+    return float(conversion_gain_db(v_if, load_ohm, emf_expected, source_ohm))
 
 
 def settled_gain_db(early_db, late_db, tolerance_db=SETTLED_DB):
