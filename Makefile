@@ -11,6 +11,7 @@ all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice \
 include flow/ctrl.mk
 include layout/layout.mk
 include model/model.mk
+include bench/linearity.mk
 
 sim: all
 	signoff sim signoff/festoon_rx.toml main --corner tt
