@@ -13,12 +13,17 @@ from festoon.rf import conversion_gain_db
 DESIRED_DBM = -50.0
 RF_HZ, BLOCKER_HZ, IF_HZ = 27.0e9, 27.2e9, 2.0e9
 # Every line of a tone and a blocker 200 MHz apart falls on the first grid,
-# of a tone alone on the second. Each run is read in two late windows after
-# its lead-in, a blocker run's 10 ns long so that the fit can tell the lines apart.
+# of a tone alone on the second. Each run is read over two spans late in the
+# run. A blocker run's span is 15 ns: 10 ns fits, so that the fit can tell the
+# lines apart, averaged over starts one beat period (5 ns) apart.
 BLOCKER_LINES = [k * 0.2e9 for k in range(1, 31)]
 TONE_LINES = [k * 2.0e9 for k in range(1, 4)]
-BLOCKER_WINDOWS = ((2.5e-9, 12.5e-9), (10e-9, 20e-9))
+BLOCKER_FIT = 10e-9
+BLOCKER_BEAT = 5e-9
+BLOCKER_WINDOWS = ((1.25e-9, 16.25e-9), (5e-9, 20e-9))
 TONE_WINDOWS = ((4e-9, 6e-9), (6e-9, 8e-9))
+# starts of the averaged fits across one beat period
+BEAT_STEPS = 8
 
 # gain may move this much between the two late windows of a settled run
 SETTLED_DB = 0.1
@@ -91,6 +96,25 @@ def envelope_phasors(time, signal, frequencies, start, stop, lines, order=1, ste
     return np.array(result)
 
 
+def beat_averaged_phasors(time, signal, frequencies, start, stop, lines, fit=BLOCKER_FIT,
+                          steps=BEAT_STEPS):
+    """Envelope-fitted phasors averaged over fits whose starts step evenly across stop - start - fit.
+
+    With a blocker 37 dB over the desired tone at the output, what is left of
+    the blocker after a linear envelope fit still leaks into the tone's bin,
+    and the leak turns with the fit's start at the beat frequency. Averaging
+    over one beat period of starts cancels it (a tapered window, in effect).
+    """
+    span = stop - start - fit
+    if span <= 0 or steps < 2:
+        raise MeasurementError(f"a {stop - start:.6g} s span holds no room to step a {fit:.6g} s fit")
+    total = np.zeros(len(frequencies), dtype=complex)
+    for k in range(steps):
+        first = start + span * k / steps
+        total += envelope_phasors(time, signal, frequencies, first, first + fit, lines)
+    return total / steps
+
+
 def tone_gain_db(time, emf, output, rf_hz, if_hz, window, emf_expected, lines,
                  load_ohm=100.0, source_ohm=50.0):
     """Conversion gain of one tone over one window, from the IF output and the source's own EMF.
@@ -105,7 +129,10 @@ def tone_gain_db(time, emf, output, rf_hz, if_hz, window, emf_expected, lines,
     if abs(abs(v_emf) - emf_expected) > EMF_TOLERANCE * emf_expected:
         raise MeasurementError(
             f"source tone at {rf_hz:.6g} Hz reads {abs(v_emf):.4g} V, expected {emf_expected:.4g} V")
-    (v_if,) = envelope_phasors(time, output, [if_hz], *window, lines)
+    if window[1] - window[0] > BLOCKER_FIT:
+        (v_if,) = beat_averaged_phasors(time, output, [if_hz], *window, lines)
+    else:
+        (v_if,) = envelope_phasors(time, output, [if_hz], *window, lines)
     return float(conversion_gain_db(v_if, load_ohm, emf_expected, source_ohm))
 
 

@@ -16,7 +16,9 @@ from festoon.bench import emf_of  # noqa: E402
 from festoon.iip3 import iip3_dbm, im3_slope  # noqa: E402
 from festoon.large_signal import (DESIRED_DBM, gain_loss_db, guaranteed_level,  # noqa: E402
                                   guard_margin_db, one_db_point, run_gains, settled_gain_db,
-                                  slope_departure, worst_level)
+                                  slope_departure, worst_level, envelope_phasors,
+                                  beat_averaged_phasors, BLOCKER_FIT, BLOCKER_LINES,
+                                  BLOCKER_WINDOWS, TONE_LINES, TONE_WINDOWS)
 from festoon.phasor import phasors, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
@@ -72,6 +74,38 @@ def sweep_rows(base):
     return rows
 
 
+# differential nodes along the I path, in the order of the records' columns
+STAGES = (("mixer IF node", 4, 5), ("IF1 output", 6, 7), ("IF2 gate", 8, 9), ("IF2 output", 10, 11),
+          ("IF output", 2, 3))
+
+
+def stage_losses(blocker_run, reference_run):
+    """Loss of the desired tone at each node of the I path, blocker run against reference run.
+
+    Also the swing of each node's P side (least and greatest) in the blocker run.
+    """
+    result = []
+    records = []
+    plans = ((blocker_run, "blocker.txt", BLOCKER_WINDOWS[1], BLOCKER_LINES),
+             (reference_run, "tone.txt", TONE_WINDOWS[1], TONE_LINES))
+    for folder, name, window, lines in plans:
+        records.append((read_wrdata(folder / name, 16), window, lines))
+    for label, plus, minus in STAGES:
+        values = []
+        for (time, columns), window, lines in records:
+            if window[1] - window[0] > BLOCKER_FIT:
+                (value,) = beat_averaged_phasors(time, columns[plus] - columns[minus], [2.0e9], *window,
+                                                 lines)
+            else:
+                (value,) = envelope_phasors(time, columns[plus] - columns[minus], [2.0e9], *window, lines)
+            values.append(abs(value))
+        (time, columns), window, _ = records[0]
+        inside = (time >= window[0]) & (time <= window[1])
+        result.append((label, 20 * math.log10(values[1] / values[0]),
+                       columns[plus][inside].min(), columns[plus][inside].max()))
+    return result
+
+
 def one_db(rows, corner, kind):
     """(level, reference, points) of B1dB ('blocker') or P1dB ('tone') at a corner."""
     reference = [row for row in rows if row["corner"] == corner and row["kind"] == "tone"
@@ -124,6 +158,18 @@ def two_tone(folders):
             lower[f"slope_{side}"] = im3_slope(lower["level_dbm"], lower[side],
                                                upper["level_dbm"], upper[side])
     return levels
+
+
+def print_stages(rows, corner, level):
+    """Where the desired tone loses its gain, at the blocker run nearest the corner's B1dB."""
+    runs = [row for row in rows if row["corner"] == corner and row["kind"] == "blocker" and "gain_db" in row]
+    reference = [row for row in rows if row["corner"] == corner and row["kind"] == "tone"
+                 and row["level_dbm"] == DESIRED_DBM]
+    nearest = min(runs, key=lambda row: abs(row["level_dbm"] - level))
+    print(f"desired tone's loss along the I path at {corner}, blocker at {nearest['level_dbm']:g} dBm "
+          f"(each node against the reference run, and the P side's swing)")
+    for label, loss, least, greatest in stage_losses(Path(nearest["run"]), Path(reference[0]["run"])):
+        print(f"  {label:14} {loss:6.2f} dB   {least:7.3f} to {greatest:7.3f} V")
 
 
 def dbv(value):
@@ -182,6 +228,8 @@ def main():
         if len(levels) == len(CORNERS):
             corner, worst = worst_level(levels)
             print(f"worst {worst:.2f} dBm at {corner}, guaranteed level {guaranteed_level(worst)} dBm")
+            if kind == "blocker":
+                print_stages(rows, corner, worst)
         else:
             failures += 1
             print("no worst corner: not every corner gave a figure")
