@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+# one BLAS thread, since the fits are small and the cores run ngspice
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 

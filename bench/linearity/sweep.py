@@ -4,9 +4,13 @@
 import argparse
 import csv
 import math
+import os
 import re
 import sys
 from pathlib import Path
+
+# one BLAS thread, since the fits are small and the cores run ngspice
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
@@ -66,8 +70,8 @@ def settled_run(folder, kind, level):
 
 def sweep_rows(base):
     rows = []
-    for kind, pattern, name in (("tone", "tone/spec/sweep_tone/*_level_*", "level"),
-                                ("blocker", "blocker/spec/sweep_blocker/*_blocker_*", "blocker")):
+    for kind, pattern, name in (("tone", "tone*/spec/sweep_tone/*_level_*", "level"),
+                                ("blocker", "blocker*/spec/sweep_blocker/*_blocker_*", "blocker")):
         for folder in sorted(base.glob(pattern)):
             corner, parameters = parse_run(folder)
             rows.append(settled_run(folder, kind, parameters[name]))
