@@ -4,9 +4,9 @@ festoon-rx blocker bench: desired gain beside a blocker, and compression, at the
 
 * Guaranteed levels in dBm: the worst corner of the linearity sweep less 1 dB,
 * rounded down to a whole dB. Never lowered.
-* b1db_guaranteed from make linearity, run PENDING
-* p1db_guaranteed from make linearity, run PENDING
-.param b1db_guaranteed=-10 p1db_guaranteed=-10
+* b1db_guaranteed: B1dB -7.93 dBm at slow_cold, make linearity on commit 93e6716
+* p1db_guaranteed: P1dB -2.86 dBm at slow_cold, the same sweep
+.param b1db_guaranteed=-9 p1db_guaranteed=-4
 
 * case 0: the -50 dBm tone at 27.00 GHz alone, the small-signal reference
 * case 1: the same tone beside a blocker at 27.20 GHz at b1db_guaranteed

@@ -254,6 +254,79 @@ figure is the time until every bias stays within 1 % of its operating point.
 
 .. image:: datasheet_startup.png
 
+Blockers and compression
+------------------------
+
+Nothing filters the RF input ahead of the mixers, so an in-band blocker
+reaches the switches and both IF stages at its full level. Two figures
+describe how much the receiver takes. The input 1 dB compression point
+(P1dB) is the level of a single tone at 27.00 GHz whose own conversion gain
+has fallen by 1 dB. B1dB is the level of a blocker at 27.20 GHz that costs a
+-50 dBm tone at 27.00 GHz 1 dB of its gain. Both are taken against the gain
+of the -50 dBm tone alone and are interpolated between levels 3 dB apart.
+
+With the LO on, the IF coupling networks and bias lines take tens of
+nanoseconds to settle after a large signal appears. Each run is therefore
+started from a short lead-in of itself with the IF nodes seeded, and a level
+counts only where the desired tone's gain agrees within 0.1 dB between two
+spans late in the run. The gain below is the settled small-signal gain of
+these runs. It reads 0.2 to 0.4 dB over the whole-IP row of the results
+table, whose runs are read before IF1's couplings have settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Worst
+     - Guaranteed
+   * - gain of the -50 dBm tone at 27.00 GHz, settled
+     - 12.44 dB
+     - 11.60 dB
+     - 12.83 dB
+     - 13.01 dB
+     - 11.60 dB
+     -
+   * - input P1dB, tone at 27.00 GHz
+     - -1.72 dBm
+     - -2.59 dBm
+     - -2.86 dBm
+     - -1.46 dBm
+     - -2.86 dBm at slow_cold
+     - -4 dBm
+   * - B1dB, blocker at 27.20 GHz against a -50 dBm tone at 27.00 GHz
+     - -6.54 dBm
+     - -7.19 dBm
+     - -7.93 dBm
+     - refused (above -9 dBm)
+     - -7.93 dBm at slow_cold
+     - -9 dBm
+
+These figures come from ``make linearity`` on commit 93e6716 (extracted
+core), with the levels run by hand at slow_cold and fast_cold as the design
+notes list them. They are not part of the sign-off run. The sign-off run
+checks the guaranteed levels at every corner instead (the rows
+blocker_desense and blocker_compression), with one run a corner.
+
+The usable blocker level is -9 dBm at RF_IN, 1 dB under the worst
+corner's B1dB rounded down. A blocker anywhere up to that level, 200 MHz
+from a wanted signal in the band, costs the wanted signal at most 1 dB of
+gain at every corner. The guaranteed compression level is -4 dBm. Note
+that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies far
+above both, because the IM3 products are extrapolated from low levels and the
+stages compress long before the intercept. B1dB lies about 5 dB under P1dB,
+as a cubic stage gives, so a blocker costs a small signal more gain than a
+lone tone of the same level loses.
+
+The curve shows the gain of the -50 dBm tone against the blocker's level at
+each corner. The dotted lines lie 1 dB under each corner's gain without the
+blocker.
+
+.. image:: datasheet_blocker.png
+
 Application notes
 -----------------
 

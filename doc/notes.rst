@@ -712,3 +712,149 @@ Waveforms read
    are in the table above. The if_iip3 two-tone spectra were read only as the
    printed slopes and figures in this change, not as spectra.
 
+
+Blockers and compression
+------------------------
+
+How the sweep runs
+   ``make linearity`` (bench/linearity.mk) runs three decks of
+   bench/linearity/ through ``signoff sim signoff/dev_linearity.toml`` on the
+   extracted core, one ngspice run a level and corner, two runs at once:
+   tone.sp (one tone at 27.00 GHz, the -50 dBm run being the small-signal
+   reference), blocker.sp (the -50 dBm tone beside a blocker at 27.20 GHz)
+   and two_tone.sp (28.50 and 28.60 GHz at tt). bench/linearity/sweep.py
+   reads every record into build/linearity/summary.txt and sweep.csv, and
+   doc/blocker_curve.py draws doc/datasheet_blocker.png from the table. The
+   configuration is a development one, so CI never runs it.
+
+Settling with the LO on
+   The first blocker run (tt, -10 dBm, 40 ns from the operating point
+   without the LO, a scratch deck run by ``signoff sim`` on commit 651e464)
+   gave a desired gain that rose from 11.42 to 11.68 dB between the 10 ns
+   windows at 5 and at 30 ns, and the same run without a blocker rose from
+   11.98 to 12.14 dB. The LO pulls the mixers' IF nodes to about -9 mV (-13 mV with the
+   blocker), which steps IF1's gates through their 1.9 pF couplings, and the
+   gates then creep back to VB_MAIN through 20 kohm (38 ns). Each sweep run
+   therefore starts with a lead-in of itself (3 ns, or 6 ns for whole periods
+   of both IF tones), takes the IF nodes' mean over its last ns, and seeds
+   them with ``.ic`` for the real run, which starts with IF1's gates at
+   VB_MAIN. The seeded reference at tt reads 12.44 dB, steady within 0.01 dB
+   from 3 to 8 ns. Note that the rf and main benches read their gain 4 to
+   5 ns after the LO starts without seeding (main: 12.05 dB at tt at
+   -40 dBm), so the locked gain rows are read about 0.4 dB low at tt.
+
+   IF2's gates see the same kind of step from IF1's output, whose mean falls
+   by 1 to 2 mV with a large blocker. The sweep does not seed them, and in
+   its blocker runs the desired gain still rises by 0.02 to 0.07 dB between
+   its two spans. With 38 ns left to settle, the sweep's loss reads up to
+   about 0.2 dB high, so its B1dB errs low. The CI bench seeds IF2's gates
+   too (their operating point less the fall of IF1's output mean).
+
+Reading a small tone beside a blocker
+   At the output the blocker sits 37 dB above the desired tone. A plain DFT
+   over windows of whole periods alternated by about 1 dB as the window
+   moved by 2.5 ns, because the blocker's amplitude still ramped and a ramp
+   leaks into the neighbouring bins. festoon/large_signal.py fits every line
+   of the 200 MHz grid with a linear envelope over 10 ns, and averages eight
+   such fits whose starts step across one beat period (5 ns), which cancels
+   what is left of the leak. Each blocker run is read over 1.25 to 16.25 ns
+   and 5 to 20 ns, each tone run over 4 to 6 ns and 6 to 8 ns, and a run
+   whose two gains differ by more than 0.1 dB is refused. The 27 GHz source
+   is resampled from a 2 ps record, which read its EMF up to 0.08 dB low
+   depending on where the grid fell, so the gain is taken against the EMF
+   that the source was set to, after checking the record within 2 %.
+
+Results
+   The sweep recorded here ran on the decks of commit 93e6716 with the core
+   of commit 651e464 (extracted), by ``make linearity`` and, once its lanes
+   had to be cut short for CPU time, by the same ``signoff sim`` commands
+   with fewer levels: ``--corner slow_cold,fast_cold --at blocker=-9,-6``
+   for the blocker sweep, ``--corner fast_cold --at level=-50,-6,-3,0`` and
+   ``--corner slow_cold --at level=-3,0`` for the tone sweep. Every run
+   passed the settled check but one (fast_cold, blocker at -6 dBm, whose
+   gain moved 0.124 dB between its spans). Gains are those of the -50 dBm
+   tone alone.
+
+   ==========  ========  ===========  ===========  =========================
+   corner      gain      P1dB         B1dB         levels run (dBm)
+   ==========  ========  ===========  ===========  =========================
+   tt          12.44 dB  -1.72 dBm    -6.54 dBm    tone -9 to 0, blocker -9 to -3
+   slow_hot    11.60 dB  -2.59 dBm    -7.19 dBm    tone -9 to 0, blocker -9, -6
+   slow_cold   12.83 dB  -2.86 dBm    -7.93 dBm    tone -3, 0, blocker -9, -6
+   fast_cold   13.01 dB  -1.46 dBm    refused      tone -6 to 0, blocker -9, -6
+   ==========  ========  ===========  ===========  =========================
+
+   fast_cold has no B1dB, since its -6 dBm point was refused. Its -9 dBm
+   point lost 0.61 dB, settled, so its B1dB lies above -9 dBm, and the
+   refused run's two spans (1.05 and 1.18 dB) put it near -6.4 dBm, above
+   slow_cold's. The worst B1dB is -7.93 dBm at slow_cold, so the guaranteed blocker level is
+   -9 dBm, and the worst P1dB is -2.86 dBm at slow_cold, so the guaranteed
+   compression level is -4 dBm. B1dB lies 4.6 to 5.1 dB under P1dB,
+   near the 4.8 dB of a cubic stage, for which a blocker costs a small tone
+   twice the gain that a lone tone of the same level loses. The slow corners
+   are the worst although their gain is lower, because their IF stages have
+   less headroom at 1.08 V. The ngspice analysis time was 104 to 305 s a tone
+   run and 291 to 656 s a blocker run (the -3 dBm blocker at tt being the
+   slowest), 106.7 minutes over the 26 runs. The six ``signoff sim``
+   commands took 2020, 1893, 750, 1598, 174 and 170 s of CPU (110 min in
+   all, with signoff's own checks of the extracted netlist). The two lanes
+   of ``make linearity`` were stopped after tt and slow_hot, and the
+   whole-receiver two-tone sweep was not run (see below).
+
+Where the desired tone loses its gain
+   The stage reading of sweep.py (stage_losses, run by hand on the records
+   above, since the summary prints it only once every corner has a B1dB)
+   takes the desired tone at each node of the I path in a blocker run
+   against the same node in the corner's reference run, with the node's
+   swing. At slow_cold:
+
+   ==============  ===============  ===============  ==================
+   node            loss at -9 dBm   loss at -6 dBm   swing at -6 dBm
+   ==============  ===============  ===============  ==================
+   mixer IF node   0.23 dB          0.41 dB          -0.114 to 0.098 V
+   IF1 output      0.59 dB          1.08 dB          0.785 to 1.287 V
+   IF2 gate        0.55 dB          1.02 dB          0.375 to 0.815 V
+   IF2 output      1.01 dB          1.61 dB          0.586 to 1.464 V
+   IF output       0.81 dB          1.35 dB          -0.354 to 0.384 V
+   ==============  ===============  ===============  ==================
+
+   No single node sets B1dB. At B1dB the mixer costs about 0.3 dB, IF1 about
+   0.5 dB and IF2 about 0.5 dB. IF1's main devices sit with their drains
+   (the cascode's source) at 0.29 V at slow_cold, which fall to 0.21 V on
+   the blocker's peaks while their gates rise to 0.73 V, so they leave
+   saturation. IF2's gates swing from 0.375 to 0.815 V about their 0.63 V
+   bias, near cut-off on the negative peaks. The plan put IF2's cut-off at
+   about -13 dBm a tone at RF, and here IF2 is only one of three shares. At tt the mixer's share is larger (0.72 dB of the 1.10 dB
+   at -6 dBm) and at slow_hot IF1 and IF2 share it (0.73 and 0.65 dB). The
+   Q path's nodes are not recorded, and the output loses less than the I
+   path's IF2 output, so the Q path loses less or turns less in phase.
+
+Attempt to raise B1dB by 3 dB
+   No attempt was simulated in this change, because the sweep took the CPU
+   time. The breakdown above says that a 3 dB rise in B1dB cannot come from
+   one stage: with IF2 made perfectly linear, the mixer and IF1 alone would
+   lose 1 dB at about -6.5 dBm at slow_cold, only 1.4 dB above today's
+   B1dB. The next attempt is to raise VB_CAS at slow_cold, so that IF1's
+   main drains keep their saturation margin on the blocker's peaks, and to
+   move gain from IF1's load to IF2, so that IF2's gates swing less for the
+   same output, with rf cg and irr, testgain and if_iip3 checked at slow_hot
+   and slow_cold and mgtr and power at tt. It stays open.
+
+Two-tone sweep of the whole receiver
+   The two-tone sweep (28.50 and 28.60 GHz, -24, -17 and -10 dBm a tone at
+   tt, guard bin at 2.05 GHz beside each product) is part of
+   ``make linearity`` and its reading is in sweep.py, but its runs were
+   stopped before the first one ended, to leave the CPU to B1dB and P1dB at
+   every corner and to the CI bench. No IM3 slope or guard figure exists
+   yet.
+
+CI bench
+   bench/blocker.sp runs three cases at each corner, each from its own
+   lead-in: the -50 dBm tone alone, the same tone beside a blocker at the
+   guaranteed B1dB, and the tone alone at the guaranteed P1dB. It seeds
+   IF2's gates as well as the IF nodes. Its rows (blocker_desense and
+   blocker_compression) hold each loss within 1 dB at every corner. The
+   run recorded here was made before the last corners of the sweep ended,
+   at the provisional levels -9 dBm (blocker) and -5 dBm (tone):
+   ``signoff sim signoff/festoon_rx.toml blocker --corner tt`` on commit
+   f28edbc gave desired_loss_db = 0.536 dB and compression_db = 0.351 dB against a reference gain of 12.40 dB, with the levels set to -9 and -5 dBm in the deck. The command took 784 s of CPU (13.1 min, of which about 4.3, 6.2 and 3.5 min were the three cases), well over the aim of 8 min, because each case needs its own lead-in and the blocker case 15 ns of reading. The guaranteed compression level was then set to -4 dBm, which this run did not check. Only tt was run.
