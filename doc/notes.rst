@@ -824,8 +824,11 @@ Where the desired tone loses its gain
    the blocker's peaks while their gates rise to 0.73 V, so they leave
    saturation. IF2's gates swing from 0.375 to 0.815 V about their 0.63 V
    bias, near cut-off on the negative peaks. The plan put IF2's cut-off at
-   about -13 dBm a tone at RF, and here IF2 is only one of three shares. At tt the mixer's share is larger (0.72 dB of the 1.10 dB
-   at -6 dBm) and at slow_hot IF1 and IF2 share it (0.73 and 0.65 dB). The
+   about -13 dBm a tone for two tones, whose peaks equal those of one
+   blocker at about -7 dBm, which is where the waveform puts it. IF2 is one
+   of three shares, though. At tt the mixer's share is larger (0.72 dB of
+   the 1.10 dB at -6 dBm) and at slow_hot IF1 and IF2 share it (0.73 and
+   0.65 dB). The
    Q path's nodes are not recorded, and the output loses less than the I
    path's IF2 output, so the Q path loses less or turns less in phase.
 
