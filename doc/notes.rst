@@ -856,8 +856,14 @@ CI bench
    lead-in: the -50 dBm tone alone, the same tone beside a blocker at the
    guaranteed B1dB, and the tone alone at the guaranteed P1dB. It seeds
    IF2's gates as well as the IF nodes. Its rows (blocker_desense and
-   blocker_compression) hold each loss within 1 dB at every corner. The
-   run recorded here was made before the last corners of the sweep ended,
-   at the provisional levels -9 dBm (blocker) and -5 dBm (tone):
-   ``signoff sim signoff/festoon_rx.toml blocker --corner tt`` on commit
-   f28edbc gave desired_loss_db = 0.536 dB and compression_db = 0.351 dB against a reference gain of 12.40 dB, with the levels set to -9 and -5 dBm in the deck. The command took 784 s of CPU (13.1 min, of which about 4.3, 6.2 and 3.5 min were the three cases), well over the aim of 8 min, because each case needs its own lead-in and the blocker case 15 ns of reading. The guaranteed compression level was then set to -4 dBm, which this run did not check. Only tt was run.
+   blocker_compression) hold each loss within 1 dB at every corner.
+   ``signoff sim signoff/festoon_rx.toml blocker --corner tt,slow_cold -j 2``
+   on commit fe1a225 (levels -9 and -4 dBm) gave a desired loss of 0.536 dB
+   at tt and 0.768 dB at slow_cold, and a compression of 0.440 dB at tt and
+   0.712 dB at slow_cold, against reference gains of 12.40 and 12.77 dB.
+   The command took 1526 s of CPU for both corners, and an earlier run at tt
+   alone (commit f28edbc with the compression level at -5 dBm, which gave
+   0.536 and 0.351 dB) took 784 s (13.1 min), well over the aim of 8 min,
+   because each case needs its own lead-in and the blocker case 15 ns of
+   reading. Even with IF2's gates seeded, the desired gain at tt still rose
+   by 0.055 dB between the two spans. slow_hot and fast_cold were not run.
