@@ -749,12 +749,10 @@ Where the drift comes from
    The tone's output amplitude and the DC levels were read over 10 ns
    windows (phasors of festoon.phasor, and time averages of each node):
 
-   ========  =========  =========  =========  =======  =======  
-
+   ========  =========  =========  =========  =======  =======  =======
    window    output     IF node    IF node    IF1      IF2      VBMI
    (ns)      2 GHz      2 GHz      DC         gate     gate
-   ========  =========  =========  =========  =======  =======  
-
+   ========  =========  =========  =========  =======  =======  =======
    0-10      101.9 mV   23.73 mV   -8.92 mV   546.6    550.6    445.5
    10-20     111.9 mV   23.67 mV   -9.22 mV   547.8    550.2    445.6
    20-30     113.0 mV   23.66 mV   -9.24 mV   549.0    550.0    445.7
@@ -851,7 +849,7 @@ Reading the products through the drift
    Those records are the mixer_24 and mixer_27 runs of
    ``signoff sim signoff/festoon_rx.toml model --corner tt`` with the decks
    of commit 4f194f4 (run from the working tree just before it), stopped
-   before its 30 GHz runs, and read by hand with each version.
+   before its 30 GHz runs, and read with each version of the fit.
 
 Figures at tt, read with the guard set aside
    The model bench's decks of commit afa52a4 (levels -21 and -16 dBm)
@@ -930,7 +928,7 @@ What was and was not run
    written by the same ``MODEL_WORKERS=0 signoff sim`` command with
    ``--corner slow_cold``, 918 and 931 s of CPU): guard 21.0 dB under the
    weaker product, slopes 2.88 and 2.80, IIP3 +3.31 dBm and conversion gain
-   12.15 dB at 28.5 GHz, read by hand through festoon.drift. One mixer deck
+   12.15 dB at 28.5 GHz, read through festoon.drift. One mixer deck
    of the earlier plan (24 GHz, -24 dBm) left a guard of 13.5 dB there. The
    rest of the slow_cold model bench, so its model figures and
    rxtone_error_db, was not run, and neither was the model bench with
@@ -938,7 +936,7 @@ What was and was not run
    the committed bench refuses the mixers' products at tt (27 and 30 GHz),
    which leaves rx_iip3_dbm and cg_error_db unprinted there. A settled
    start from an LO-only lead-in was not tried.
-=======
+
 Auxiliary bias over mismatch and supply
 ---------------------------------------
 
@@ -1166,7 +1164,7 @@ Not run
    bias IF1 alone, while IF2's own lines still follow AUX_EN. It moves the
    MGTR improvement from 7.32 to 5.25 dB at tt (auxiliaries on +3.50 dBm,
    off -1.75 dBm), so the row still fails under it, but by 0.75 dB only.
-=======
+
 Blockers and compression
 ------------------------
 
