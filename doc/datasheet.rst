@@ -201,12 +201,15 @@ IF chains' gain and a3 in test mode, and the mixers' ratio, port impedances
 and shared a3 from two-tone runs of the whole receiver at 24, 27 and 30 GHz
 (tones 100 MHz apart, -24 and -18 dBm a tone). The model then sweeps 24 to
 30 GHz in 1 GHz steps with tones 50 MHz apart. Its conversion gain is held
-within 1 dB of the transistors' at 24, 27 and 30 GHz, and at tt one
-whole-receiver transistor run at 27.00 and 27.05 GHz (rxtone) holds the
-model's IIP3 within 1 dB. With the LO on, the receiver's gain drifts for tens
-of nanoseconds after start-up, and the drift's skirts fall on the IM3 bins,
-so every such run is repeated with each tone alone and those bins are taken
-out before IM3 is read.
+within 1 dB of the transistors' at 24, 27, 28.5 and 30 GHz. At tt and
+slow_cold a whole-receiver transistor run at 28.50 and 28.60 GHz (rxtone),
+between the fit points, holds the model's IIP3 within 1 dB. With the LO on,
+the receiver's gain drifts for tens of nanoseconds after start-up while IF1's
+coupling networks settle, and the drift's skirts fall on the IM3 bins. The
+mixer fit therefore repeats each run with each tone alone and takes those
+bins out before IM3 is read. rxtone instead fits the drift out of its record,
+with the tones 100 MHz apart over 20 ns, and refuses its products unless the
+bin midway between the tones sits at least 20 dB under the weaker one.
 
 Each row names its view. "extracted core" means the drawn core was simulated
 from its layout (capacitance extracted), with the coils, coupler, LO network,

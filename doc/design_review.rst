@@ -4,8 +4,11 @@ Design review findings
 The plan was reviewed before any design work, by reading and hand arithmetic,
 and later a second reading of the plan and the specification added two cases.
 The first cut was then read as netlists and waveforms, which gave F1 to F10,
-and its blocks were run at crossed corners (X1). Each finding below has the
-test or run that covers it. Where the part that
+and its blocks were run at crossed corners (X1). The finished receiver was
+read again as netlists, records and waveforms (G1 to G4), and the plan for
+the work beyond the specification was reviewed by hand arithmetic (H1 to
+H5, of which H4 and H5 belong to the image-rejection calibration, which is
+not built yet). Each finding below has the test or run that covers it. Where the part that
 covers it is not built yet, the part is named and it stands on the pending
 list (signoff/pending) until it lands.
 
@@ -27,9 +30,9 @@ list (signoff/pending) until it lands.
      - The model bench at every corner: the mixers' shared a3 comes from
        two-tone runs of the whole receiver at 24, 27 and 30 GHz, read at the
        output and referred to the IF nodes through the chain's test-mode gain
-       and its own a3. rxtone at tt with its own row rxtone_agreement (model
-       within 1 dB of the transistors at 27 GHz), and
-       ``tests/test_model_referral.py``.
+       and its own a3. rxtone at tt and slow_cold with its own row
+       rxtone_agreement (model within 1 dB of the transistors at 28.50 and
+       28.60 GHz, between fit points), and ``tests/test_model_referral.py``.
    * - R2
      - A 1 ns window holds 1.85 to 2.15 GHz in one 1 GHz bin, so two-tone
        IIP3 read about P_in.
@@ -183,11 +186,12 @@ list (signoff/pending) until it lands.
      - Serious
      - Normal-mode two-tone runs print the IM3 slope and settle or reject the
        drift.
-     - rxtone and the model's mixer runs. Each tone is also run alone at the
-       lower level, and those runs' bins, scaled to each level, are taken
-       from the two-tone bins, which leaves only the products of both tones.
-       Both print their IM3 slopes and refuse a product outside 3 +- 0.4
-       (``tests/test_model_referral.py``,
+     - The model's mixer runs: each tone is also run alone at the lower
+       level, and those runs' bins, scaled to each level, are taken from the
+       two-tone bins, which leaves only the products of both tones. rxtone
+       fits the drift out of its record instead, with the guard of H1. Both
+       print their IM3 slopes and refuse a product outside 3 +- 0.4
+       (``tests/test_model_referral.py``, ``tests/test_drift.py``,
        ``tests/test_model_fit.py::test_linear_im3_refused``).
    * - F7
      - IF1 cannot keep its gain at a loaded Q of 1.5, so the passband rule and
@@ -229,3 +233,86 @@ list (signoff/pending) until it lands.
        1.32 V and -20 C, and the passives crossed against the transistors.
      - signoff/dev_crossings.toml, run by hand, with the figures in the design
        notes.
+   * - G1
+     - The receiver IIP3 had no independent check where it binds. The
+       mixers' a3 is what is left of the output product after the chain's
+       share, so the model gives back the runs it was fitted on, and those
+       runs subtract single-tone drift skirts about 9 dB above the product.
+     - Serious
+     - rxtone moves between fit points (28.50 and 28.60 GHz) and runs at tt
+       and slow_cold, read through a fit of the drift with no single-tone
+       run, at reltol 1e-4, and refuses its products unless the bin midway
+       between the tones sits 20 dB under the weaker one. The a3 is
+       interpolated in magnitude and phase, and the model bench runs the
+       transistors' gain at 28.5 GHz. The mixer fit itself still subtracts
+       single-tone runs at reltol 1e-3: read through the drift fit, its
+       guard missed 20 dB at 27 and 30 GHz (design notes), and six runs at
+       reltol 1e-4 would more than double the bench's CPU time. It stays on
+       the pending list.
+     - rxtone_agreement at tt and slow_cold, model_agreement with 28.5 GHz
+       among its frequencies, ``tests/test_drift.py``, and
+       ``tests/test_model_fit.py`` (polar interpolation).
+   * - G2
+     - No compression, blocker or large-signal figure was printed, and the
+       datasheet gave no usable blocker level.
+     - Serious
+     - ``make linearity`` sweeps P1dB and B1dB (a blocker at 27.20 GHz
+       against a -50 dBm tone at 27.00 GHz) at every corner from seeded,
+       settled runs. The IP guarantees the worst corner less 1 dB, rounded
+       down: a blocker at -9 dBm and a tone at -4 dBm.
+     - The blocker bench at every corner with its own rows blocker_desense
+       and blocker_compression, ``tests/test_large_signal.py``, and the
+       sweep's results in the design notes and the datasheet. The
+       whole-receiver two-tone sweep to -10 dBm a tone was not run and is
+       on the pending list.
+   * - G3
+     - The MGTR cancellation was not guarded against mismatch or supply:
+       every auxiliary device and replica was one instance in subthreshold,
+       and IF2's auxiliary share followed the supply.
+     - Serious
+     - Every auxiliary device, replica and PMOS leg is unit instances, drawn
+       as units. IF2's auxiliaries take their own lines (VB2A1 to VB2A3) from
+       replica loops whose drains sit one PMOS diode below VDD, and the
+       auxiliary master sits under a cascode on VBC.
+     - The own row if_iip3_samples (if_iip3_short at every mismatch sample at
+       slow_cold), if_iip3's aux_share_if1_pct and aux_share_if2_pct at every
+       corner, and the supply runs in the design notes.
+   * - G4
+     - Image rejection rests on the coupler cancelling the back end's
+       imbalance, yet the locked corners always pair ss with wcs passives
+       and ff with bcs, and the crossed configuration was never committed.
+     - Serious
+     - signoff/dev_crossings.toml is committed, with every bench of the
+       receiver, and rf was run at ss MOS with bcs passives and ff MOS with
+       wcs passives. Nothing failed (26.65 dB or more).
+     - The crossed rf runs recorded in the design notes.
+   * - H1
+     - A skirt guard 100 MHz from a tone reads an IM3 or IM5 bin, and a
+       plain window leaks more drift into the IM3 bin than into a bin
+       further out.
+     - Serious
+     - Tones 100 MHz apart, two bins of a 20 ns window, and the guard read
+       in the free bin midway between them, at least 20 dB under the lower
+       level's product, or the products are refused.
+     - rxtone, which prints rxtone_guard_db, and
+       ``tests/test_drift.py`` (a drifting record with a known product, a
+       line in the guard bin refused).
+   * - H2
+     - Shorter coupling time constants cannot settle a 4 ns lead without
+       costing IF1's tank 3 dB or the test path 2 dB.
+     - Serious
+     - No time constant was shortened. rxtone fits the drift out of its
+       record. The blocker bench and the linearity sweep start each run from
+       a short lead-in of itself, with the IF nodes (and in the bench IF2's
+       gates) seeded by ``.ic``.
+     - rxtone's guard, and the settled check of the blocker runs (two late
+       spans within 0.1 dB, ``tests/test_large_signal.py``).
+   * - H3
+     - Blocker and compression sweeps at every corner and rxtone at two
+       corners would take CI to 73 to 90 minutes.
+     - Serious
+     - CI checks the guaranteed levels with one run a case and corner, and
+       the sweeps run in ``make linearity``. The core's configuration
+       simulates the merged extracted netlist, and the LO network's fault
+       reruns the model bench at slow_cold alone.
+     - The recorded CI wall time and bench times in the design notes.

@@ -61,10 +61,14 @@ coupler's loss from an AC run into 50 ohm.
 
 Four planted faults are checked by `signoff run`: the auxiliary pull-downs
 driven from AUX_ON (mgtr), the MON_SEL decode off by one (logic bench), the
-LO shunt inductor written 68 pH for 680 pH (the model's receiver IIP3), and,
-in the core's own configuration, the IF2 outputs drawn without their shield
-(core balance). signoff/pending lists the one design figure still outside
-its budget, the IF node's capacitance (533 to 553 fF against 0.5 pF).
+LO shunt inductor written 68 pH for 680 pH (the model's receiver IIP3, by
+its own row at slow_cold, so that the fault reruns the model bench at one
+corner), and, in the core's own configuration, the IF2 outputs drawn without
+their shield (core balance). signoff/pending lists the design figure still
+outside its budget, the IF node's capacitance, and the parts of the
+linearity work that are not done yet: the model's mixer fit still takes
+single-tone runs out of its two-tone runs, and the whole-receiver two-tone
+sweep and an attempt to raise B1dB have not been run.
 
 ## Design notes
 
@@ -89,7 +93,18 @@ its budget, the IF node's capacitance (533 to 553 fF against 0.5 pF).
   benches simulate that netlist with the fingers merged back into the
   schematic's unit instances (flow/merge_fingers.py), which keeps every
   extracted capacitor and runs about seven times faster. The core's own
-  configuration, signoff/rx_core.toml, judges Magic's netlist as it is.
+  configuration, signoff/rx_core.toml, runs its LVS on Magic's netlist and
+  simulates the merged one, and its layout fault rebuilds both.
+- Every auxiliary device of both IF stages, every auxiliary replica and each
+  PMOS leg that feeds one is unit instances, so that one threshold draw
+  cannot undo the gm3 cancellation. IF2's auxiliaries have their own lines,
+  VB2A1 to VB2A3, from replica loops whose drains sit one PMOS diode below
+  VDD, so IF2's auxiliary share holds within 1 % from 1.08 to 1.32 V.
+- With the LO on, IF1's coupling networks (1.9 pF with 20 kohm) keep
+  settling for about 50 ns after start-up. Two-tone and blocker runs either
+  fit that drift out of the record (rxtone, with a guard bin midway between
+  the tones) or start from a short lead-in of themselves with the IF nodes
+  seeded (blocker).
 - The IF2 main devices have their own bias line, VBM2, from a loop on a
   replica whose drain sits near VDD, so IF2's current tracks its drain
   voltage. The bias generator's mirrors and replicas are unit instances.
@@ -107,6 +122,7 @@ that covers each.
 | `make sim` | runs the main bench (whole IP from its pins, 27 GHz) at typical |
 | `make logic` | runs the controller's vector bench (Verilator) and reset test (Icarus) in build/logic |
 | `make flow` | takes the controller through the stock OpenROAD flow in build/flow and times it at the slow and fast corners |
+| `make linearity` | sweeps a single tone to compression and a blocker against a -50 dBm tone at every corner, and the whole receiver's two-tone at tt, through signoff/dev_linearity.toml into build/linearity, and draws doc/datasheet_blocker.png |
 | `make datasheet RUN=<folder> RUN_NAME="..."` | draws the datasheet's curves and writes its results table from a sign-off run's records |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/, both at once, each into build/logs/ |
 
@@ -141,6 +157,6 @@ signoff/pending, which CI prints.
 | rtl/, tb/, flow/ | the controller, its benches, its synthesis and OpenROAD flow, and the finger merge of the extracted core |
 | model/ | the Verilog-A receiver model (mixer and IF chain) and rx_model.spice around the lumped coupler and hybrid |
 | layout/ | the core's layout script and its picture |
-| signoff/ | the receiver's configuration, the core's own configuration, the locked limits, the pending list, and dev_crossings.toml (crossed corners, run by hand) |
+| signoff/ | the receiver's configuration, the core's own configuration, the locked limits, the pending list, and the development configurations that CI leaves out: dev_crossings.toml (crossed corners), dev_linearity.toml (the linearity sweep) and dev_drift.toml (the 100 ns drift study) |
 | doc/ | the datasheet and its generator, design review table and design notes |
 | tests/ | measurement tests, their cases and the planted fault patches |
