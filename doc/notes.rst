@@ -918,24 +918,50 @@ Run time
    about 0.3 dB at less than half the cost.
 
 Levels
-   The committed bench is back at -24 and -18 dBm a tone. The higher levels
-   bought no guard margin (above) and moved the mixers' slopes from 2.85 to
-   3.05 up to 3.19 to 3.37, near the 3.4 at which the bench refuses a
-   product, and the slow corners have less IIP3 to spare.
+   At -24 and -18 dBm a tone the mixers' slopes were 2.85 to 3.05. The
+   higher levels bought the mixer runs no guard margin (above) and moved
+   their slopes up to 3.19 to 3.37, near the 3.4 at which the bench refuses
+   a product. rxtone, whose guard clears 20 dB at -21 and -16 dBm at both of
+   its corners (21.6 dB at tt, 21.0 dB at slow_cold) with slopes of 2.80 to
+   3.24, runs at those levels.
+
+What the bench does now
+   With the guard missed at 27 and 30 GHz, a mixer fit read through the
+   drift would leave rx_iip3_dbm and cg_error_db unprinted at tt, and its
+   six runs at reltol 1e-4 cost 5339 s of CPU at tt against about 1300 s
+   for the twelve shorter runs at reltol 1e-3 that it replaces, before the
+   LO network's fault doubles the bench. So the mixer fit stays as it was
+   (tones 100 MHz apart over 10 ns after 4 ns, -24 and -18 dBm, single-tone
+   runs at the lower level taken out of the two-tone bins, reltol 1e-3),
+   and it stays on the pending list. What changed around it:
+
+   - rxtone runs at 28.50 and 28.60 GHz, between fit points, at tt and
+     slow_cold, 100 MHz apart over 20 ns after 4 ns at -21 and -16 dBm,
+     reltol 1e-4, read through festoon.drift with no single-tone run. It
+     prints rxtone_guard_db and refuses its products when the guard is
+     under 20 dB, which leaves rxtone_error_db unprinted and fails its row.
+     The model's IIP3 is taken with the same tones and levels.
+   - One tone at 28.5 GHz and -40 dBm, read over the last ns of 5 ns as rf
+     reads its gain, gives the transistors' conversion gain between fit
+     points at every corner, and cg_error_db covers 24, 27, 28.5 and 30 GHz.
+   - The mixers' a3 is interpolated in magnitude and phase, and the sweep
+     includes 28.5 GHz.
+   - The LO network's fault is aimed at an own row that holds rx_iip3_dbm
+     at slow_cold alone, so its rerun of the model bench costs one corner
+     rather than four. rx_iip3 itself is still judged at every corner in
+     the clean run.
 
 What was and was not run
-   At slow_cold only rxtone's two decks were run (levels -21 and -16 dBm,
-   written by the same ``MODEL_WORKERS=0 signoff sim`` command with
-   ``--corner slow_cold``, 918 and 931 s of CPU): guard 21.0 dB under the
-   weaker product, slopes 2.88 and 2.80, IIP3 +3.31 dBm and conversion gain
-   12.15 dB at 28.5 GHz, read through festoon.drift. One mixer deck
-   of the earlier plan (24 GHz, -24 dBm) left a guard of 13.5 dB there. The
-   rest of the slow_cold model bench, so its model figures and
-   rxtone_error_db, was not run, and neither was the model bench with
-   tests/faults/lo_shunt_inductor_typo.patch applied. With the 20 dB guard
-   the committed bench refuses the mixers' products at tt (27 and 30 GHz),
-   which leaves rx_iip3_dbm and cg_error_db unprinted there. A settled
-   start from an LO-only lead-in was not tried.
+   At slow_cold only rxtone's two decks were run before the merge (levels
+   -21 and -16 dBm, written by the same ``MODEL_WORKERS=0 signoff sim``
+   command with ``--corner slow_cold``, 918 and 931 s of CPU): guard 21.0 dB
+   under the weaker product, slopes 2.88 and 2.80, IIP3 +3.31 dBm and
+   conversion gain 12.15 dB at 28.5 GHz, read through festoon.drift. One
+   mixer deck of the drift-read plan (24 GHz, -24 dBm) left a guard of
+   13.5 dB there. A settled start from an LO-only lead-in was not tried for
+   the mixer runs, and the tones' own rectification, which moves the same
+   IF1 gates, would not be settled by it. The bench as committed was run
+   whole only in CI (below).
 
 Auxiliary bias over mismatch and supply
 ---------------------------------------
