@@ -1081,9 +1081,12 @@ Drawing the units
      auxiliaries of each side, which leaves 24 to 44 fF on the gates
      (commit 63c38b1).
    - The core's configuration names the merged netlist as its extracted
-     one, and ``signoff extract`` refuses to run while that file is missing,
-     so a clean clone could not build. The layout makefile now extracts
-     through a copy of the configuration without that key.
+     one, and ``signoff extract`` then refuses to run while that file is
+     missing, or copies it when it exists, so a clean clone could not build
+     and the layout fault's rebuild failed in merge_fingers. The configuration
+     names the file through a variable, and the layout makefile extracts
+     with it blanked (``signoff extract -D units=``), which gives Magic's
+     own netlist.
 
 Auxiliary currents over mismatch
    The five mismatch samples at slow_cold of the first loop version, one
