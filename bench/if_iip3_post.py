@@ -14,22 +14,21 @@ LEVELS = (-40.0, -30.0)
 FLATNESS_HZ = (1.85e9, 1.95e9, 2.05e9, 2.15e9)
 
 
-def main(folder, levels=LEVELS):
+def main(folder):
     intercepts, flatness = [], []
     for number, path in ((1, "i"), (2, "q")):
         lines = {level: two_tone_run(os.path.join(folder, f"tone_{number}_{-level:.0f}.txt"), level)
-                 for level in levels}
+                 for level in LEVELS}
         gains = ac_gains(os.path.join(folder, f"ac_{number}.txt"), FLATNESS_HZ)
-        for level in levels:
+        for level in LEVELS:
             plain = two_tone_iip3_dbm(level, lines[level])
             referred = referred_iip3_dbm(level, lines[level], gains)
             intercepts.append(min(plain, referred))
             print(f"iip3_{path}_{-level:.0f}_dbm = {plain:.3f}")
             print(f"iip3_{path}_{-level:.0f}_referred_dbm = {referred:.3f}")
-        if len(levels) > 1:
-            for product in ("low", "high"):
-                slope = im3_slope(levels[0], lines[levels[0]][product], levels[1], lines[levels[1]][product])
-                print(f"im3_slope_{path}_{product} = {slope:.3f}")
+        for product in ("low", "high"):
+            slope = im3_slope(LEVELS[0], lines[LEVELS[0]][product], LEVELS[1], lines[LEVELS[1]][product])
+            print(f"im3_slope_{path}_{product} = {slope:.3f}")
         value = flatness_db(gains)
         flatness.append(value)
         print(f"flatness_{path}_db = {value:.3f}")
