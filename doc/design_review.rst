@@ -270,13 +270,15 @@ list (signoff/pending) until it lands.
        every auxiliary device and replica was one instance in subthreshold,
        and IF2's auxiliary share followed the supply.
      - Serious
-     - Every auxiliary device, replica and PMOS leg is unit instances, drawn
-       as units. IF2's auxiliaries take their own lines (VB2A1 to VB2A3) from
-       replica loops whose drains sit one PMOS diode below VDD, and the
-       auxiliary master sits under a cascode on VBC.
-     - The own row if_iip3_samples (if_iip3_short at every mismatch sample at
-       slow_cold), if_iip3's aux_share_if1_pct and aux_share_if2_pct at every
-       corner, and the supply runs in the design notes.
+     - Every auxiliary device, replica and PMOS leg as unit instances, drawn
+       as units, and IF2's auxiliaries on their own lines (VB2A1 to VB2A3)
+       from replica loops whose drains sit one PMOS diode below VDD. That
+       version held IF2's auxiliary share within 1 % from 1.08 to 1.32 V, but
+       it made every bench about a third slower, and the sign-off run no
+       longer fitted in CI's time. It was taken out again and stays on the
+       pending list, with the row over mismatch.
+     - Not covered yet. The unit version's runs (supply, mismatch operating
+       points, rf at the four corners) are in the design notes.
    * - G4
      - Image rejection rests on the coupler cancelling the back end's
        imbalance, yet the locked corners always pair ss with wcs passives

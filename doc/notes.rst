@@ -970,7 +970,32 @@ The auxiliaries of both IF stages run in subthreshold, where a few mV of
 threshold move the current by about 10 %, one TRIM_AUX step. Each auxiliary
 device, each auxiliary replica and each PMOS leg that feeds one was a single
 instance, and IF2's auxiliaries sat at VDD while their replicas were diodes.
-This section covers the unit version and IF2's own auxiliary bias.
+This section covers the unit version and IF2's own auxiliary bias, which was
+built and measured in commits 5e3f3f2 to c5b4864 (merged in 4e18a0e) and
+then taken out of the design again in commit a57d3f5, for CI time.
+
+Why the unit version is not in the design
+   The unit version has 416 MOS instances in the bias generator against 223
+   and 124 in the extracted core against 80. Every bench simulates the whole
+   bias generator, so every time point costs about a third more. The rf
+   bench's decks took about 21 min each in a clean-clone CI run of commit
+   25f7fe0 (stopped after its first wave) against about 16 min for the
+   design without units on the same machine (``signoff sim
+   signoff/dev_crossings.toml rf``, 960 s of CPU a deck), and the power
+   bench at tt took 196 s of CPU against 73 s in the CI run of commit
+   3f544c3, on a machine about half as fast. With 24 rf decks, the model
+   bench at four corners and the added rows, the sign-off run of the unit
+   version would not have finished inside the two hours that CI allows on
+   this machine. The design went back to single auxiliary instances. The
+   if_iip3_short bench and its row over mismatch were taken out with it,
+   since their figure on the single-instance design was never run, and a
+   sample below -6 dBm there would have failed CI with no run to show it.
+   Both stay on the pending list.
+
+   The first wave of that CI run gave, for the unit version (extracted
+   core, nominal): cg 11.53, 10.60, 11.49 and 12.19 dB and irr 27.43,
+   24.91, 28.64 and 29.77 dB at tt, slow_hot, slow_cold and fast_cold, and
+   cg 11.18 to 11.44 dB and irr 26.32 to 27.53 dB over tt's samples 1 to 4.
 
 Unit instances
    Every auxiliary device is now split into units of whole 1 um fingers, so

@@ -95,11 +95,6 @@ sweep and an attempt to raise B1dB have not been run.
   extracted capacitor and runs about seven times faster. The core's own
   configuration, signoff/rx_core.toml, runs its LVS on Magic's netlist and
   simulates the merged one, and its layout fault rebuilds both.
-- Every auxiliary device of both IF stages, every auxiliary replica and each
-  PMOS leg that feeds one is unit instances, so that one threshold draw
-  cannot undo the gm3 cancellation. IF2's auxiliaries have their own lines,
-  VB2A1 to VB2A3, from replica loops whose drains sit one PMOS diode below
-  VDD, so IF2's auxiliary share holds within 1 % from 1.08 to 1.32 V.
 - With the LO on, IF1's coupling networks (1.9 pF with 20 kohm) keep
   settling for about 50 ns after start-up. Two-tone and blocker runs either
   fit that drift out of the record (rxtone, with a guard bin midway between
