@@ -316,5 +316,5 @@ list (signoff/pending) until it lands.
      - CI checks the guaranteed levels with one run a case and corner, and
        the sweeps run in ``make linearity``. The core's configuration
        simulates the merged extracted netlist, and the LO network's fault
-       reruns the model bench at slow_cold alone.
+       reruns the model bench at fast_cold alone.
      - The recorded CI wall time and bench times in the design notes.

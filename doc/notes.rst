@@ -947,9 +947,13 @@ What the bench does now
    - The mixers' a3 is interpolated in magnitude and phase, and the sweep
      includes 28.5 GHz.
    - The LO network's fault is aimed at an own row that holds rx_iip3_dbm
-     at slow_cold alone, so its rerun of the model bench costs one corner
-     rather than four. rx_iip3 itself is still judged at every corner in
-     the clean run.
+     at fast_cold alone, the corner whose model bench has no rxtone runs,
+     so its rerun of the model bench costs one corner, and the cheapest,
+     rather than four. ``signoff run signoff/festoon_rx.toml --only
+     faults`` on a clean clone of commit 23628df had caught the same fault
+     at every corner (-4.97, -4.89, -5.60 and -5.01 dBm at tt, slow_hot,
+     slow_cold and fast_cold). rx_iip3 itself is still judged
+     at every corner in the clean run.
 
 What was and was not run
    At slow_cold only rxtone's two decks were run before the merge (levels
