@@ -315,9 +315,9 @@ checks the guaranteed levels at every corner instead (the rows
 blocker_desense and blocker_compression), with one run a corner.
 
 The usable blocker level is -9 dBm at RF_IN, 1 dB under the worst
-corner's B1dB rounded down. A blocker anywhere up to that level, 200 MHz
-from a wanted signal in the band, costs the wanted signal at most 1 dB of
-gain at every corner. The guaranteed compression level is -4 dBm. Note
+corner's B1dB rounded down. A blocker up to that level at 27.20 GHz costs
+a wanted signal at 27.00 GHz at most 1 dB of gain at every corner. Other
+frequencies and spacings in the band were not run. The guaranteed compression level is -4 dBm. Note
 that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies far
 above both, because the IM3 products are extrapolated from low levels and the
 stages compress long before the intercept. B1dB lies about 5 dB under P1dB,
