@@ -10,7 +10,7 @@ foreach fd 24 27 30
     alterparam fdes_ghz = $fd
     alterparam image = $im
     reset
-    tran 1p 5n 0 1p
+    tran 1p 4n 0 1p
     set name = rf_{$fd}_{$im}.txt
     wrdata $name v(rf_emf) v(rf_in) v(if_p) v(if_n)
   end

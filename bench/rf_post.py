@@ -10,14 +10,18 @@ from festoon import MeasurementError  # noqa: E402
 from festoon.bench import emf_of, rf_run  # noqa: E402
 
 DESIRED = (24e9, 27e9, 30e9)
+# last ns of 4 ns: the tanks have settled by 3 ns, and 1 ns more of lead
+# moved no figure by more than 0.03 dB at tt
+WINDOW = (3e-9, 4e-9)
 
 
 def main(folder):
     emf = emf_of(-40.0, 50.0)
     gains, rejections, reflections = [], [], []
     for fdes in DESIRED:
-        desired = rf_run(os.path.join(folder, f"rf_{fdes / 1e9:.0f}_0.txt"), fdes, fdes, emf)
-        image = rf_run(os.path.join(folder, f"rf_{fdes / 1e9:.0f}_1.txt"), fdes - 4e9, fdes, emf)
+        desired = rf_run(os.path.join(folder, f"rf_{fdes / 1e9:.0f}_0.txt"), fdes, fdes, emf, WINDOW)
+        image = rf_run(os.path.join(folder, f"rf_{fdes / 1e9:.0f}_1.txt"), fdes - 4e9, fdes, emf,
+                       WINDOW)
         gains.append(desired.cg_db)
         rejections.append(desired.cg_db - image.cg_db)
         reflections.append(desired.s11_db)

@@ -29,12 +29,12 @@ class RfRun:
     s11_db: float
 
 
-def rf_run(path, frf, fdes, emf_expected):
-    """One RF run: columns rf_emf, rf_in, if_p, if_n."""
+def rf_run(path, frf, fdes, emf_expected, window=RF_WINDOW):
+    """One RF run: columns rf_emf, rf_in, if_p, if_n, read over window (start, stop) in s."""
     if abs(fdes - frf) > 1 and abs(fdes - 4e9 - frf) > 1:
         raise MeasurementError(f"{frf:g} Hz is neither the desired tone nor its image")
     time, (emf, port, if_p, if_n) = read_wrdata(path, 4)
-    start, stop = RF_WINDOW
+    start, stop = window
     v_emf, v_port = phasors(time, emf, [frf], start, stop)[0], phasors(time, port, [frf], start, stop)[0]
     if abs(abs(v_emf) - emf_expected) > 0.02 * emf_expected:
         raise MeasurementError(

@@ -29,6 +29,28 @@ def test_rf_run_known_gain_and_match(tmp_path):
     assert run.s11_db == pytest.approx(20 * np.log10(1 / 3), abs=0.02)
 
 
+def test_rf_run_reads_its_own_window(tmp_path):
+    # the IF output doubles at 3 ns, so the window decides the gain
+    time = np.linspace(0, 4e-9, 16001)
+    emf = emf_of(-40.0, 50.0)
+    source = emf * np.cos(2 * np.pi * 27e9 * time)
+    out = np.where(time < 3e-9, 0.025, 0.05) * np.cos(2 * np.pi * 2e9 * time)
+    write_columns(tmp_path / "run.txt", time, source, source * 25.0 / 75.0, out, -out)
+    late = rf_run(tmp_path / "run.txt", 27e9, 27e9, emf, (3e-9, 4e-9))
+    early = rf_run(tmp_path / "run.txt", 27e9, 27e9, emf, (2e-9, 3e-9))
+    assert late.cg_db == pytest.approx(26.99, abs=0.02)
+    assert late.cg_db - early.cg_db == pytest.approx(6.02, abs=0.05)
+
+
+def test_rf_run_refuses_a_window_past_the_record(tmp_path):
+    time = np.linspace(0, 4e-9, 16001)
+    emf = emf_of(-40.0, 50.0)
+    source = emf * np.cos(2 * np.pi * 27e9 * time)
+    write_columns(tmp_path / "run.txt", time, source, source / 2, source, -source)
+    with pytest.raises(MeasurementError):
+        rf_run(tmp_path / "run.txt", 27e9, 27e9, emf)
+
+
 def test_rf_run_refuses_wrong_source_level(tmp_path):
     time = np.linspace(0, 5e-9, 20001)
     source = 2 * emf_of(-40.0, 50.0) * np.cos(2 * np.pi * 27e9 * time)
