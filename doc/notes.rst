@@ -271,20 +271,6 @@ Time step of the two-tone runs
    The two-tone benches use gear at 2 ps, within 0.7 dB of the 1 ps run at
    half its cost. KLU gave no useful speed-up on the RF runs.
 
-Run time of the whole sign-off
-   ``signoff run signoff/festoon_rx.toml`` at commit 6a0d906 took 32.7 min on
-   8 cores (243 CPU minutes). The rf bench is most of it: 24 decks (four
-   corners, each nominal and five mismatch samples) of six RF runs, about
-   7 to 10 min a deck. At tt alone, one thread a deck: main 70 s, power 70 s,
-   rf 8 min, testgain 4 min, if_iip3 10 min, mgtr 10 min, noise, stability,
-   startup and modes about a minute each.
-
-CI
-   ``bash .ci/run`` in a fresh clone of commit 1f1c13f, with an empty HOME,
-   took 1841 s of wall time (31 min, 231 CPU minutes), of which the sign-off
-   run was 30 min. It ended in SIGNOFF OPEN with every failure on the
-   pending list.
-
 Cost of a time point
    A whole-IP transient costs about 14 ms a time point on one thread, and an
    RF run of 5 ns needs 5,000 to 7,000 points (70 to 120 s). The step is set
@@ -296,35 +282,56 @@ Tolerance of the single-tone runs
    trapezoidal rule at reltol 1e-3 gave 0.2 dB less in 70 s. The single-tone
    benches (rf, main, testgain, power) use gear at reltol 1e-3.
 
-Run time with the extracted core
-   In the CI run on commit 3f544c3 (8 cores, one thread a deck), the tt run
-   of each bench on the extracted core took, from deck to log: rf 499 s,
-   if_iip3 580 s, mgtr 566 s, testgain 175 s, power 73 s, main 66 s,
-   modes 48 s, startup 36 s, noise 7 s and stability 2 s. festoon_rx's
-   spec check took 2074 s of wall time and its mgtr fault 572 s. The core's
-   own core_balance bench runs on Magic's netlist, one device a finger, at
-   about 4.5 min a corner, and with the layout fault applied its tt run took
-   26 min (about 0.3 s a time step against 0.05 s without it), which is most
-   of the fault check's 1570 s. ``bash .ci/run`` in a clean clone of commit
-   3f544c3 with an empty HOME exited 0 in 4598 s of wall time (147 tests
-   passed, festoon_rx SIGNOFF OPEN with every failure on the pending list,
-   rx_core SIGNOFF PASS). That is 1.6 min over the 75 min budget, and the
-   crossed-corner runs by hand shared the machine for its first minutes.
-   The faulted core run is the first thing to shorten.
+Run time on this machine and CI's limit
+   The last landing's CI took 4243 s. The machine of this change is about
+   half as fast: the power bench at tt took 196 s of CPU here against 73 s
+   in the CI run of commit 3f544c3, and an rf deck about 960 s against
+   499 s. At that speed the sign-off run of the last landing would take
+   about 2.5 hours, past the two hours that CI allows, so this change cut
+   its cost as follows:
 
-Run time with the model and the controller
-   In the CI run on commit 10c328e (8 cores, one thread an ngspice run, the
-   model bench running four at once), the model bench's transistor runs
-   took 3306 s of CPU at tt (rxtone's four runs included), 1943 s at
-   slow_hot, 1712 s at slow_cold and 1635 s at fast_cold, and each model
-   sweep 19 to 27 s. The controller's flow took 140 s in ORFS and the logic
-   bench a few seconds. The two configurations now run at once
-   (``make signoff``), so the core's faulted layout run (2800 s of its
-   fault check, slowed by the shared cores) overlaps the receiver's benches.
-   festoon_rx's spec check took 3449 s and its faults 479 s, rx_core's spec
-   472 s. ``bash .ci/run`` in a clean clone of commit 10c328e with an empty
-   HOME exited 0 in 3985 s, with SIGNOFF PASS for both configurations and
-   271 tests passed.
+   - The core's configuration simulates the merged extracted netlist
+     (commit 651e464). Its whole run, layout fault included, took 4.5 min
+     of wall time (``signoff run signoff/rx_core.toml`` on commit f7db166),
+     where the faulted tt run on Magic's netlist had taken 26 min alone.
+   - The LO network's fault is aimed at one corner of the model bench
+     (fast_cold) instead of four. With the fault applied, the model bench
+     at fast_cold took 2937 s of transistor CPU and gave rx_iip3_dbm
+     -5.01 dBm, below the row (``signoff sim signoff/festoon_rx.toml model
+     --corner fast_cold`` on a copy of commit a3ac0a4 with the fault's patch
+     applied).
+   - rf runs 4 ns and reads the last ns instead of 5 ns: at tt the figures
+     moved by 0.012 dB (cg), 0.03 dB (irr) and 0.01 dB (S11), and the deck
+     took 640 s of CPU against 782 s (``signoff sim`` of the rf deck on
+     commit 55b501a and of scratch copies with the shorter run and the
+     longer step, not kept, on the same design).
+     A maximum step of 2 ps instead of 1 ps took 528 s but moved cg at
+     30 GHz by 0.27 dB, irr at 27 GHz by 0.94 dB and S11 at 30 GHz by 2.9 dB,
+     so it was not kept.
+   - The unit version of the auxiliary bias was taken out again (see
+     "Auxiliary bias over mismatch and supply").
+
+   CPU time of one run of each bench on this machine, one thread a run,
+   with other runs sharing the machine (``signoff sim`` on commit 55b501a,
+   whose design is the final one):
+
+   ==================  ============  =========================================
+   bench               CPU a corner  run
+   ==================  ============  =========================================
+   rf                  640 s         tt, 4 ns runs, nominal
+   model               4916 s        slow_cold, with rxtone, 3 workers
+   model (faulted)     2937 s        fast_cold, no rxtone, 4 workers
+   blocker             705 to 736 s  slow_hot and fast_cold
+   power               196 s         tt
+   ==================  ============  =========================================
+
+   With 24 rf decks, the model bench at four corners and its faulted run,
+   the blocker bench at four corners and the other benches as in the last
+   CI run scaled by the machine's speed, the sign-off run adds up to about
+   50,000 s of CPU, about 110 min on 8 cores. That is over the 60 min aim
+   and close to CI's limit. No whole CI run of the final commit was made in
+   this change. The one started on commit 25f7fe0 (with the unit version)
+   was stopped after the first wave of rf decks, at about 21 min a deck.
 
 Conversion gain at slow_cold
 ----------------------------
@@ -964,8 +971,19 @@ What was and was not run
    mixer deck of the drift-read plan (24 GHz, -24 dBm) left a guard of
    13.5 dB there. A settled start from an LO-only lead-in was not tried for
    the mixer runs, and the tones' own rectification, which moves the same
-   IF1 gates, would not be settled by it. The bench as committed was run
-   whole only in CI (below).
+   IF1 gates, would not be settled by it.
+
+   The bench as committed ran whole at slow_cold (``MODEL_WORKERS=3
+   signoff sim signoff/festoon_rx.toml model --corner slow_cold`` on commit
+   55b501a, extracted core, 4916 s of transistor CPU): rx_iip3_dbm
+   +3.17 dBm, cg_error_db 0.48 dB (at 28.5 GHz the transistors gave
+   12.11 dB and the model 12.28 dB), mixer slopes 2.76 to 2.94, and rxtone
+   +3.31 dBm against the model's +3.14 dBm with the same tones, so
+   rxtone_error_db 0.17 dB, with its guard 21.04 dB under the weaker
+   product and slopes 2.88 and 2.80. The same bench with the LO network's
+   fault ran at fast_cold (above, -5.01 dBm). It was not run whole at tt
+   or slow_hot, where rxtone's decks are the same as those read above and
+   the mixer fit is the one of the last CI run.
 
 Auxiliary bias over mismatch and supply
 ---------------------------------------
@@ -1341,6 +1359,21 @@ Where the desired tone loses its gain
    0.65 dB). The
    Q path's nodes are not recorded, and the output loses less than the I
    path's IF2 output, so the Q path loses less or turns less in phase.
+
+The CI bench at every corner
+   The blocker bench at the guaranteed levels (blocker -9 dBm, tone
+   -4 dBm), extracted core, one run a corner:
+
+   ==========  ============  ============  ===========================
+   corner      desense       compression   run
+   ==========  ============  ============  ===========================
+   tt          0.536 dB      0.440 dB      signoff sim, commit fe1a225
+   slow_hot    0.581 dB      0.677 dB      signoff sim, commit 55b501a
+   slow_cold   0.768 dB      0.712 dB      signoff sim, commit fe1a225
+   fast_cold   0.571 dB      0.349 dB      signoff sim, commit 55b501a
+   ==========  ============  ============  ===========================
+
+   Every run passed its settled check, and each took 705 to 784 s of CPU.
 
 Attempt to raise B1dB by 3 dB
    No attempt was simulated in this change, because the sweep took the CPU
