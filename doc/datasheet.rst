@@ -232,6 +232,16 @@ pending list.
 
 .. include:: datasheet_results.rst
 
+The table comes from the last whole sign-off run that was recorded. Rows
+added after it have their figures in the text instead, each with its run:
+the model against rxtone between fit points (0.17 dB at slow_cold, rxtone
++3.31 dBm against the model's +3.14 dBm, guard 21.0 dB) and the model's gain
+error with 28.5 GHz among its points (0.48 dB at slow_cold), both from
+``signoff sim signoff/festoon_rx.toml model --corner slow_cold`` on commit
+55b501a, and the blocker rows in "Blockers and compression" below. The rf
+bench now reads the last ns of 4 ns rather than of 5 ns, which moved its
+figures at tt by 0.03 dB or less.
+
 Curves
 ------
 
@@ -312,7 +322,31 @@ These figures come from ``make linearity`` on commit 93e6716 (extracted
 core), with the levels run by hand at slow_cold and fast_cold as the design
 notes list them. They are not part of the sign-off run. The sign-off run
 checks the guaranteed levels at every corner instead (the rows
-blocker_desense and blocker_compression), with one run a corner.
+blocker_desense and blocker_compression), with one run a corner. Those runs
+(``signoff sim signoff/festoon_rx.toml blocker``, commits fe1a225 and
+55b501a) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - gain loss of the -50 dBm tone, blocker at -9 dBm
+     - 0.536 dB
+     - 0.581 dB
+     - 0.768 dB
+     - 0.571 dB
+     - 1 dB
+   * - gain loss of a tone at -4 dBm
+     - 0.440 dB
+     - 0.677 dB
+     - 0.712 dB
+     - 0.349 dB
+     - 1 dB
 
 The usable blocker level is -9 dBm at RF_IN, 1 dB under the worst
 corner's B1dB rounded down. A blocker up to that level at 27.20 GHz costs

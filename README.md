@@ -22,9 +22,14 @@ RF_IN -- coupler -+                                                          +--
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` in a clean clone of
-commit 10c328e, whose `signoff run` judged both configurations (SIGNOFF PASS
-for each). The core (mixers and IF stages) is the extracted layout in every
+The figures of the first table come from one run, `bash .ci/run` in a clean
+clone of commit 10c328e, whose `signoff run` judged both configurations
+(SIGNOFF PASS for each). The design has not changed since, but the rf bench
+now reads its last ns of 4 ns rather than 5 ns, which moved its figures at tt
+by 0.03 dB or less, and the model bench's check moved between fit points. No
+whole CI run of the latest commit has been made yet, so the figures of the
+rows added since come from `signoff sim` runs of one corner each, in the
+second table. The core (mixers and IF stages) is the extracted layout in every
 bench, with the IF coils, coupler, LO network, hybrid, bias generator, test
 path and controller as schematics, which is how they stay in the chip. Each
 figure is the worst over the corners the row names (tt, slow_hot,
@@ -41,7 +46,7 @@ samples at each corner. doc/datasheet.rst has every corner.
 | test-mode gain against in-circuit IF gain | within 1.5 dB | 0.85 dB | slow_hot | extracted core |
 | receiver in-band IIP3, 24 to 30 GHz | at least -3 dBm | +3.17 dBm (+5.06 at tt) | slow_cold | model fitted on the extracted core |
 | model against transistors, conversion gain at 24, 27, 30 GHz | within 1 dB | 0.48 dB | slow_cold | model and extracted core |
-| model against the whole-receiver two-tone at 27 GHz (own row) | within 1 dB | 0.06 dB (transistors +5.19 dBm) | tt | model and extracted core |
+| model against the whole-receiver two-tone at 27 GHz (own row, since moved to 28.5 GHz) | within 1 dB | 0.06 dB (transistors +5.19 dBm) | tt | model and extracted core |
 | controller, vector bench and reset test | no failure, no unknown | 0 and 0 | | RTL, Verilator and Icarus |
 | controller, routed with the stock OpenROAD flow | no violation, no negative slack | 0 violations, slack 4.55 ns slow, 4.35 ns fast | | routed gates, 5 % derate |
 | DC power | at most 20 mW | 18.26 mW | tt | extracted core |
@@ -51,6 +56,16 @@ samples at each corner. doc/datasheet.rst has every corner.
 | IF1 stability, least mu from 0.1 to 316 GHz | at least 1 | 1.0013 at 298.5 GHz | slow_hot | extracted core |
 | bias start-up, settle after the supply ramp (100 ns and 10 us) | at most 10 us | 0.88 us | slow_cold | schematic |
 | core balance, worst I/Q or P/N share (own row of the core) | at most 0.01 | 0.00082 | slow_cold | extracted core, one device a finger |
+
+| figure added | limit | result | corner | run, view |
+|---|---|---|---|---|
+| model against the whole-receiver two-tone at 28.50 and 28.60 GHz (own row) | within 1 dB | 0.17 dB (transistors +3.31 dBm, guard 21.0 dB) | slow_cold | `signoff sim ... model`, commit 55b501a; model and extracted core |
+| model against transistors, conversion gain at 24, 27, 28.5, 30 GHz | within 1 dB | 0.48 dB | slow_cold | the same run |
+| receiver in-band IIP3 | at least -3 dBm | +3.17 dBm | slow_cold | the same run; model |
+| desired tone's gain loss, blocker at 27.20 GHz at -9 dBm (own row) | within 1 dB | 0.768 dB | slow_cold (worst of four) | `signoff sim ... blocker`, commits fe1a225 and 55b501a; extracted core |
+| gain loss of a tone at -4 dBm, 27.00 GHz (own row) | within 1 dB | 0.712 dB | slow_cold (worst of four) | the same runs |
+| input P1dB, 27.00 GHz | none (recorded) | -2.86 dBm | slow_cold | `make linearity`, commit 93e6716; extracted core |
+| B1dB, blocker at 27.20 GHz, -50 dBm tone at 27.00 GHz | none (recorded) | -7.93 dBm | slow_cold | the same sweep |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is the `.noise` figure of the IF chain in test mode, where the
