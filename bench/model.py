@@ -70,9 +70,7 @@ AC_POINTS = 36
 # ngspice saves from a little before the window so that it starts inside the record
 LEAD = 0.1e-9
 
-# Six at once: under the LO network's fault this bench runs at one corner
-# alone, near the end of the sign-off run, where it sets the wall time.
-WORKERS = int(os.environ.get("MODEL_WORKERS", "6"))
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
 IF_NODES = {"I": ("xdut.xana.iip", "xdut.xana.iin"), "Q": ("xdut.xana.qip", "xdut.xana.qin")}
 PORTS = {"I": "xdut.xana.rfi", "Q": "xdut.xana.rfq"}
