@@ -283,12 +283,12 @@ Tolerance of the single-tone runs
    benches (rf, main, testgain, power) use gear at reltol 1e-3.
 
 Run time on this machine and CI's limit
-   The last landing's CI took 4243 s. The machine of this change is about
-   half as fast: the power bench at tt took 196 s of CPU here against 73 s
-   in the CI run of commit 3f544c3, and an rf deck about 960 s against
-   499 s. At that speed the sign-off run of the last landing would take
-   about 2.5 hours, past the two hours that CI allows, so this change cut
-   its cost as follows:
+   The last landing's CI took 4243 s. The machine of this change is slower:
+   an rf deck at tt took 782 s of CPU with little else running, and 960 s at
+   a crossed corner with other runs sharing the machine, against 499 s in
+   the CI run of commit 3f544c3. At 1.6 to 1.9 times the cost, the sign-off
+   run of the last landing would take about two hours here, the limit of a
+   CI run, so this change cut its cost as follows:
 
    - The core's configuration simulates the merged extracted netlist
      (commit 651e464). Its whole run, layout fault included, took 4.5 min
@@ -322,7 +322,7 @@ Run time on this machine and CI's limit
    model               4916 s        slow_cold, with rxtone, 3 workers
    model (faulted)     2937 s        fast_cold, no rxtone, 4 workers
    blocker             705 to 736 s  slow_hot and fast_cold
-   power               196 s         tt
+   power               196 s         tt, unit version (commit 25f7fe0)
    ==================  ============  =========================================
 
    With 24 rf decks, the model bench at four corners and its faulted run,
@@ -1005,7 +1005,7 @@ Why the unit version is not in the design
    design without units on the same machine (``signoff sim
    signoff/dev_crossings.toml rf``, 960 s of CPU a deck), and the power
    bench at tt took 196 s of CPU against 73 s in the CI run of commit
-   3f544c3, on a machine about half as fast. With 24 rf decks, the model
+   3f544c3, on a machine 1.6 to 1.9 times slower. With 24 rf decks, the model
    bench at four corners and the added rows, the sign-off run of the unit
    version would not have finished inside the two hours that CI allows on
    this machine. The design went back to single auxiliary instances. The
