@@ -58,7 +58,7 @@ RXTONE_WINDOW = 20e-9
 RXTONE_LEVELS = (-21.0, -16.0)
 RXTONE_OPTIONS = "method=gear reltol=1e-4"
 
-# conversion gain between fit points at every corner, read as rf reads it
+# conversion gain between fit points at every corner, one tone read over the last ns of 5 ns
 BETWEEN_LEVEL = -40.0
 
 # chain gain from the IF node to the output, on a 25 MHz grid that holds
@@ -179,7 +179,7 @@ wrdata {name}_ac.txt real(gain) imag(gain)
 
 
 def single_control(fdes_ghz, image, level, name):
-    """One tone at level dBm, the desired one or its image, read over the last ns of 5 ns as rf reads it."""
+    """One tone at level dBm, the desired one or its image, read over the last ns of 5 ns."""
     vectors = " ".join(f"v({node})" for node in IMAGE_SAVED)
     return f"""
 alterparam fdes_ghz = {fdes_ghz}
