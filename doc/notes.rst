@@ -948,8 +948,8 @@ What the bench does now
      prints rxtone_guard_db and refuses its products when the guard is
      under 20 dB, which leaves rxtone_error_db unprinted and fails its row.
      The model's IIP3 is taken with the same tones and levels.
-   - One tone at 28.5 GHz and -40 dBm, read over the last ns of 5 ns as rf
-     reads its gain, gives the transistors' conversion gain between fit
+   - One tone at 28.5 GHz and -40 dBm, read over the last ns of 5 ns,
+     gives the transistors' conversion gain between fit
      points at every corner, and cg_error_db covers 24, 27, 28.5 and 30 GHz.
    - The mixers' a3 is interpolated in magnitude and phase, and the sweep
      includes 28.5 GHz.
