@@ -235,10 +235,11 @@ pending list.
 The table comes from the last whole sign-off run that was recorded. Rows
 added after it have their figures in the text instead, each with its run:
 the model against rxtone between fit points (0.17 dB at slow_cold, rxtone
-+3.31 dBm against the model's +3.14 dBm, guard 21.0 dB) and the model's gain
-error with 28.5 GHz among its points (0.48 dB at slow_cold), both from
-``signoff sim signoff/festoon_rx.toml model --corner slow_cold`` on commit
-55b501a, and the blocker rows in "Blockers and compression" below. The rf
++3.31 dBm against the model's +3.14 dBm, guard 21.0 dB, and 0.18 dB at tt,
++4.82 dBm against +5.00 dBm, guard 21.6 dB) and the model's gain error with
+28.5 GHz among its points (0.48 dB at slow_cold, 0.38 dB at tt), from
+``signoff sim signoff/festoon_rx.toml model`` at slow_cold on commit 55b501a
+and at tt on commit 59bb861, and the blocker rows in "Blockers and compression" below. The rf
 bench now reads the last ns of 4 ns rather than of 5 ns, which moved its
 figures at tt by 0.03 dB or less.
 

@@ -303,8 +303,8 @@ Run time on this machine and CI's limit
    - rf runs 4 ns and reads the last ns instead of 5 ns: at tt the figures
      moved by 0.012 dB (cg), 0.03 dB (irr) and 0.01 dB (S11), and the deck
      took 640 s of CPU against 782 s (``signoff sim`` of the rf deck on
-     commit 55b501a and of scratch copies with the shorter run and the
-     longer step, not kept, on the same design).
+     commit a28f142 and of scratch copies with the longer step, on the same
+     commit, and with the shorter run, on commit a3ac0a4, not kept).
      A maximum step of 2 ps instead of 1 ps took 528 s but moved cg at
      30 GHz by 0.27 dB, irr at 27 GHz by 0.94 dB and S11 at 30 GHz by 2.9 dB,
      so it was not kept.
@@ -312,8 +312,8 @@ Run time on this machine and CI's limit
      "Auxiliary bias over mismatch and supply").
 
    CPU time of one run of each bench on this machine, one thread a run,
-   with other runs sharing the machine (``signoff sim`` on commit 55b501a,
-   whose design is the final one):
+   with other runs sharing the machine (``signoff sim`` on commits 55b501a
+   to 59bb861, whose design is the final one, unless marked):
 
    ==================  ============  =========================================
    bench               CPU a corner  run
@@ -981,9 +981,14 @@ What was and was not run
    +3.31 dBm against the model's +3.14 dBm with the same tones, so
    rxtone_error_db 0.17 dB, with its guard 21.04 dB under the weaker
    product and slopes 2.88 and 2.80. The same bench with the LO network's
-   fault ran at fast_cold (above, -5.01 dBm). It was not run whole at tt
-   or slow_hot, where rxtone's decks are the same as those read above and
-   the mixer fit is the one of the last CI run.
+   fault ran at fast_cold (above, -5.01 dBm). At tt (``MODEL_WORKERS=6
+   signoff sim signoff/festoon_rx.toml model --corner tt`` on commit
+   59bb861, 4562 s of transistor CPU) it gave rx_iip3_dbm +5.05 dBm,
+   cg_error_db 0.38 dB (11.95 dB against the model's 12.10 dB at 28.5 GHz),
+   mixer slopes 2.98 to 3.23, and rxtone +4.82 dBm against the model's
+   +5.00 dBm, so rxtone_error_db 0.18 dB, with its guard 21.61 dB under
+   the weaker product and slopes 3.24 and 3.15. It was not run whole at
+   slow_hot.
 
 Auxiliary bias over mismatch and supply
 ---------------------------------------

@@ -59,9 +59,9 @@ samples at each corner. doc/datasheet.rst has every corner.
 
 | figure added | limit | result | corner | run, view |
 |---|---|---|---|---|
-| model against the whole-receiver two-tone at 28.50 and 28.60 GHz (own row) | within 1 dB | 0.17 dB (transistors +3.31 dBm, guard 21.0 dB) | slow_cold | `signoff sim ... model`, commit 55b501a; model and extracted core |
-| model against transistors, conversion gain at 24, 27, 28.5, 30 GHz | within 1 dB | 0.48 dB | slow_cold | the same run |
-| receiver in-band IIP3 | at least -3 dBm | +3.17 dBm | slow_cold | the same run; model |
+| model against the whole-receiver two-tone at 28.50 and 28.60 GHz (own row) | within 1 dB | 0.18 dB at tt (transistors +4.82 dBm, guard 21.6 dB), 0.17 dB at slow_cold (+3.31 dBm, guard 21.0 dB) | tt and slow_cold | `signoff sim ... model`, commits 59bb861 (tt) and 55b501a (slow_cold); model and extracted core |
+| model against transistors, conversion gain at 24, 27, 28.5, 30 GHz | within 1 dB | 0.48 dB (0.38 at tt) | slow_cold | the same runs |
+| receiver in-band IIP3 | at least -3 dBm | +3.17 dBm (+5.05 at tt) | slow_cold | the same runs; model |
 | desired tone's gain loss, blocker at 27.20 GHz at -9 dBm (own row) | within 1 dB | 0.768 dB | slow_cold (worst of four) | `signoff sim ... blocker`, commits fe1a225 and 55b501a; extracted core |
 | gain loss of a tone at -4 dBm, 27.00 GHz (own row) | within 1 dB | 0.712 dB | slow_cold (worst of four) | the same runs |
 | input P1dB, 27.00 GHz | none (recorded) | -2.86 dBm | slow_cold | `make linearity`, commit 93e6716; extracted core |
