@@ -320,6 +320,7 @@ Run time on this machine and CI's limit
    ==================  ============  =========================================
    rf                  640 s         tt, 4 ns runs, nominal
    model               4916 s        slow_cold, with rxtone, 3 workers
+   model               4562 s        tt, with rxtone, 6 workers
    model (faulted)     2937 s        fast_cold, no rxtone, 4 workers
    blocker             705 to 736 s  slow_hot and fast_cold
    power               196 s         tt, unit version (commit 25f7fe0)
