@@ -205,8 +205,9 @@ list (signoff/pending) until it lands.
      - A fault aimed at a row with samples reruns every sample at every
        corner.
      - Serious
-     - The circuit fault is aimed at mgtr and the layout fault at rx_core's own
-       row, neither of which has samples.
+     - The circuit faults are aimed at the mode walk's mode_errors row and at
+       the model's receiver IIP3 at fast_cold alone, and the layout fault at
+       rx_core's own row, none of which has samples.
      - The recorded CI wall time and bench times in the design notes.
    * - F9
      - Once rx_core is the listed leaf, benches that instantiated its children

@@ -308,6 +308,12 @@ Run time on this machine and CI's limit
      A maximum step of 2 ps instead of 1 ps took 528 s but moved cg at
      30 GHz by 0.27 dB, irr at 27 GHz by 0.94 dB and S11 at 30 GHz by 2.9 dB,
      so it was not kept.
+   - The auxiliary pull-down fault is caught by the mode walk's
+     mode_errors row instead of mgtr. With the patch applied, modes gave 49
+     errors in 16 steps at every corner in 102 s of wall time for the four
+     (``signoff sim signoff/festoon_rx.toml modes`` on a patched copy of
+     commit 8d3c3d7), where the mgtr rerun is one two-tone deck
+     of about 17 min at the end of the sign-off run.
    - The unit version of the auxiliary bias was taken out again (see
      "Auxiliary bias over mismatch and supply").
 

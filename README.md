@@ -75,7 +75,7 @@ and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
 coupler's loss from an AC run into 50 ohm.
 
 Four planted faults are checked by `signoff run`: the auxiliary pull-downs
-driven from AUX_ON (mgtr), the MON_SEL decode off by one (logic bench), the
+driven from AUX_ON (the mode walk's errors), the MON_SEL decode off by one (logic bench), the
 LO shunt inductor written 68 pH for 680 pH (the model's receiver IIP3, by
 its own row at fast_cold, so that the fault reruns the model bench at one
 corner), and, in the core's own configuration, the IF2 outputs drawn without
