@@ -997,6 +997,15 @@ What was and was not run
    the weaker product and slopes 3.24 and 3.15. It was not run whole at
    slow_hot.
 
+   The output spectrum of the slow_cold run at -21 dBm a tone
+   (rxtone_21_spectrum.txt of that run) has the tones at -15.8 and
+   -16.7 dBV. The plain 20 ns bins hold -65.2 and -67.1 dBV on the IM3
+   bins and -60.4 dBV midway between the tones, with the drift's skirts at
+   -65.5 and -66.4 dBV one bin outside each tone. Read through the drift,
+   the products are -64.5 and -66.0 dBV and the midway bin -87.1 dBV, so
+   the products are within 1.1 dB of the plain bins while the midway bin
+   falls by 27 dB.
+
 Auxiliary bias over mismatch and supply
 ---------------------------------------
 
