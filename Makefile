@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff datasheet clean logic flow
+.PHONY: all sim test pytest signoff datasheet clean logic flow kit
 
 all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice \
 	build/model/rx_mixer_va.osdi build/model/rx_ifamp_va.osdi
@@ -13,7 +13,15 @@ include layout/layout.mk
 include model/model.mk
 include bench/linearity.mk
 
-sim: all
+# Every build and bench reads the kit, and a wrong PDK_ROOT otherwise stops
+# deep inside Yosys or Magic.
+KIT := $(PDK_ROOT)/ihp-sg13g2
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$(KIT)/libs.tech/ngspice/models" -a -d "$(KIT)/libs.ref/sg13g2_stdcell/lib" || \
+	  { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit: $(KIT)/libs.tech/ngspice/models or $(KIT)/libs.ref/sg13g2_stdcell/lib is missing"; exit 1; }
+
+sim: all | kit
 	signoff sim signoff/festoon_rx.toml main --corner tt
 
 # controller benches by hand, in build/logic and build/flow

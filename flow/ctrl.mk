@@ -10,7 +10,7 @@ CTRL_PORTS := RST_N TEST_EN PATH_SEL1 PATH_SEL0 AUX_EN MON_SEL2 MON_SEL1 MON_SEL
 	MON_EN_N1 MON_EN_N2 MON_EN_N3 MON_EN_N4 MON_EN_N5 MON_EN_N6 MON_EN_N7
 
 # abc hangs under a long TMPDIR
-build/rx_ctrl.v: rtl/rx_ctrl.sv flow/ctrl.mk
+build/rx_ctrl.v: rtl/rx_ctrl.sv flow/ctrl.mk | kit
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/rx_ctrl.yosys.log -p "read_liberty -lib $(CTRL_LIBERTY); read_slang $<; \
 		synth -top rx_ctrl -flatten; abc -liberty $(CTRL_LIBERTY); opt_clean -purge; \
@@ -19,5 +19,5 @@ build/rx_ctrl.v: rtl/rx_ctrl.sv flow/ctrl.mk
 
 # The used cells' subcircuits are appended, so a plain ngspice deck needs no
 # kit include (signoff moves them into its own cells.spice).
-build/rx_ctrl.spice: build/rx_ctrl.v flow/verilog_to_spice.py
+build/rx_ctrl.spice: build/rx_ctrl.v flow/verilog_to_spice.py | kit
 	$(PYTHON) flow/verilog_to_spice.py $< $(CTRL_CELLS) --ports "$(CTRL_PORTS)" --cells -o $@
