@@ -49,13 +49,16 @@ def rf_run(path, frf, fdes, emf_expected, window=RF_WINDOW):
 TONE_HZ = (1.95e9, 2.05e9)
 # two-tone runs read the last 20 ns of 24 ns, whole periods of every line
 TWO_TONE_WINDOW = (4e-9, 24e-9)
+# Bins of the 20 ns window that no product of the two tones reaches: every
+# odd-order product lies an odd multiple of 50 MHz from 2.00 GHz
+EMPTY_HZ = (1.80e9, 1.90e9, 2.00e9, 2.10e9, 2.20e9)
 
 
 def two_tone_run(path, p_in_dbm, tester_ohm=100.0):
     """One two-tone run: columns if_p, if_n, test_p_emf, test_n_emf.
 
-    Returns the output lines (f1, f2, low, high) and checks that the tester
-    delivered the level asked for.
+    Returns the output lines (f1, f2, low, high), the empty bins' phasors
+    (empty) and checks that the tester delivered the level asked for.
     """
     low_hz = 2 * TONE_HZ[0] - TONE_HZ[1]
     high_hz = 2 * TONE_HZ[1] - TONE_HZ[0]
@@ -69,7 +72,8 @@ def two_tone_run(path, p_in_dbm, tester_ohm=100.0):
                 f"{path}: tester tone {abs(value):.4g} V, expected {expected:.4g} V")
     low, f1, f2, high = phasors(time, out_p - out_n, [low_hz, TONE_HZ[0], TONE_HZ[1], high_hz],
                                 start, stop)
-    return {"low": low, "f1": f1, "f2": f2, "high": high}
+    empty = phasors(time, out_p - out_n, list(EMPTY_HZ), start, stop)
+    return {"low": low, "f1": f1, "f2": f2, "high": high, "empty": list(empty)}
 
 
 def ac_gains(path, frequencies):

@@ -1,5 +1,7 @@
 """Two-tone intercept, IM3 slope and passband flatness."""
 
+from dataclasses import dataclass, field
+
 import numpy as np
 
 from festoon import MeasurementError
@@ -72,3 +74,73 @@ def flatness_db(gain_at):
     db = [_db20(gain_at[f], f"gain at {f:.6g} Hz") for f in frequencies]
     tones = (db[1] + db[2]) / 2.0
     return max(abs(db[0] - tones), abs(db[3] - tones))
+
+
+# A level counts only where both products stand this far above the record's
+# strongest empty bin, and their slope to another such level is near 3.
+FLOOR_MARGIN_DB = 10.0
+SLOPE_RANGE = (2.5, 3.5)
+
+
+@dataclass
+class LevelCheck:
+    level: float
+    margin_db: float
+    slopes: dict = field(default_factory=dict)
+    counted: bool = False
+    reason: str = ""
+
+
+def floor_margin_db(lines):
+    """Weaker IM3 product over the strongest empty bin of the same record, in dB."""
+    empty = lines.get("empty")
+    if not empty:
+        raise MeasurementError("two-tone record has no empty bins to set its floor")
+    floor = max(_db20(value, "empty bin") if abs(value) > 0 else -400.0 for value in empty)
+    weaker = min(_db20(lines["low"], "IM3 product (low)"), _db20(lines["high"], "IM3 product (high)"))
+    return weaker - floor
+
+
+def gate_levels(runs):
+    """Which levels of a two-tone run count, with the reason for each that does not.
+
+    runs maps each input level in dBm to its record's lines (low, high and
+    empty). A level counts where both products clear the floor by
+    FLOOR_MARGIN_DB and each product's slope to another level that clears it
+    too lies within SLOPE_RANGE.
+    """
+    if len(runs) < 2:
+        raise MeasurementError("the floor and slope gate needs two levels")
+    checks = {level: LevelCheck(level, floor_margin_db(lines)) for level, lines in runs.items()}
+    clear = sorted(level for level, check in checks.items() if check.margin_db >= FLOOR_MARGIN_DB)
+    for level, check in checks.items():
+        if level not in clear:
+            check.reason = (f"IM3 products {check.margin_db:.1f} dB above the empty bins, "
+                            f"{FLOOR_MARGIN_DB:.0f} dB needed")
+            continue
+        for other in clear:
+            if other == level:
+                continue
+            low, high = sorted((level, other))
+            slopes = {product: im3_slope(low, runs[low][product], high, runs[high][product])
+                      for product in ("low", "high")}
+            check.slopes[other] = slopes
+            if all(SLOPE_RANGE[0] <= value <= SLOPE_RANGE[1] for value in slopes.values()):
+                check.counted = True
+        if not check.counted:
+            if check.slopes:
+                shown = "; ".join(f"to {other:g} dBm {s['low']:.2f} and {s['high']:.2f}"
+                                  for other, s in check.slopes.items())
+                check.reason = f"IM3 slopes {shown}, outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}"
+            else:
+                check.reason = "no other level clears the floor to give a slope"
+    return [checks[level] for level in sorted(checks)]
+
+
+def counted_levels(checks, what):
+    """Levels that count, or an error that says why none does."""
+    counted = [check.level for check in checks if check.counted]
+    if not counted:
+        reasons = "; ".join(f"{check.level:g} dBm: {check.reason}" for check in checks)
+        raise MeasurementError(f"{what}: no level counts ({reasons})")
+    return counted

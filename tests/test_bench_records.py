@@ -64,12 +64,17 @@ def test_rf_run_refuses_a_tone_off_the_plan(tmp_path):
         rf_run(tmp_path / "absent.txt", 25e9, 27e9, 1e-3)
 
 
-def test_two_tone_run_reads_lines(tmp_path):
+def write_two_tone(path, extra_hz, extra):
+    """A -30 dBm tester pair, the output at 0.2 of it plus one line of `extra` V a side."""
     time = np.linspace(0, 24e-9, 48001)
     emf = emf_of(-30.0, 100.0)
     tester = emf / 2 * (np.cos(2 * np.pi * 1.95e9 * time) + np.cos(2 * np.pi * 2.05e9 * time))
-    out = 0.2 * tester / emf + 1e-4 * np.cos(2 * np.pi * 1.85e9 * time)
-    write_columns(tmp_path / "tone.txt", time, out, -out, tester, -tester)
+    out = 0.2 * tester / emf + extra * np.cos(2 * np.pi * extra_hz * time)
+    write_columns(path, time, out, -out, tester, -tester)
+
+
+def test_two_tone_run_reads_lines(tmp_path):
+    write_two_tone(tmp_path / "tone.txt", 1.85e9, 1e-4)
     lines = two_tone_run(tmp_path / "tone.txt", -30.0)
     assert abs(lines["f1"]) == pytest.approx(0.2, rel=1e-3)
     assert abs(lines["low"]) == pytest.approx(2e-4, rel=1e-2)
@@ -97,3 +102,10 @@ def test_ac_gains_refuse_garbled(tmp_path):
     (tmp_path / "ac.txt").write_text("1 2 3\n")
     with pytest.raises(MeasurementError):
         ac_gains(tmp_path / "ac.txt", [1.0])
+
+
+def test_two_tone_run_reads_the_empty_bins(tmp_path):
+    write_two_tone(tmp_path / "tone.txt", 2.0e9, 3e-5)
+    empty = two_tone_run(tmp_path / "tone.txt", -30.0)["empty"]
+    assert len(empty) == 5
+    assert max(abs(value) for value in empty) == pytest.approx(6e-5, rel=1e-2)
