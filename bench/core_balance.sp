@@ -17,7 +17,7 @@ festoon-rx core balance: I and Q paths of rx_core driven from equal RF sources
 VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 XIREF iref vddref 0 iref_source
-XBIAS iref vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq vdd 0
+XBIAS iref vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq vdd 0
 + vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 rx_bias
 
 * two equal 50 ohm RF sources in phase, one a mixer
@@ -35,7 +35,7 @@ XLOP lo_p gip gqp 0 rx_lo
 XLON lo_n gin gqn 0 rx_lo
 
 * core with its coils
-XCORE rfi rfq gip gin gqp gqn vbmi vbmq vbm vbm2 vba1 vba2 vba3 vbc
+XCORE rfi rfq gip gin gqp gqn vbmi vbmq vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc
 + iip iin qip qin m1ip m1in m1qp m1qn trapi trapri trapq traprq oip oin oqp oqn vdd 0 rx_core
 XLOAD m1ip m1in trapi trapri oip oin m1qp m1qn trapq traprq oqp oqn vdd 0 rx_ifload
 

@@ -37,7 +37,7 @@ Xctrl rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0
 + mon_en_n1 mon_en_n2 mon_en_n3 mon_en_n4 mon_en_n5 mon_en_n6 mon_en_n7 vdd 0 rx_ctrl
 
 * bias generator at the default trim
-Xbias iref_pin vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq aux_on mix_off
+Xbias iref_pin vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq aux_on mix_off
 + tm2 tm1 tm0 ta2 ta1 ta0 ti2 ti1 ti0 tq2 tq1 tq0 vdd 0 rx_bias
 Rtm2 tm2 vdd 1k
 Rtm1 tm1 0 1k
@@ -78,18 +78,24 @@ XCQIN qin 0 cap_cmim w=15u l=15u
 Rmon mon 0 1meg
 Cmon mon 0 10p
 
-* gate loads, lumped: four main gates on VBM and on VBM2, eight IF gates on each
+* gate loads, lumped: four main gates on VBM and on VBM2, four IF gates on each
 * auxiliary line, two switch gates on each mixer line
 XRLM vbm vbm_gate 0 rppd w=1u l=18.6u
 XCLM vbm_gate 0 cap_cmim w=30u l=30u
 XRLM2 vbm2 vbm2_gate 0 rppd w=1u l=18.6u
 XCLM2 vbm2_gate 0 cap_cmim w=30u l=30u
-XRL1 vba1 vba1_gate 0 rppd w=2u l=18.6u
-XCL1 vba1_gate 0 cap_cmim w=26u l=26u
-XRL2 vba2 vba2_gate 0 rppd w=2u l=18.6u
-XCL2 vba2_gate 0 cap_cmim w=26u l=26u
-XRL3 vba3 vba3_gate 0 rppd w=2u l=18.6u
-XCL3 vba3_gate 0 cap_cmim w=26u l=26u
+XRL1 vba1 vba1_gate 0 rppd w=1u l=18.6u
+XCL1 vba1_gate 0 cap_cmim w=18.4u l=18.4u
+XRL2 vba2 vba2_gate 0 rppd w=1u l=18.6u
+XCL2 vba2_gate 0 cap_cmim w=18.4u l=18.4u
+XRL3 vba3 vba3_gate 0 rppd w=1u l=18.6u
+XCL3 vba3_gate 0 cap_cmim w=18.4u l=18.4u
+XRL21 vb2a1 vb2a1_gate 0 rppd w=1u l=18.6u
+XCL21 vb2a1_gate 0 cap_cmim w=18.4u l=18.4u
+XRL22 vb2a2 vb2a2_gate 0 rppd w=1u l=18.6u
+XCL22 vb2a2_gate 0 cap_cmim w=18.4u l=18.4u
+XRL23 vb2a3 vb2a3_gate 0 rppd w=1u l=18.6u
+XCL23 vb2a3_gate 0 cap_cmim w=18.4u l=18.4u
 XRLI vbmi vbmi_gate 0 rppd w=1u l=38u
 XCLI vbmi_gate 0 cap_cmim w=12u l=12u
 XRLQ vbmq vbmq_gate 0 rppd w=1u l=38u
@@ -99,9 +105,9 @@ XCLC vbc 0 cap_cmim w=73u l=73u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vbc vbmi vbmq mon iip iin qip qin vdd
+save rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq mon iip iin qip qin vdd
 tran 10n 64u
-wrdata modes_wave.txt rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vbc vbmi vbmq mon iip iin qip qin vdd
+wrdata modes_wave.txt rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq mon iip iin qip qin vdd
 .endc
 
 .end

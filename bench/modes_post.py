@@ -10,7 +10,8 @@ from festoon import MeasurementError  # noqa: E402
 from festoon.modes import PINS, walk  # noqa: E402
 from festoon.phasor import read_wrdata  # noqa: E402
 
-NODES = ["vbm", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq", "mon", "iip", "iin", "qip", "qin", "vdd"]
+NODES = ["vbm", "vba1", "vba2", "vba3", "vb2a1", "vb2a2", "vb2a3", "vbc", "vbmi", "vbmq", "mon", "iip", "iin", "qip", "qin",
+         "vdd"]
 TESTER = 0.1
 
 

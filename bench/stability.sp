@@ -10,11 +10,11 @@ VDD vdd 0 {vdd}
 .include $ROOT/bench/lib/iref_source.spice
 VDDREF vddref 0 {vdd}
 XIREF iref vddref 0 iref_source
-XBIAS iref vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq vdd 0
+XBIAS iref vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq vdd 0
 + vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 rx_bias
 
 * core with its coils, IF2 into the hybrid and the 100 ohm load
-XCORE rfi rfq gip gin gqp gqn vbmi vbmq vbm vbm2 vba1 vba2 vba3 vbc
+XCORE rfi rfq gip gin gqp gqn vbmi vbmq vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc
 + iip iin qip qin m1ip m1in m1qp m1qn trapi trapri trapq traprq oip oin oqp oqn vdd 0 rx_core
 XLOAD m1ip m1in trapi trapri oip oin m1qp m1qn trapq traprq oqp oqn vdd 0 rx_ifload
 XHYB oqp oqn oip oin if_p if_n 0 rx_hybrid

@@ -11,7 +11,7 @@ Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Xiref iref_pin vdd 0 iref_source
 
 * bias generator at the default trim, auxiliaries on, mixers on
-Xdut iref_pin vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq aux_on mix_off
+Xdut iref_pin vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq aux_on mix_off
 + tm2 tm1 tm0 ta2 ta1 ta0 ti2 ti1 ti0 tq2 tq1 tq0 vdd 0 rx_bias
 Raux_on aux_on vdd 1k
 Rmix_off mix_off 0 1k
@@ -28,18 +28,24 @@ Rtq2 tq2 vdd 1k
 Rtq1 tq1 0 1k
 Rtq0 tq0 0 1k
 
-* gate loads, lumped: four main gates on VBM and on VBM2, eight IF gates on each
+* gate loads, lumped: four main gates on VBM and on VBM2, four IF gates on each
 * auxiliary line, two switch gates on each mixer line
 XRLM vbm vbm_gate 0 rppd w=1u l=18.6u
 XCLM vbm_gate 0 cap_cmim w=30u l=30u
 XRLM2 vbm2 vbm2_gate 0 rppd w=1u l=18.6u
 XCLM2 vbm2_gate 0 cap_cmim w=30u l=30u
-XRL1 vba1 vba1_gate 0 rppd w=2u l=18.6u
-XCL1 vba1_gate 0 cap_cmim w=26u l=26u
-XRL2 vba2 vba2_gate 0 rppd w=2u l=18.6u
-XCL2 vba2_gate 0 cap_cmim w=26u l=26u
-XRL3 vba3 vba3_gate 0 rppd w=2u l=18.6u
-XCL3 vba3_gate 0 cap_cmim w=26u l=26u
+XRL1 vba1 vba1_gate 0 rppd w=1u l=18.6u
+XCL1 vba1_gate 0 cap_cmim w=18.4u l=18.4u
+XRL2 vba2 vba2_gate 0 rppd w=1u l=18.6u
+XCL2 vba2_gate 0 cap_cmim w=18.4u l=18.4u
+XRL3 vba3 vba3_gate 0 rppd w=1u l=18.6u
+XCL3 vba3_gate 0 cap_cmim w=18.4u l=18.4u
+XRL21 vb2a1 vb2a1_gate 0 rppd w=1u l=18.6u
+XCL21 vb2a1_gate 0 cap_cmim w=18.4u l=18.4u
+XRL22 vb2a2 vb2a2_gate 0 rppd w=1u l=18.6u
+XCL22 vb2a2_gate 0 cap_cmim w=18.4u l=18.4u
+XRL23 vb2a3 vb2a3_gate 0 rppd w=1u l=18.6u
+XCL23 vb2a3_gate 0 cap_cmim w=18.4u l=18.4u
 XRLI vbmi vbmi_gate 0 rppd w=1u l=38u
 XCLI vbmi_gate 0 cap_cmim w=12u l=12u
 XRLQ vbmq vbmq_gate 0 rppd w=1u l=38u
@@ -56,9 +62,9 @@ XCLC vbc 0 cap_cmim w=73u l=73u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2a.nsg13_lv_nmos[ids] @n.xdut.xnc2b.nsg13_lv_nmos[ids] @n.xdut.xnc2c.nsg13_lv_nmos[ids] @n.xdut.xnc2d.nsg13_lv_nmos[ids]
+save vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2a.nsg13_lv_nmos[ids] @n.xdut.xnc2b.nsg13_lv_nmos[ids] @n.xdut.xnc2c.nsg13_lv_nmos[ids] @n.xdut.xnc2d.nsg13_lv_nmos[ids]
 op
-print vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s > startup_reference.txt
+print vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq iref_pin vdd xdut.cg_s > startup_reference.txt
 print @n.xdut.xnc2a.nsg13_lv_nmos[ids] >> startup_reference.txt
 print @n.xdut.xnc2b.nsg13_lv_nmos[ids] >> startup_reference.txt
 print @n.xdut.xnc2c.nsg13_lv_nmos[ids] >> startup_reference.txt
@@ -66,13 +72,13 @@ print @n.xdut.xnc2d.nsg13_lv_nmos[ids] >> startup_reference.txt
 
 * slow ramp
 tran 20n 60u
-wrdata startup_wave_10us.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
+wrdata startup_wave_10us.txt vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq
 
 * fast ramp
 alterparam ramp=100n
 reset
 tran 5n 40u
-wrdata startup_wave_100ns.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
+wrdata startup_wave_100ns.txt vbm vbm2 vba1 vba2 vba3 vb2a1 vb2a2 vb2a3 vbc vbmi vbmq
 .endc
 
 .end

@@ -10,7 +10,7 @@ from festoon import MeasurementError  # noqa: E402
 from festoon.phasor import read_wrdata  # noqa: E402
 from festoon.settle import check_within, latest_of_ramps, read_print, sum_units  # noqa: E402
 
-BIASES = ["vbm", "vbm2", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq"]
+BIASES = ["vbm", "vbm2", "vba1", "vba2", "vba3", "vb2a1", "vb2a2", "vb2a3", "vbc", "vbmi", "vbmq"]
 
 # label, record, ramp end and run end of each transient
 RAMPS = [

@@ -8,7 +8,8 @@ from festoon import MeasurementError
 
 PINS = ["rst_n", "test_en", "path_sel1", "path_sel0", "aux_en", "mon_sel2", "mon_sel1", "mon_sel0"]
 MONITORED = ["vbm", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq"]
-AUXILIARIES = ["vba1", "vba2", "vba3"]
+# IF1's auxiliary lines, which the monitor also reaches, and IF2's own
+AUXILIARIES = ["vba1", "vba2", "vba3", "vb2a1", "vb2a2", "vb2a3"]
 MIXERS = ["vbmi", "vbmq"]
 
 # An input pin counts as a level within this share of the supply from a rail.
@@ -107,7 +108,7 @@ def judge(sample, vdd, tester):
         levels["aux_en"],
         4 * levels["mon_sel2"] + 2 * levels["mon_sel1"] + levels["mon_sel0"],
     )
-    nodes = MONITORED + ["mon", "iip", "iin", "qip", "qin"]
+    nodes = MONITORED + [name for name in AUXILIARIES if name not in MONITORED] + ["mon", "iip", "iin", "qip", "qin"]
     missing = [name for name in nodes if name not in sample]
     if missing:
         raise MeasurementError(f"sample lacks nodes {missing}")

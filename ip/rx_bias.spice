@@ -1,19 +1,6 @@
 * festoon-rx bias generator
-.subckt rx_bias IREF VBM VBM2 VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF
+.subckt rx_bias IREF VBM VBM2 VBA1 VBA2 VBA3 VB2A1 VB2A2 VB2A3 VBC VBMI VBMQ AUX_ON MIX_OFF
 + TM2 TM1 TM0 TA2 TA1 TA0 TI2 TI1 TI0 TQ2 TQ1 TQ0 VDD VSS
-
-* auxiliary replica densities in uA/um at the default trim
-.param aux1_density=0.96 aux2_density=0.34 aux3_density=0.11
-
-* Replica currents in uA at the default trim. They are set by the XPA legs
-* below, so change those legs, not these numbers, to move a current.
-.param aux1_current=12 aux2_current=6 aux3_current=4
-.param aux1_fingers={max(1, nint(aux1_current/aux1_density))}
-.param aux2_fingers={max(1, nint(aux2_current/aux2_density))}
-.param aux3_fingers={max(1, nint(aux3_current/aux3_density))}
-.param aux1_finger={nint(aux1_current/aux1_density/aux1_fingers*100)/100}
-.param aux2_finger={nint(aux2_current/aux2_density/aux2_fingers*100)/100}
-.param aux3_finger={nint(aux3_current/aux3_density/aux3_fingers*100)/100}
 
 * reference input
 * 40/2 in four units keeps the IREF pin near 0.4 V, far below VDD at slow_cold
@@ -238,24 +225,65 @@ XCM2 VBM2 VSS cap_cmim w=50u l=50u
 
 * auxiliary master, mirrored from the replica
 * 0.5 um fingers in every leg so that the 0.40, 0.15, 0.30 and 0.60 steps match
-XNA VPAUX VBM auxb VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XNA0 VPAUX VBM aux0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
-XNA1 VPAUX VBM aux1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XNA2 VPAUX VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
+XNA auxc VBM auxb VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XNA0 auxc VBM aux0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
+XNA1 auxc VBM aux1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XNA2 auxc VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
+* The master's drain moved with VDD and took every auxiliary current 25 % up
+* from 1.08 to 1.32 V. The cascode on VBC holds it where the main replica's
+* drain sits, so the master keeps the main replica's density. 20 um, 5 uA/um
+XNAC1 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XNAC2 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XNAC3 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XNAC4 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XNAC5 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
 * source switches eight times the leg width, the fixed leg's always on
 XSA auxb VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XSA0 aux0 TA0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
 XSA1 aux1 TA1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 XSA2 aux2 TA2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=50u l=0.5u ng=50
+* 37 um, down from 50 um when the cascode took a quarter of the master's
+* current, so every auxiliary keeps its tuned current at tt
+XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=37u l=0.5u ng=37
 
-* auxiliary replicas
-XPA1 VBA1 VPAUX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
-XPA2 VBA2 VPAUX VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
-XPA3 VBA3 VPAUX VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
-XNR1 VBA1 VBA1 VSS VSS sg13_lv_nmos w={aux1_finger*aux1_fingers*1u} l=0.13u ng={aux1_fingers}
-XNR2 VBA2 VBA2 VSS VSS sg13_lv_nmos w={aux2_finger*aux2_fingers*1u} l=0.13u ng={aux2_fingers}
-XNR3 VBA3 VBA3 VSS VSS sg13_lv_nmos w={aux3_finger*aux3_fingers*1u} l=0.13u ng={aux3_fingers}
+* IF1 auxiliary replicas, diodes near IF1's auxiliary drain voltage
+* legs of 1 um units of the master's PMOS, 12, 6 and 4 uA
+XPA1A VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA1B VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA1C VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA1D VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA1E VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA1F VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA2A VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA2B VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA2C VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA3A VBA3 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XPA3B VBA3 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* 0.96, 0.34 and 0.11 uA/um, in units of the finger widths that give them
+XNR1A VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR1B VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR1C VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR1D VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR1E VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR1F VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
+XNR2A VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR2B VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR2C VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR2D VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR2E VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR2F VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
+XNR3A VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3B VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3C VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3D VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3E VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3F VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3G VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3H VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3I VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3J VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3K VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+XNR3L VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
 * pull-downs, a few mV against the replica current
 XOFF1 VBA1 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XOFF2 VBA2 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -263,6 +291,192 @@ XOFF3 VBA3 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCA1 VBA1 VSS cap_cmim w=30u l=30u
 XCA2 VBA2 VSS cap_cmim w=30u l=30u
 XCA3 VBA3 VSS cap_cmim w=30u l=30u
+
+* IF2 auxiliary lines, a loop each as for VBM2
+* IF2's auxiliary drains sit at VDD, and in subthreshold DIBL moves their
+* current about 10 % per 0.1 V of drain. Each replica is four IF2 auxiliary
+* devices, unit for unit, with its drain held one PMOS diode below VDD. A 1:1
+* copy of its current is held equal to the reference legs at VB2Ax. The
+* pull-downs are four times IF1's, against four times the reference.
+* Each loop runs four devices' current, about 230 uA for the three, because the
+* line's own mirrors set most of its mismatch. 5.6 pF a line keeps the loop's
+* unity gain where a single device's loop had it on 1.4 pF.
+* VB2A1, reference legs, four times the device's current
+XPR1A VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1B VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1C VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1D VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1E VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1F VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1G VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1H VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+* replica, 12 units of 1 um, four of IF2's first auxiliary
+XNX1A rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1B rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1C rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1D rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1E rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1F rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1G rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1H rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1I rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1J rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1K rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNX1L rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* drain diode and 1:1 copy, L 1 um for matching
+XPD1A rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1B rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1C rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1D rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1E rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1F rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1G rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1H rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1A cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1B cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1C cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1D cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1E cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1F cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1G cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK1H cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* copy returned 1:1 against the reference
+XNK1A cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1B cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1C cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1D cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1E cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1F cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1G cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1H cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1A VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1B VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1C VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1D VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1E VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1F VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1G VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS1H VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XOFF21 VB2A1 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A1 VB2A1 VSS cap_cmim w=60u l=60u
+
+* VB2A2, reference legs, four times the device's current
+XPR2A VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2B VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2C VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2D VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2E VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2F VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2G VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2H VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+* replica, 12 units of 3 um, four of IF2's second auxiliary
+XNX2A rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2B rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2C rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2D rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2E rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2F rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2G rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2H rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2I rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2J rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2K rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX2L rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+* drain diode and 1:1 copy, L 1 um for matching
+XPD2A rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2B rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2C rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2D rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2E rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2F rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2G rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2H rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2A cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2B cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2C cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2D cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2E cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2F cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2G cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK2H cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* copy returned 1:1 against the reference
+XNK2A cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2B cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2C cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2D cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2E cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2F cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2G cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2H cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2A VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2B VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2C VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2D VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2E VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2F VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2G VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS2H VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XOFF22 VB2A2 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A2 VB2A2 VSS cap_cmim w=60u l=60u
+
+* VB2A3, reference legs, four times the device's current
+XPR3A VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3B VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3C VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3D VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3E VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3F VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3G VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3H VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+* replica, 12 units of 7 um, four of IF2's third auxiliary
+XNX3A rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3B rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3C rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3D rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3E rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3F rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3G rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3H rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3I rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3J rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3K rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+XNX3L rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+* drain diode and 1:1 copy, L 1 um for matching
+XPD3A rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3B rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3C rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3D rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3E rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3F rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3G rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3H rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3A cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3B cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3C cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3D cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3E cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3F cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3G cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPK3H cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* copy returned 1:1 against the reference
+XNK3A cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3B cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3C cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3D cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3E cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3F cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3G cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3H cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3A VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3B VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3C VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3D VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3E VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3F VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3G VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNS3H VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XOFF23 VB2A3 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A3 VB2A3 VSS cap_cmim w=60u l=60u
 
 * cascode bias, 20 uA
 XPCAS VBC psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20

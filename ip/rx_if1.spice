@@ -28,26 +28,41 @@ XMMN5 sn gmn VSS VSS sg13_lv_nmos w=25u l=0.13u ng=25
 * The drains go to the opposite side. At 10 uA/um the main device still has a
 * positive gm3 in this kit, so the subthreshold auxiliaries must subtract theirs.
 * Widths cancel the third-order term left in circuit, not the static gm3.
+* Each device is split into units of whole 1 um fingers, so the per-instance
+* length draw averages over its units as it does for the main devices.
 XCA1P INP ga1p cap_cmim w=12u l=12u
 XRA1P VBA1 ga1p VSS rppd w=0.5u l=39.1u
-XMA1P sn ga1p VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15
+* 3 units of 5 fingers
+XMA1P1 sn ga1p VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XMA1P2 sn ga1p VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XMA1P3 sn ga1p VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
 XCA2P INP ga2p cap_cmim w=12u l=12u
 XRA2P VBA2 ga2p VSS rppd w=0.5u l=39.1u
-XMA2P sn ga2p VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12
+* 3 units of 4 fingers
+XMA2P1 sn ga2p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA2P2 sn ga2p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA2P3 sn ga2p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XCA3P INP ga3p cap_cmim w=12u l=12u
 XRA3P VBA3 ga3p VSS rppd w=0.5u l=39.1u
-XMA3P sn ga3p VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+* 2 units of 4 fingers
+XMA3P1 sn ga3p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA3P2 sn ga3p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 
 * auxiliary devices, N input
 XCA1N INN ga1n cap_cmim w=12u l=12u
 XRA1N VBA1 ga1n VSS rppd w=0.5u l=39.1u
-XMA1N sp ga1n VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15
+XMA1N1 sp ga1n VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XMA1N2 sp ga1n VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XMA1N3 sp ga1n VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
 XCA2N INN ga2n cap_cmim w=12u l=12u
 XRA2N VBA2 ga2n VSS rppd w=0.5u l=39.1u
-XMA2N sp ga2n VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12
+XMA2N1 sp ga2n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA2N2 sp ga2n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA2N3 sp ga2n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XCA3N INN ga3n cap_cmim w=12u l=12u
 XRA3N VBA3 ga3n VSS rppd w=0.5u l=39.1u
-XMA3N sp ga3n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+XMA3N1 sp ga3n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMA3N2 sp ga3n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 
 * cascode
 * 200 um sits at 5 uA/um, so VBC = 0.85 V leaves the main device 0.16 V over VDSAT,

@@ -47,10 +47,10 @@ BLOCKS = [
             dict(units=["XMCP", "XMCN"], gates=["VBC"], levels=[["OUTP", "OUTN"], ["sp", "sn"]],
                  strap_gap=1.4, risers={"OUTP": "middle", "sp": "middle"}),
             dict(
-                units=["XMA3P", "XMA2P", "XMA1P", "+",
+                units=["XMA3P1", "XMA2P1", "XMA1P1", "XMA3P2", "XMA2P2", "XMA1P2", "XMA2P3", "XMA1P3", "+",
                        "XMMP1", "XMMN1", "XMMN2", "XMMP2", "XMMP3", "x",
                        "XMMN3", "XMMN4", "XMMP4", "XMMP5", "XMMN5",
-                       "+", "XMA1N", "XMA2N", "XMA3N"],
+                       "+", "XMA1N3", "XMA2N3", "XMA1N2", "XMA2N2", "XMA3N2", "XMA1N1", "XMA2N1", "XMA3N1"],
                 gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["sn"], ["sp"]], strap_gap=1.4,
                 risers={"gmn": "none", "sn": "middle", "sp": "middle"},
             ),
@@ -63,9 +63,9 @@ BLOCKS = [
     dict(
         key="if2", instance="XIF2", gap=6.0,
         rows=[dict(
-            units=["XMA3P", "XMA2P", "XMA1P", "+",
+            units=["XMA3P1", "XMA2P1", "XMA1P1", "XMA3P2", "XMA2P2", "XMA1P2", "XMA3P3", "XMA2P3", "XMA1P3", "+",
                    "XMMP1", "XMMN1", "XMMN2", "XMMP2", "x", "XMMN3", "XMMP3", "XMMP4", "XMMN4",
-                   "+", "XMA1N", "XMA2N", "XMA3N"],
+                   "+", "XMA1N3", "XMA2N3", "XMA3N3", "XMA1N2", "XMA2N2", "XMA3N2", "XMA1N1", "XMA2N1", "XMA3N1"],
             gates=["gmp", "gmn"], gate_gap=2.0, levels=[["VSS"], ["OUTN"], ["OUTP"]], strap_gap=1.4,
             risers={"gmn": "none"},
         )],
@@ -88,9 +88,9 @@ TWINS.update({n: p for p, n in list(TWINS.items())})
 # shield or bias lane at the next track adds as much load as the twin does.
 # A block's other pairs share one track, P left and N right.
 PATH_LANES = ["VSS", "gap", "M1IP", "gap", "gap", "M1IN", "gap", "shield", "VDD", "VBC", "VBA1",
-              "VBA2", "VBA3", "VBM", "VBM2", "gap", "gap", "IIP", "gap", "gap", "IIN", "gap", "gap",
-              "shield"]
-SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2"}
+              "VBA2", "VBA3", "VBM", "VBM2", "VB2A1", "VB2A2", "VB2A3", "gap", "gap", "IIP", "gap", "gap",
+              "IIN", "gap", "gap", "shield"]
+SHARED = {"VSS", "VDD", "VBC", "VBA1", "VBA2", "VBA3", "VBM", "VBM2", "VB2A1", "VB2A2", "VB2A3"}
 PAIRS = [("IIP", "IIN"), ("M1IP", "M1IN"), ("OIP", "OIN"), ("if1.sp", "if1.sn")]
 PAIR_TWIN = {net: twin for pair in PAIRS for net, twin in (pair, pair[::-1])}
 LOCAL_LANES = {
@@ -506,10 +506,23 @@ def mos_row(canvas, block, row, y0, centre):
         canvas.hwire("Metal2", y, min(ends), max(ends), width)
 
     # aux gates rise on their own columns
+    # A bar of one or two fingers may hold no riser column, so the bar runs on
+    # in Metal1 to the nearest free one, which stays on the riser grid to keep
+    # clear of the passives' drops.
     for gate_net, left, right in own_gates:
         core = net_name(block, gate_net)
         x = up_grid(left + 0.2, 1)
-        x = canvas.column(x, COLUMN, gate_y0 + 0.15, reach(core, gate_y0), limit=right - 0.2)
+        if x > right - 0.2:
+            middle = (left + right) / 2
+            near = sorted((up_grid(middle, 1), up_grid(middle, -1)), key=lambda column: abs(column - middle))
+            near = [column for column in near
+                    if abs(column - middle) < 0.75 and canvas.free(column, gate_y0 + 0.15, reach(core, gate_y0))]
+            if not near:
+                raise RuntimeError("no free column near the gate bar at %.2f" % middle)
+            x = near[0]
+            canvas.box("Metal1", min(x - 0.155, left), gate_y0 + 0.02, max(x + 0.155, right), gate_y0 + 0.28)
+        else:
+            x = canvas.column(x, COLUMN, gate_y0 + 0.15, reach(core, gate_y0), limit=right - 0.2)
         canvas.stack(x, gate_y0 + 0.15, "Metal1", "Metal2")
         canvas.centred("Via2", x, gate_y0 + 0.15, 0.19, 0.19)
         canvas.to_lane(core, x, gate_y0 + 0.15 - 0.145)

@@ -6,7 +6,8 @@ from festoon.modes import MONITORED, PINS, Expected, expected, judge, step_ends,
 
 VDD = 1.2
 TESTER = 0.1
-BIASES = {"vbm": 0.55, "vba1": 0.43, "vba2": 0.38, "vba3": 0.33, "vbc": 0.85, "vbmi": 0.45, "vbmq": 0.45}
+BIASES = {"vbm": 0.55, "vba1": 0.43, "vba2": 0.38, "vba3": 0.33, "vb2a1": 0.41, "vb2a2": 0.36, "vb2a3": 0.31,
+          "vbc": 0.85, "vbmi": 0.45, "vbmq": 0.45}
 
 
 def pins(rst_n=1, test_en=0, path_sel=0, aux_en=1, mon_sel=0):
@@ -23,7 +24,8 @@ def good_sample(**pin_values):
     if not want.mixers_on:
         sample["vbmi"] = sample["vbmq"] = 0.001
     if not want.aux_on:
-        sample["vba1"] = sample["vba2"] = sample["vba3"] = 0.003
+        for name in ("vba1", "vba2", "vba3", "vb2a1", "vb2a2", "vb2a3"):
+            sample[name] = 0.003
     for path, closed in (("i", want.test_i), ("q", want.test_q)):
         sample[f"{path}ip"] = 0.099 if closed else 0.0
         sample[f"{path}in"] = -0.099 if closed else 0.0
@@ -53,6 +55,20 @@ def test_each_wrong_state_is_counted():
     sample["qip"], sample["qin"] = 0.099, -0.099
     errors, _ = judge(sample, VDD, TESTER)
     assert errors == ["vbmq on", "q switch closed"]
+
+
+def test_if2_auxiliary_lines_are_judged():
+    sample = good_sample(aux_en=0)
+    sample["vb2a2"] = 0.36
+    errors, _ = judge(sample, VDD, TESTER)
+    assert errors == ["vb2a2 on"]
+    sample = good_sample(aux_en=1)
+    sample["vb2a3"] = 0.003
+    errors, _ = judge(sample, VDD, TESTER)
+    assert errors == ["vb2a3 off"]
+    del sample["vb2a1"]
+    with pytest.raises(MeasurementError):
+        judge(sample, VDD, TESTER)
 
 
 def test_swapped_switch_polarity_is_an_error():
