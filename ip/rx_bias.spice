@@ -232,11 +232,7 @@ XNA2 auxc VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
 * The master's drain moved with VDD and took every auxiliary current 25 % up
 * from 1.08 to 1.32 V. The cascode on VBC holds it where the main replica's
 * drain sits, so the master keeps the main replica's density. 20 um, 5 uA/um
-XNAC1 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
-XNAC2 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
-XNAC3 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
-XNAC4 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
-XNAC5 VPAUX VBC auxc VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XNAC VPAUX VBC auxc VSS sg13_lv_nmos w=20u l=0.13u ng=20
 * source switches eight times the leg width, the fixed leg's always on
 XSA auxb VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XSA0 aux0 TA0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
@@ -247,18 +243,10 @@ XSA2 aux2 TA2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=37u l=0.5u ng=37
 
 * IF1 auxiliary replicas, diodes near IF1's auxiliary drain voltage
-* legs of 1 um units of the master's PMOS, 12, 6 and 4 uA
-XPA1A VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA1B VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA1C VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA1D VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA1E VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA1F VBA1 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA2A VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA2B VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA2C VBA2 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA3A VBA3 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XPA3B VBA3 VPAUX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* legs of the master's PMOS, 12, 6 and 4 uA
+XPA1 VBA1 VPAUX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
+XPA2 VBA2 VPAUX VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
+XPA3 VBA3 VPAUX VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
 * 0.96, 0.34 and 0.11 uA/um, in units of the finger widths that give them
 XNR1A VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
 XNR1B VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
@@ -301,15 +289,12 @@ XCA3 VBA3 VSS cap_cmim w=30u l=30u
 * Each loop runs four devices' current, about 230 uA for the three, because the
 * line's own mirrors set most of its mismatch. 5.6 pF a line keeps the loop's
 * unity gain where a single device's loop had it on 1.4 pF.
+* Only the L 0.13 um replicas are split into units, since the kit's 2 nm length
+* draw moves one such instance's subthreshold current by 5 to 6 % at slow_cold.
+* The mirrors and legs at L 0.5 um and longer are one instance each. There the
+* same draw moves a diode by 0.3 mV at most, and the threshold draw follows area.
 * VB2A1, reference legs, four times the device's current
-XPR1A VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1B VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1C VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1D VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1E VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1F VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1G VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
-XPR1H VB2A1 VPAUX VDD VDD sg13_lv_pmos w=1.09u l=0.5u ng=1
+XPR1 VB2A1 VPAUX VDD VDD sg13_lv_pmos w=8.72u l=0.5u ng=8
 * replica, 12 units of 1 um, four of IF2's first auxiliary
 XNX1A rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNX1B rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -324,51 +309,16 @@ XNX1J rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNX1K rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNX1L rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * drain diode and 1:1 copy, L 1 um for matching
-XPD1A rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1B rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1C rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1D rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1E rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1F rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1G rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD1H rep21_d rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1A cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1B cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1C cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1D cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1E cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1F cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1G cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK1H cpy21 rep21_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD1 rep21_d rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK1 cpy21 rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 * copy returned 1:1 against the reference
-XNK1A cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1B cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1C cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1D cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1E cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1F cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1G cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK1H cpy21 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1A VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1B VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1C VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1D VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1E VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1F VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1G VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS1H VB2A1 cpy21 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK1 cpy21 cpy21 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS1 VB2A1 cpy21 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 XOFF21 VB2A1 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XC2A1 VB2A1 VSS cap_cmim w=60u l=60u
 
 * VB2A2, reference legs, four times the device's current
-XPR2A VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2B VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2C VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2D VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2E VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2F VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2G VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
-XPR2H VB2A2 VPAUX VDD VDD sg13_lv_pmos w=1.25u l=0.5u ng=1
+XPR2 VB2A2 VPAUX VDD VDD sg13_lv_pmos w=10u l=0.5u ng=8
 * replica, 12 units of 3 um, four of IF2's second auxiliary
 XNX2A rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XNX2B rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
@@ -383,51 +333,16 @@ XNX2J rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XNX2K rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XNX2L rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * drain diode and 1:1 copy, L 1 um for matching
-XPD2A rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2B rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2C rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2D rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2E rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2F rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2G rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD2H rep22_d rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2A cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2B cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2C cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2D cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2E cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2F cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2G cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK2H cpy22 rep22_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD2 rep22_d rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK2 cpy22 rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 * copy returned 1:1 against the reference
-XNK2A cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2B cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2C cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2D cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2E cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2F cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2G cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK2H cpy22 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2A VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2B VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2C VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2D VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2E VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2F VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2G VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS2H VB2A2 cpy22 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK2 cpy22 cpy22 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS2 VB2A2 cpy22 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 XOFF22 VB2A2 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XC2A2 VB2A2 VSS cap_cmim w=60u l=60u
 
 * VB2A3, reference legs, four times the device's current
-XPR3A VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3B VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3C VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3D VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3E VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3F VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3G VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
-XPR3H VB2A3 VPAUX VDD VDD sg13_lv_pmos w=1.01u l=0.5u ng=1
+XPR3 VB2A3 VPAUX VDD VDD sg13_lv_pmos w=8.08u l=0.5u ng=8
 * replica, 12 units of 7 um, four of IF2's third auxiliary
 XNX3A rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
 XNX3B rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
@@ -442,39 +357,11 @@ XNX3J rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
 XNX3K rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
 XNX3L rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
 * drain diode and 1:1 copy, L 1 um for matching
-XPD3A rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3B rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3C rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3D rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3E rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3F rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3G rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPD3H rep23_d rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3A cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3B cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3C cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3D cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3E cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3F cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3G cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPK3H cpy23 rep23_d VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XPD3 rep23_d rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK3 cpy23 rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 * copy returned 1:1 against the reference
-XNK3A cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3B cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3C cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3D cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3E cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3F cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3G cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNK3H cpy23 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3A VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3B VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3C VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3D VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3E VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3F VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3G VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XNS3H VB2A3 cpy23 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XNK3 cpy23 cpy23 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS3 VB2A3 cpy23 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 XOFF23 VB2A3 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XC2A3 VB2A3 VSS cap_cmim w=60u l=60u
 
