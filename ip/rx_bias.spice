@@ -247,31 +247,15 @@ XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=37u l=0.5u ng=37
 XPA1 VBA1 VPAUX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
 XPA2 VBA2 VPAUX VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 XPA3 VBA3 VPAUX VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
-* 0.96, 0.34 and 0.11 uA/um, in units of the finger widths that give them
-XNR1A VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR1B VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR1C VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR1D VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR1E VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR1F VBA1 VBA1 VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=2
-XNR2A VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR2B VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR2C VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR2D VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR2E VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR2F VBA2 VBA2 VSS VSS sg13_lv_nmos w=2.94u l=0.13u ng=3
-XNR3A VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3B VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3C VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3D VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3E VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3F VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3G VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3H VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3I VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3J VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3K VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
-XNR3L VBA3 VBA3 VSS VSS sg13_lv_nmos w=3.03u l=0.13u ng=3
+* 0.96, 0.34 and 0.11 uA/um, at the finger widths that give them
+XNR1A VBA1 VBA1 VSS VSS sg13_lv_nmos w=6.24u l=0.13u ng=6
+XNR1B VBA1 VBA1 VSS VSS sg13_lv_nmos w=6.24u l=0.13u ng=6
+XNR2A VBA2 VBA2 VSS VSS sg13_lv_nmos w=8.82u l=0.13u ng=9
+XNR2B VBA2 VBA2 VSS VSS sg13_lv_nmos w=8.82u l=0.13u ng=9
+XNR3A VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3B VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3C VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3D VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
 * pull-downs, a few mV against the replica current
 XOFF1 VBA1 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XOFF2 VBA2 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -283,31 +267,24 @@ XCA3 VBA3 VSS cap_cmim w=30u l=30u
 * IF2 auxiliary lines, a loop each as for VBM2
 * IF2's auxiliary drains sit at VDD, and in subthreshold DIBL moves their
 * current about 10 % per 0.1 V of drain. Each replica is four IF2 auxiliary
-* devices, unit for unit, with its drain held one PMOS diode below VDD. A 1:1
+* devices, an instance each, with its drain held one PMOS diode below VDD. A 1:1
 * copy of its current is held equal to the reference legs at VB2Ax. The
 * pull-downs are four times IF1's, against four times the reference.
 * Each loop runs four devices' current, about 230 uA for the three, because the
 * line's own mirrors set most of its mismatch. 5.6 pF a line keeps the loop's
 * unity gain where a single device's loop had it on 1.4 pF.
-* Only the L 0.13 um replicas are split into units, since the kit's 2 nm length
-* draw moves one such instance's subthreshold current by 5 to 6 % at slow_cold.
-* The mirrors and legs at L 0.5 um and longer are one instance each. There the
-* same draw moves a diode by 0.3 mV at most, and the threshold draw follows area.
+* The kit's 2 nm length draw moves one L 0.13 um instance's subthreshold current
+* by 5 to 6 % at slow_cold, so the replicas keep two to four instances. That is
+* small beside each replica's threshold draw, which only area reduces. Mirrors
+* and legs at L 0.5 um and longer are one instance each, where the same draw
+* moves a diode by 0.3 mV at most.
 * VB2A1, reference legs, four times the device's current
 XPR1 VB2A1 VPAUX VDD VDD sg13_lv_pmos w=8.72u l=0.5u ng=8
-* replica, 12 units of 1 um, four of IF2's first auxiliary
-XNX1A rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1B rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1C rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1D rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1E rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1F rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1G rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1H rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1I rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1J rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1K rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNX1L rep21_d VB2A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* replica, four of IF2's first auxiliary
+XNX1A rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1B rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1C rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1D rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * drain diode and 1:1 copy, L 1 um for matching
 XPD1 rep21_d rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 XPK1 cpy21 rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
@@ -319,19 +296,11 @@ XC2A1 VB2A1 VSS cap_cmim w=60u l=60u
 
 * VB2A2, reference legs, four times the device's current
 XPR2 VB2A2 VPAUX VDD VDD sg13_lv_pmos w=10u l=0.5u ng=8
-* replica, 12 units of 3 um, four of IF2's second auxiliary
-XNX2A rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2B rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2C rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2D rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2E rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2F rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2G rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2H rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2I rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2J rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2K rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XNX2L rep22_d VB2A2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+* replica, four of IF2's second auxiliary
+XNX2A rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2B rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2C rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2D rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
 * drain diode and 1:1 copy, L 1 um for matching
 XPD2 rep22_d rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 XPK2 cpy22 rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
@@ -343,19 +312,11 @@ XC2A2 VB2A2 VSS cap_cmim w=60u l=60u
 
 * VB2A3, reference legs, four times the device's current
 XPR3 VB2A3 VPAUX VDD VDD sg13_lv_pmos w=8.08u l=0.5u ng=8
-* replica, 12 units of 7 um, four of IF2's third auxiliary
-XNX3A rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3B rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3C rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3D rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3E rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3F rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3G rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3H rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3I rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3J rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3K rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
-XNX3L rep23_d VB2A3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7
+* replica, four of IF2's third auxiliary
+XNX3A rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3B rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3C rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3D rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
 * drain diode and 1:1 copy, L 1 um for matching
 XPD3 rep23_d rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 XPK3 cpy23 rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
