@@ -271,8 +271,9 @@ XCA3 VBA3 VSS cap_cmim w=30u l=30u
 * copy of its current is held equal to the reference legs at VB2Ax. The
 * pull-downs are four times IF1's, against four times the reference.
 * Each loop runs four devices' current, about 230 uA for the three, because the
-* line's own mirrors set most of its mismatch. 5.6 pF a line keeps the loop's
-* unity gain where a single device's loop had it on 1.4 pF.
+* replica's own threshold draw sets most of the line's spread and only its area
+* reduces it. 5.6 pF a line keeps the loop's unity gain where a single device's
+* loop had it on 1.4 pF.
 * The kit's 2 nm length draw moves one L 0.13 um instance's subthreshold current
 * by 5 to 6 % at slow_cold, so the replicas keep two to four instances. That is
 * small beside each replica's threshold draw, which only area reduces. Mirrors
