@@ -1,19 +1,6 @@
 * festoon-rx bias generator
-.subckt rx_bias IREF VBM VBM2 VBA1 VBA2 VBA3 VBC VBMI VBMQ AUX_ON MIX_OFF
+.subckt rx_bias IREF VBM VBM2 VBA1 VBA2 VBA3 VB2A1 VB2A2 VB2A3 VBC VBMI VBMQ AUX_ON MIX_OFF
 + TM2 TM1 TM0 TA2 TA1 TA0 TI2 TI1 TI0 TQ2 TQ1 TQ0 VDD VSS
-
-* auxiliary replica densities in uA/um at the default trim
-.param aux1_density=0.96 aux2_density=0.34 aux3_density=0.11
-
-* Replica currents in uA at the default trim. They are set by the XPA legs
-* below, so change those legs, not these numbers, to move a current.
-.param aux1_current=12 aux2_current=6 aux3_current=4
-.param aux1_fingers={max(1, nint(aux1_current/aux1_density))}
-.param aux2_fingers={max(1, nint(aux2_current/aux2_density))}
-.param aux3_fingers={max(1, nint(aux3_current/aux3_density))}
-.param aux1_finger={nint(aux1_current/aux1_density/aux1_fingers*100)/100}
-.param aux2_finger={nint(aux2_current/aux2_density/aux2_fingers*100)/100}
-.param aux3_finger={nint(aux3_current/aux3_density/aux3_fingers*100)/100}
 
 * reference input
 * 40/2 in four units keeps the IREF pin near 0.4 V, far below VDD at slow_cold
@@ -238,24 +225,37 @@ XCM2 VBM2 VSS cap_cmim w=50u l=50u
 
 * auxiliary master, mirrored from the replica
 * 0.5 um fingers in every leg so that the 0.40, 0.15, 0.30 and 0.60 steps match
-XNA VPAUX VBM auxb VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XNA0 VPAUX VBM aux0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
-XNA1 VPAUX VBM aux1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XNA2 VPAUX VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
+XNA auxc VBM auxb VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XNA0 auxc VBM aux0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
+XNA1 auxc VBM aux1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XNA2 auxc VBM aux2 VSS sg13_lv_nmos w=6u l=0.13u ng=12
+* The master's drain moved with VDD and took every auxiliary current 25 % up
+* from 1.08 to 1.32 V. The cascode on VBC holds it where the main replica's
+* drain sits, so the master keeps the main replica's density. 20 um, 5 uA/um
+XNAC VPAUX VBC auxc VSS sg13_lv_nmos w=20u l=0.13u ng=20
 * source switches eight times the leg width, the fixed leg's always on
 XSA auxb VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XSA0 aux0 TA0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
 XSA1 aux1 TA1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 XSA2 aux2 TA2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=50u l=0.5u ng=50
+* 37 um, down from 50 um when the cascode took a quarter of the master's
+* current, so every auxiliary keeps its tuned current at tt
+XPAUX VPAUX VPAUX VDD VDD sg13_lv_pmos w=37u l=0.5u ng=37
 
-* auxiliary replicas
+* IF1 auxiliary replicas, diodes near IF1's auxiliary drain voltage
+* legs of the master's PMOS, 12, 6 and 4 uA
 XPA1 VBA1 VPAUX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=6
 XPA2 VBA2 VPAUX VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 XPA3 VBA3 VPAUX VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
-XNR1 VBA1 VBA1 VSS VSS sg13_lv_nmos w={aux1_finger*aux1_fingers*1u} l=0.13u ng={aux1_fingers}
-XNR2 VBA2 VBA2 VSS VSS sg13_lv_nmos w={aux2_finger*aux2_fingers*1u} l=0.13u ng={aux2_fingers}
-XNR3 VBA3 VBA3 VSS VSS sg13_lv_nmos w={aux3_finger*aux3_fingers*1u} l=0.13u ng={aux3_fingers}
+* 0.96, 0.34 and 0.11 uA/um, at the finger widths that give them
+XNR1A VBA1 VBA1 VSS VSS sg13_lv_nmos w=6.24u l=0.13u ng=6
+XNR1B VBA1 VBA1 VSS VSS sg13_lv_nmos w=6.24u l=0.13u ng=6
+XNR2A VBA2 VBA2 VSS VSS sg13_lv_nmos w=8.82u l=0.13u ng=9
+XNR2B VBA2 VBA2 VSS VSS sg13_lv_nmos w=8.82u l=0.13u ng=9
+XNR3A VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3B VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3C VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
+XNR3D VBA3 VBA3 VSS VSS sg13_lv_nmos w=9.09u l=0.13u ng=9
 * pull-downs, a few mV against the replica current
 XOFF1 VBA1 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XOFF2 VBA2 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -263,6 +263,69 @@ XOFF3 VBA3 aux_off VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCA1 VBA1 VSS cap_cmim w=30u l=30u
 XCA2 VBA2 VSS cap_cmim w=30u l=30u
 XCA3 VBA3 VSS cap_cmim w=30u l=30u
+
+* IF2 auxiliary lines, a loop each as for VBM2
+* IF2's auxiliary drains sit at VDD, and in subthreshold DIBL moves their
+* current about 10 % per 0.1 V of drain. Each replica is four IF2 auxiliary
+* devices, an instance each, with its drain held one PMOS diode below VDD. A 1:1
+* copy of its current is held equal to the reference legs at VB2Ax. The
+* pull-downs are four times IF1's, against four times the reference.
+* Each loop runs four devices' current, about 230 uA for the three, because the
+* replica's own threshold draw sets most of the line's spread and only its area
+* reduces it. 5.6 pF a line keeps the loop's unity gain where a single device's
+* loop had it on 1.4 pF.
+* The kit's 2 nm length draw moves one L 0.13 um instance's subthreshold current
+* by 5 to 6 % at slow_cold, so the replicas keep two to four instances. That is
+* small beside each replica's threshold draw, which only area reduces. Mirrors
+* and legs at L 0.5 um and longer are one instance each, where the same draw
+* moves a diode by 0.3 mV at most.
+* VB2A1, reference legs, four times the device's current
+XPR1 VB2A1 VPAUX VDD VDD sg13_lv_pmos w=8.72u l=0.5u ng=8
+* replica, four of IF2's first auxiliary
+XNX1A rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1B rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1C rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XNX1D rep21_d VB2A1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+* drain diode and 1:1 copy, L 1 um for matching
+XPD1 rep21_d rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK1 cpy21 rep21_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+* copy returned 1:1 against the reference
+XNK1 cpy21 cpy21 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS1 VB2A1 cpy21 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XOFF21 VB2A1 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A1 VB2A1 VSS cap_cmim w=60u l=60u
+
+* VB2A2, reference legs, four times the device's current
+XPR2 VB2A2 VPAUX VDD VDD sg13_lv_pmos w=10u l=0.5u ng=8
+* replica, four of IF2's second auxiliary
+XNX2A rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2B rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2C rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+XNX2D rep22_d VB2A2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9
+* drain diode and 1:1 copy, L 1 um for matching
+XPD2 rep22_d rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK2 cpy22 rep22_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+* copy returned 1:1 against the reference
+XNK2 cpy22 cpy22 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS2 VB2A2 cpy22 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XOFF22 VB2A2 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A2 VB2A2 VSS cap_cmim w=60u l=60u
+
+* VB2A3, reference legs, four times the device's current
+XPR3 VB2A3 VPAUX VDD VDD sg13_lv_pmos w=8.08u l=0.5u ng=8
+* replica, four of IF2's third auxiliary
+XNX3A rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3B rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3C rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+XNX3D rep23_d VB2A3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=21
+* drain diode and 1:1 copy, L 1 um for matching
+XPD3 rep23_d rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+XPK3 cpy23 rep23_d VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+* copy returned 1:1 against the reference
+XNK3 cpy23 cpy23 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XNS3 VB2A3 cpy23 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XOFF23 VB2A3 aux_off VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XC2A3 VB2A3 VSS cap_cmim w=60u l=60u
 
 * cascode bias, 20 uA
 XPCAS VBC psum VDD VDD sg13_lv_pmos w=20u l=1u ng=20
