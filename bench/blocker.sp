@@ -1,6 +1,6 @@
 festoon-rx blocker bench: desired gain beside a blocker, and compression, at the guaranteed levels
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * Guaranteed levels in dBm: the worst corner of the linearity sweep less 1 dB,
 * rounded down to a whole dB. Never lowered.
@@ -161,5 +161,6 @@ reset
 save v(rf_emf) v(rf_tone2) v(if_p) v(if_n)
 tran 2p 8n 0 2p
 wrdata blocker_compression.txt v(rf_emf) v(rf_tone2) v(if_p) v(if_n)
+rusage all
 .endc
 .end

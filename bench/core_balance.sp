@@ -53,12 +53,13 @@ RLIN ifi_n 0 50
 RLQP ifq_p 0 50
 RLQN ifq_n 0 50
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
 tran 1p 5n 0 1p
 wrdata core_balance.txt v(oip) v(oin) v(oqp) v(oqn)
+rusage all
 .endc
 .end

@@ -47,5 +47,6 @@ echo "if_nf_db = $&if_nf_db"
 let folding_db = 10 * log10(pi^2 / 8)
 let nf_dsb_db = if_nf_db + folding_db + ac1.coupler_db
 echo "nf_dsb_db = $&nf_dsb_db"
+rusage all
 .endc
 .end

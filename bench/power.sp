@@ -1,6 +1,6 @@
 festoon-rx power bench: normal mode, LO on, no RF
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
@@ -21,5 +21,6 @@ if power <= 0
 end
 echo "power_mw = $&power"
 echo "supply_ma = $&supply_ma"
+rusage all
 .endc
 .end

@@ -1,6 +1,6 @@
 festoon-rx RF bench: conversion gain, image rejection and S11 from 24 to 30 GHz
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
@@ -15,5 +15,6 @@ foreach fd 24 27 30
     wrdata $name v(rf_emf) v(rf_in) v(if_p) v(if_n)
   end
 end
+rusage all
 .endc
 .end

@@ -42,5 +42,6 @@ CP4 port4 m1in 10n
 set num_threads=1
 sp dec 40 1e8 3.2e11
 wrdata stability_s.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+rusage all
 .endc
 .end

@@ -55,7 +55,7 @@ XCLC vbc 0 cap_cmim w=73u l=73u
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2a.nsg13_lv_nmos[ids] @n.xdut.xnc2b.nsg13_lv_nmos[ids] @n.xdut.xnc2c.nsg13_lv_nmos[ids] @n.xdut.xnc2d.nsg13_lv_nmos[ids]
 op
 print vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s > startup_reference.txt
@@ -73,6 +73,7 @@ alterparam ramp=100n
 reset
 tran 5n 40u
 wrdata startup_wave_100ns.txt vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq
+rusage all
 .endc
 
 .end

@@ -1,6 +1,6 @@
 festoon-rx test gain bench: in-circuit IF gain against test-mode gain
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * AC probes of the IF nodes' capacitance, off except in their own run
 IINJI xdut.xana.iin xdut.xana.iip dc 0 ac 0
@@ -61,5 +61,6 @@ foreach path 1 2
   end
   echo "cnode_{$path}_ff = $&cnode"
 end
+rusage all
 .endc
 .end

@@ -1,6 +1,6 @@
 festoon-rx large-signal sweep: one tone at 27.00 GHz
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * level in dBm from the sweep
 .param ptone={level}
@@ -30,6 +30,6 @@ reset
 save v(rf_emf) v(rf_tone2) v(if_p) v(if_n) v(xdut.xana.iip) v(xdut.xana.iin) v(xdut.xana.m1ip) v(xdut.xana.m1in) v(xdut.xana.xcore.xif2i_gmp) v(xdut.xana.xcore.xif2i_gmn) v(xdut.xana.oip) v(xdut.xana.oin) v(xdut.xana.vbm2) v(xdut.xana.vbm) v(xdut.xana.xcore.xif1i_gmp) v(xdut.xana.xcore.xif1i_sp)
 tran 2p 8n 0 2p
 wrdata tone.txt v(rf_emf) v(rf_tone2) v(if_p) v(if_n) v(xdut.xana.iip) v(xdut.xana.iin) v(xdut.xana.m1ip) v(xdut.xana.m1in) v(xdut.xana.xcore.xif2i_gmp) v(xdut.xana.xcore.xif2i_gmn) v(xdut.xana.oip) v(xdut.xana.oin) v(xdut.xana.vbm2) v(xdut.xana.vbm) v(xdut.xana.xcore.xif1i_gmp) v(xdut.xana.xcore.xif1i_sp)
-rusage time
+rusage all
 .endc
 .end

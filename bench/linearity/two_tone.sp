@@ -1,6 +1,6 @@
 festoon-rx large-signal sweep: whole-receiver two-tone at 28.50 and 28.60 GHz
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * level in dBm a tone from the sweep
 .param ptone={level}
@@ -29,6 +29,6 @@ reset
 save v(rf_emf) v(rf_tone2) v(if_p) v(if_n)
 tran 2p 25n 0 2p
 wrdata two_tone.txt v(rf_emf) v(rf_tone2) v(if_p) v(if_n)
-rusage time
+rusage all
 .endc
 .end
