@@ -36,7 +36,7 @@ MIXER_SPACING = 100e6
 MIXER_SETTLE = 4e-9
 MIXER_WINDOW = 10e-9
 MIXER_LEVELS = (-24.0, -18.0)
-MIXER_OPTIONS = "method=gear reltol=1e-3"
+MIXER_OPTIONS = "method=gear reltol=1e-3 klu"
 
 # IF chain in test mode with the LO off, one level, at the mixers' spacing.
 # Its products are referred to the IF node through the chain's own gain at
@@ -45,6 +45,7 @@ IF_LEVEL = -30.0
 IF_TONES = (2.0e9, 2.1e9)
 IF_SETTLE = 4e-9
 IF_WINDOW = 10e-9
+IF_OPTIONS = "method=gear reltol=1e-4 klu"
 
 # Whole receiver between fit points (rxtone), against the model, at the
 # corners listed. Tones 100 MHz apart over 20 ns after 4 ns, read through
@@ -56,7 +57,7 @@ RXTONE_SPACING = 100e6
 RXTONE_SETTLE = 4e-9
 RXTONE_WINDOW = 20e-9
 RXTONE_LEVELS = (-21.0, -16.0)
-RXTONE_OPTIONS = "method=gear reltol=1e-4"
+RXTONE_OPTIONS = "method=gear reltol=1e-4 klu"
 
 # conversion gain between fit points at every corner, one tone read over the last ns of 5 ns
 BETWEEN_LEVEL = -40.0
@@ -108,6 +109,7 @@ def write_deck(work, name, control, options):
         ".control",
         "set num_threads=1",
         control.strip(),
+        "rusage all",
         ".endc",
         ".end",
         ""])
@@ -213,7 +215,7 @@ def jobs(corner):
                                                 MIXER_WINDOW, tones, MIXER_SAVED), MIXER_OPTIONS))
     for path in PATHS:
         name = f"iftone_{path}"
-        listed.append((name, if_control(path, name), "method=gear reltol=1e-4"))
+        listed.append((name, if_control(path, name), IF_OPTIONS))
     for fdes_ghz in FIT_GHZ:
         name = f"image_{fdes_ghz}"
         listed.append((name, single_control(fdes_ghz, 1, -40, name), MIXER_OPTIONS))

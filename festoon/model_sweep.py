@@ -227,13 +227,14 @@ class Simulator:
                  f".include {self.netlist}",
                  f".include {MODEL_NETLIST}",
                  *circuit,
-                 ".options method=gear",
+                 ".options method=gear klu",
                  ".control",
                  *[f"pre_osdi {path}" for path in self.osdi],
                  "set num_threads=1",
                  "save " + " ".join(saved or vectors),
                  analysis,
                  f"wrdata {record.name} " + " ".join(vectors),
+                 "rusage all",
                  ".endc",
                  ".end"]
         deck.write_text("\n".join(lines) + "\n")
