@@ -38,6 +38,8 @@ VP4 port4 0 dc 0 ac 1 portnum 4 z0 50
 CP3 port3 m1ip 10n
 CP4 port4 m1in 10n
 
+.options klu
+
 .control
 set num_threads=1
 sp dec 40 1e8 3.2e11
