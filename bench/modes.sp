@@ -96,9 +96,11 @@ XRLQ vbmq vbmq_gate 0 rppd w=1u l=38u
 XCLQ vbmq_gate 0 cap_cmim w=12u l=12u
 XCLC vbc 0 cap_cmim w=73u l=73u
 
+* On the .options line, because reset drops options set in the control block.
+.options method=gear reltol=1e-4 klu
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
 save rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vbc vbmi vbmq mon iip iin qip qin vdd
 tran 10n 64u
 wrdata modes_wave.txt rst_n test_en path_sel1 path_sel0 aux_en mon_sel2 mon_sel1 mon_sel0 vbm vba1 vba2 vba3 vbc vbmi vbmq mon iip iin qip qin vdd

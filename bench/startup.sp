@@ -53,9 +53,11 @@ XCLC vbc 0 cap_cmim w=73u l=73u
 * other values and fails against it.
 .nodeset v(xdut.cg_n)=0.4 v(xdut.cg_p)=0.6
 
+* On the .options line, because reset drops options set in the control block.
+.options method=gear reltol=1e-4 klu
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
 save vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s @n.xdut.xnc2a.nsg13_lv_nmos[ids] @n.xdut.xnc2b.nsg13_lv_nmos[ids] @n.xdut.xnc2c.nsg13_lv_nmos[ids] @n.xdut.xnc2d.nsg13_lv_nmos[ids]
 op
 print vbm vbm2 vba1 vba2 vba3 vbc vbmi vbmq iref_pin vdd xdut.cg_s > startup_reference.txt
