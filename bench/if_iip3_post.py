@@ -11,7 +11,7 @@ from festoon.bench import ac_gains, two_tone_run  # noqa: E402
 from festoon.iip3 import (counted_levels, flatness_db, gate_levels, im3_slope, referred_iip3_dbm,  # noqa: E402
                           two_tone_iip3_dbm)
 
-LEVELS = (-40.0, -30.0)
+LEVELS = (-34.0, -30.0)
 FLATNESS_HZ = (1.85e9, 1.95e9, 2.05e9, 2.15e9)
 
 

@@ -9,7 +9,7 @@ import pytest
 from festoon.bench import emf_of
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = (-40.0, -30.0)
+LEVELS = (-34.0, -30.0)
 
 
 def write_tone(path, level, gain, im3_dbc_at_minus_40, slope=3.0, floor=1e-9):
@@ -50,15 +50,15 @@ def test_if_iip3_post_known_intercept(tmp_path):
     result, figures = run_post("if_iip3_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["iip3_dbm"] == pytest.approx(-4.0, abs=0.05)
-    assert figures["counted_q_40"] == 1 and figures["counted_i_30"] == 1
+    assert figures["counted_q_34"] == 1 and figures["counted_i_30"] == 1
     assert figures["im3_slope_i_low"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_if_iip3_post_refuses_a_path_on_the_floor(tmp_path):
-    # the Q path's -40 dBm products sit 4 dB above the empty bins
+    # the Q path's -34 dBm products (-68 dBc) sit 4 dB above the empty bins
     for number in (1, 2):
         for level in LEVELS:
-            floor = 3.0 * emf_of(-40.0, 100.0) * 10 ** (-84.0 / 20) if number == 2 else 1e-9
+            floor = 3.0 * emf_of(-34.0, 100.0) * 10 ** (-72.0 / 20) if number == 2 else 1e-9
             write_tone(tmp_path / f"tone_{number}_{-level:.0f}.txt", level, 3.0, -80.0, floor=floor)
         write_ac(tmp_path / f"ac_{number}.txt", 3.0)
     result, figures = run_post("if_iip3_post.py", tmp_path)
