@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff datasheet clean logic flow
 
-all: build/rx_ctrl.spice build/rx_core.gds build/rx_core_units.spice \
+all: build/rx_ctrl.spice build/rx_ctrl_logic.spice build/rx_core.gds build/rx_core_units.spice \
 	build/model/rx_mixer_va.osdi build/model/rx_ifamp_va.osdi
 
 include flow/ctrl.mk

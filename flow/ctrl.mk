@@ -1,4 +1,4 @@
-# Controller: RTL to kit standard cells, then a SPICE netlist for the benches
+# Controller: RTL to kit standard cells, then SPICE netlists for the benches
 
 PYTHON ?= python3
 CTRL_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -21,3 +21,8 @@ build/rx_ctrl.v: rtl/rx_ctrl.sv flow/ctrl.mk
 # kit include (signoff moves them into its own cells.spice).
 build/rx_ctrl.spice: build/rx_ctrl.v flow/verilog_to_spice.py
 	$(PYTHON) flow/verilog_to_spice.py $< $(CTRL_CELLS) --ports "$(CTRL_PORTS)" --cells -o $@
+
+# The same gates as XSPICE digital models, with the Liberty's functions and
+# delays, for benches where the controller only holds a mode
+build/rx_ctrl_logic.spice: build/rx_ctrl.v flow/logic_view.py flow/verilog_to_spice.py
+	$(PYTHON) flow/logic_view.py $< $(CTRL_LIBERTY) --ports "$(CTRL_PORTS)" -o $@
