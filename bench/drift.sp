@@ -1,5 +1,6 @@
 festoon-rx drift study: one tone in normal mode for 100 ns
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-3
 
 * 27 GHz at -24 dBm, the model bench's lower two-tone level, LO on from t = 0

@@ -1,5 +1,6 @@
 festoon-rx IF-chain IIP3 bench: test mode, tones at 1.95 and 2.05 GHz
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-4
 
 .control

@@ -1,5 +1,6 @@
 festoon-rx main bench: the whole IP from its pins at 27 GHz
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl.spice
 .options method=gear reltol=1e-3
 
 .control

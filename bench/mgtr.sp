@@ -1,5 +1,6 @@
 festoon-rx MGTR bench: IF-chain IIP3 of the I path with auxiliary gates on, then held off
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-4
 
 .control

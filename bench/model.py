@@ -104,6 +104,7 @@ def write_deck(work, name, control, options):
         f".include {header}",
         f".include {netlist}",
         harness_text(cells),
+        f".include {ROOT / 'build/rx_ctrl_logic.spice'}",
         f".options {options}",
         ".control",
         "set num_threads=1",

@@ -1,5 +1,6 @@
 festoon-rx noise bench: DSB noise figure, an estimate from .noise
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 
 * coupler alone into 50 ohm ports, for its excess loss
 VCPL cpl_emf 0 dc 0 ac 1

@@ -1,5 +1,6 @@
 festoon-rx power bench: normal mode, LO on, no RF
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl.spice
 .options method=gear reltol=1e-3
 
 .control

@@ -1,5 +1,6 @@
 festoon-rx RF bench: conversion gain, image rejection and S11 from 24 to 30 GHz
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-3
 
 .control

@@ -1,5 +1,6 @@
 festoon-rx test gain bench: in-circuit IF gain against test-mode gain
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-3
 
 * AC probes of the IF nodes' capacitance, off except in their own run

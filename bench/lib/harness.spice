@@ -1,10 +1,10 @@
 * festoon-rx at its pins, with the bench's sources and loads
+* Each deck includes one view of the controller after this file.
 
 * levels above the leaf cells
 .include $ROOT/ip/rx_core.spice
 .include $ROOT/ip/rx_analog.spice
 .include $ROOT/ip/festoon_rx.spice
-.include $ROOT/build/rx_ctrl.spice
 .include $ROOT/bench/lib/iref_source.spice
 
 * settings the decks change with alterparam

@@ -1,5 +1,6 @@
 festoon-rx large-signal sweep: whole-receiver two-tone at 28.50 and 28.60 GHz
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-3
 
 * level in dBm a tone from the sweep
