@@ -60,6 +60,11 @@ def read_liberty(text):
         position += 1
         return token
 
+    def current():
+        if position >= len(tokens):
+            raise LibertyError("unexpected end of file")
+        return tokens[position]
+
     def value(token):
         return token[1:-1] if token.startswith('"') else token
 
@@ -71,13 +76,15 @@ def read_liberty(text):
             following = take()
             if following == ":":
                 words = []
-                while tokens[position] != ";":
+                while current() != ";":
+                    if current() in ("{", "}", "(", ")"):
+                        raise LibertyError(f"attribute {name} has no ';' before {current()!r}")
                     words.append(value(take()))
                 take(";")
                 group.attributes[name] = " ".join(words)
             elif following == "(":
                 args = []
-                while tokens[position] != ")":
+                while current() != ")":
                     token = take()
                     if token != ",":
                         args.append(value(token))
@@ -95,7 +102,7 @@ def read_liberty(text):
     kind = take()
     take("(")
     args = []
-    while tokens[position] != ")":
+    while current() != ")":
         token = take()
         if token != ",":
             args.append(value(token))
@@ -118,6 +125,8 @@ def parse_function(text):
 
     def take():
         nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"function {text!r} ends early")
         position += 1
         return tokens[position - 1]
 
@@ -211,6 +220,14 @@ def read_cells(library, load=LOAD_PF):
     scale = {"1ns": 1e-9, "1ps": 1e-12}.get(library.attributes.get("time_unit", "1ns"))
     if scale is None:
         raise LibertyError(f"time unit {library.attributes['time_unit']!r} is not known")
+    # Liberty's transitions span its slew thresholds, a bridge's edges the whole swing
+    spans = {}
+    for edge in ("rise", "fall"):
+        lower = float(library.attributes.get(f"slew_lower_threshold_pct_{edge}", 20))
+        upper = float(library.attributes.get(f"slew_upper_threshold_pct_{edge}", 80))
+        if not 0 <= lower < upper <= 100:
+            raise LibertyError(f"slew thresholds {lower} and {upper} % of a {edge} cannot be read")
+        spans[f"{edge}_edge"] = (upper - lower) / 100
     cells = {}
     for cell in library.find("cell"):
         name = cell.args[0]
@@ -228,12 +245,15 @@ def read_cells(library, load=LOAD_PF):
                 if function is None:
                     reason = reason or f"pin {pin.args[0]} has no function"
                     continue
-                timing = {"rise": 0.0, "fall": 0.0, "rise_edge": 0.0, "fall_edge": 0.0}
+                timing = {}
                 for arc in pin.find("timing"):
                     for key, table in (("rise", "cell_rise"), ("fall", "cell_fall"),
                                        ("rise_edge", "rise_transition"), ("fall_edge", "fall_transition")):
                         for group in arc.find(table):
-                            timing[key] = max(timing[key], _table_value(group, load) * scale)
+                            timing[key] = max(timing.get(key, 0.0), _table_value(group, load) * scale)
+                for key, span in spans.items():
+                    if key in timing:
+                        timing[key] /= span
                 outputs[pin.args[0]] = {"function": function, "timing": timing}
             elif direction == "inout":
                 reason = "it has an inout pin"
@@ -313,7 +333,7 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
 
     def node(net):
         if net not in digital:
-            digital[net] = f"d_{names[net]}" if net in names else f"n{len(digital) + 1}"
+            digital[net] = f"d_{names[net]}" if net in names else f"n{sum(net not in names for net in digital) + 1}"
         return digital[net]
 
     inner_count = 0
@@ -343,8 +363,14 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
             net = node(pins[pin])
             if net in driver:
                 raise NetlistError(f"{label}: net {net} is also driven by {driver[net][0]}")
-            driver[net] = (label, cell if len(entry["outputs"]) == 1 else f"{cell}_{pin}", output["timing"])
             timing = output["timing"]
+            if _variables(tree):
+                lacking = [key for key in ("rise", "fall", "rise_edge", "fall_edge") if key not in timing]
+                if lacking:
+                    raise NetlistError(f"{label}: {cell} pin {pin} has no {', '.join(lacking)} in the Liberty")
+            else:
+                timing = dict.fromkeys(("rise", "fall", "rise_edge", "fall_edge"), BRIDGE_DELAY)
+            driver[net] = (label, cell if len(entry["outputs"]) == 1 else f"{cell}_{pin}", timing)
             suffix = f"_{pin}" if len(entry["outputs"]) > 1 else ""
             for index, (kind, nodes, out, inner) in enumerate(_gates(tree, inputs, net, label, fresh)):
                 if inner:
