@@ -19,6 +19,9 @@ LOAD_PF = 0.02
 INNER_DELAY = 1e-12
 BRIDGE_DELAY = 1e-12
 
+# ngspice's own default
+TRTOL = 7
+
 TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){};:,]|[^\s(){};:,"\\]+|\S', re.S)
 
 
@@ -421,6 +424,11 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
         lines.append(f"Aout_{names[bit]} [{node(bit)}] [{names[bit]}] {model}")
     lines += list(bridges.values())
     lines.append(f".ends {name}")
+
+    # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+    # circuit, which shortens the analog steps of every deck. These gates only
+    # hold a mode, so the default is kept.
+    lines += ["", ".control", f"set xtrtol={TRTOL}", ".endc"]
     return "\n".join(lines) + "\n"
 
 
