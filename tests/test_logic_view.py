@@ -26,7 +26,8 @@ def model_line(text, name):
 
 # Liberty functions
 def test_function_precedence():
-    assert parse_function("!((A1*A2)+B1)") == ("not", ("or", [("and", [("var", "A1"), ("var", "A2")]), ("var", "B1")]))
+    assert parse_function("!((A1*A2)+B1)") == \
+        ("not", ("or", [("and", [("var", "A1"), ("var", "A2")]), ("var", "B1")]))
     assert parse_function("A B + C") == ("or", [("and", [("var", "A"), ("var", "B")]), ("var", "C")])
     assert parse_function("A*B^C") == ("and", [("var", "A"), ("xor", [("var", "B"), ("var", "C")])])
     assert parse_function("A'|!!B") == ("or", [("not", ("var", "A")), ("var", "B")])
@@ -130,6 +131,8 @@ def test_garbled_liberty_fails():
         read_liberty(text[: text.index("cell (sg13g2_a21oi_1)")])
     with pytest.raises(LibertyError):
         read_liberty(text.replace('function : "!(A)";', 'function : "!(A)"'))
+    with pytest.raises(LibertyError):
+        read_cells(read_liberty(text.replace('"0.02, 0.04"', '"0.02, fast"')))
 
 
 def test_missing_input_exits_non_zero(tmp_path):
