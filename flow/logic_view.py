@@ -2,6 +2,7 @@
 """Write a Yosys gate netlist as XSPICE digital gates, one group for each kit cell, from the cells' Liberty."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -21,6 +22,9 @@ BRIDGE_DELAY = 1e-12
 
 # ngspice's own default
 TRTOL = 7
+
+TIMING_KEYS = ("rise", "fall", "rise_edge", "fall_edge", "pull_up", "pull_down")
+TIE_OHM = 1e3
 
 TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){};:,]|[^\s(){};:,"\\]+|\S', re.S)
 
@@ -221,12 +225,31 @@ def _table_value(group, load):
     return first[-1]
 
 
+def _table_slope(group):
+    """A timing table's rise with load over its first two loads, at its first slew index."""
+    rows = group.attributes.get("values")
+    loads = group.attributes.get("index_2")
+    try:
+        first = [float(number) for number in rows[0].split(",")]
+        loads = [float(number) for number in loads[0].split(",")]
+    except (ValueError, TypeError, IndexError, AttributeError):
+        raise LibertyError(f"{group.kind}: no load index to take a drive resistance from") from None
+    if len(first) < 2 or len(loads) < 2 or loads[1] <= loads[0] or first[1] <= first[0]:
+        raise LibertyError(f"{group.kind}: its delay does not rise with load")
+    return (first[1] - first[0]) / (loads[1] - loads[0])
+
+
 def read_cells(library, load=LOAD_PF):
     """Each combinational cell's inputs, and for each output its function tree and
     its delays and edges in seconds (the worst arc's, at the given load)."""
     scale = {"1ns": 1e-9, "1ps": 1e-12}.get(library.attributes.get("time_unit", "1ns"))
     if scale is None:
         raise LibertyError(f"time unit {library.attributes['time_unit']!r} is not known")
+    unit = library.attributes.get("capacitive_load_unit", ["1", "pf"])
+    try:
+        farad = float(unit[0]) * {"pf": 1e-12, "ff": 1e-15}[unit[1].lower()]
+    except (ValueError, KeyError, IndexError, TypeError):
+        raise LibertyError(f"capacitive load unit {unit!r} is not known") from None
     # Liberty's transitions span its slew thresholds, a bridge's edges the whole swing
     spans = {}
     for edge in ("rise", "fall"):
@@ -258,6 +281,11 @@ def read_cells(library, load=LOAD_PF):
                                        ("rise_edge", "rise_transition"), ("fall_edge", "fall_transition")):
                         for group in arc.find(table):
                             timing[key] = max(timing.get(key, 0.0), _table_value(group, load) * scale)
+                    # an RC's 50 % delay is R C ln 2
+                    for key, table in (("pull_up", "cell_rise"), ("pull_down", "cell_fall")):
+                        for group in arc.find(table):
+                            ohm = _table_slope(group) * scale / farad / math.log(2)
+                            timing[key] = max(timing.get(key, 0.0), ohm)
                 for key, span in spans.items():
                     if key in timing:
                         timing[key] /= span
@@ -376,11 +404,11 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
                 raise NetlistError(f"{label}: net {net} is also driven by {driver[net][0]}")
             timing = output["timing"]
             if _variables(tree):
-                lacking = [key for key in ("rise", "fall", "rise_edge", "fall_edge") if key not in timing]
+                lacking = [key for key in TIMING_KEYS if key not in timing]
                 if lacking:
                     raise NetlistError(f"{label}: {cell} pin {pin} has no {', '.join(lacking)} in the Liberty")
             else:
-                timing = dict.fromkeys(("rise", "fall", "rise_edge", "fall_edge"), BRIDGE_DELAY)
+                timing = {**dict.fromkeys(TIMING_KEYS, BRIDGE_DELAY), "pull_up": TIE_OHM, "pull_down": TIE_OHM}
             driver[net] = (label, cell if len(entry["outputs"]) == 1 else f"{cell}_{pin}", timing)
             suffix = f"_{pin}" if len(entry["outputs"]) > 1 else ""
             for index, (kind, nodes, out, inner) in enumerate(_gates(tree, inputs, net, label, fresh)):
@@ -422,7 +450,10 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
         ]
     lines += ["", "* cells"] + gate_lines + list(models.values())
 
-    lines += ["", "* outputs at the rails, with their driving cell's edges"]
+    # A driving cell holds its node through its channel, not from an ideal
+    # source, so a node that a switch's gate couples to RF is not an AC ground.
+    # The channel is the mean of the cell's pull-up and pull-down resistances.
+    lines += ["", "* outputs at the rails, with their driving cell's edges and resistance"]
     bridges = {}
     for bit in output_bits:
         _, driving, timing = driver[node(bit)]
@@ -431,7 +462,9 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
             edges = (max(timing["rise_edge"], BRIDGE_DELAY), max(timing["fall_edge"], BRIDGE_DELAY))
             bridges[model] = (f".model {model} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
                               f"t_rise={_seconds(edges[0])} t_fall={_seconds(edges[1])})")
-        lines.append(f"Aout_{names[bit]} [{node(bit)}] [{names[bit]}] {model}")
+        ohm = (timing["pull_up"] + timing["pull_down"]) / 2
+        lines.append(f"Aout_{names[bit]} [{node(bit)}] [o_{names[bit]}] {model}")
+        lines.append(f"Rout_{names[bit]} o_{names[bit]} {names[bit]} {ohm:.0f}")
     lines += list(bridges.values())
     lines.append(f".ends {name}")
 

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from flow.logic_view import LibertyError, main, parse_function, read_cells, read_liberty, to_logic
@@ -47,6 +49,14 @@ def test_delays_and_edges_from_the_tables(cells):
     assert inverter["fall"] == pytest.approx(20e-12)
     assert inverter["rise_edge"] == pytest.approx(40e-12)
     assert inverter["fall_edge"] == pytest.approx(20e-12)
+    assert inverter["pull_up"] == pytest.approx(1e3 / math.log(2))
+    assert inverter["pull_down"] == pytest.approx(2e3 / math.log(2))
+
+
+def test_delay_that_does_not_rise_with_load_fails():
+    text = read("ctrl_cells.lib").replace('"0.0, 0.04"', '"0.04, 0.04"')
+    with pytest.raises(LibertyError, match="does not rise"):
+        read_cells(read_liberty(text))
 
 
 def test_worst_arc_for_each_edge(cells):
@@ -68,8 +78,10 @@ def test_small_netlist_gate_for_gate(cells):
     ]
     assert "d_nor(rise_delay=90.0p fall_delay=60.0p)" in model_line(text, "logic_sg13g2_a21oi_1")
     assert "d_nand(rise_delay=30.0p fall_delay=40.0p)" in model_line(text, "logic_sg13g2_nand2b_1")
-    assert "Aout_Y [d_Y] [Y] logic_out_sg13g2_inv_1" in text
-    assert "Aout_Y_N [d_Y_N] [Y_N] logic_out_sg13g2_nand2b_1" in text
+    assert "Aout_Y [d_Y] [o_Y] logic_out_sg13g2_inv_1" in text
+    assert "Aout_Y_N [d_Y_N] [o_Y_N] logic_out_sg13g2_nand2b_1" in text
+    assert "Rout_Y o_Y Y 2164" in text
+    assert "Rout_Y_N o_Y_N Y_N 1443" in text
     assert "t_rise=100.0p t_fall=40.0p" in model_line(text, "logic_out_sg13g2_nand2b_1")
 
 

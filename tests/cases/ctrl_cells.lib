@@ -42,7 +42,7 @@ library (ctrl_cells) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
           values ( \
-            "0.01, 0.03", \
+            "0.0, 0.04", \
             "0.05, 0.08" \
           );
         }
@@ -75,7 +75,7 @@ library (ctrl_cells) {
         cell_fall (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.06, 0.06", "0.5, 0.7");
+          values ("0.05, 0.07", "0.5, 0.7");
         }
       }
       timing () {
@@ -88,17 +88,17 @@ library (ctrl_cells) {
         cell_fall (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.04, 0.04", "0.5, 0.7");
+          values ("0.03, 0.05", "0.5, 0.7");
         }
         rise_transition (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.06, 0.06", "0.5, 0.7");
+          values ("0.05, 0.07", "0.5, 0.7");
         }
         fall_transition (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.03, 0.03", "0.5, 0.7");
+          values ("0.02, 0.04", "0.5, 0.7");
         }
       }
     }
@@ -121,12 +121,12 @@ library (ctrl_cells) {
         cell_rise (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.03, 0.03", "0.5, 0.7");
+          values ("0.02, 0.04", "0.5, 0.7");
         }
         cell_fall (TIMING_2x2) {
           index_1 ("0.02, 0.1");
           index_2 ("0.01, 0.03");
-          values ("0.04, 0.04", "0.5, 0.7");
+          values ("0.03, 0.05", "0.5, 0.7");
         }
         rise_transition (TIMING_2x2) {
           index_1 ("0.02, 0.1");
