@@ -24,6 +24,12 @@ BRIDGE_DELAY = 1e-12
 TRTOL = 7
 
 TIMING_KEYS = ("rise", "fall", "rise_edge", "fall_edge", "pull_up", "pull_down")
+
+# A channel that holds a rail is in deep triode, where its resistance is well
+# under the switching resistance that the delays give. The shares are
+# sg13g2_inv_1's at tt, its output's DC resistance at each rail (971 and
+# 1715 ohm) over the resistance from its delay tables (3.37 and 4.14 kohm).
+RAIL_SHARE = {"pull_up": 0.41, "pull_down": 0.29}
 TIE_OHM = 1e3
 
 TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){};:,]|[^\s(){};:,"\\]+|\S', re.S)
@@ -452,7 +458,8 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
 
     # A driving cell holds its node through its channel, not from an ideal
     # source, so a node that a switch's gate couples to RF is not an AC ground.
-    # The channel is the mean of the cell's pull-up and pull-down resistances.
+    # The channel is the mean of the cell's pull-up and pull-down resistances
+    # at the rail.
     lines += ["", "* outputs at the rails, with their driving cell's edges and resistance"]
     bridges = {}
     for bit in output_bits:
@@ -462,7 +469,7 @@ def to_logic(netlist_text, cells, ports=None, source="netlist", library="library
             edges = (max(timing["rise_edge"], BRIDGE_DELAY), max(timing["fall_edge"], BRIDGE_DELAY))
             bridges[model] = (f".model {model} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
                               f"t_rise={_seconds(edges[0])} t_fall={_seconds(edges[1])})")
-        ohm = (timing["pull_up"] + timing["pull_down"]) / 2
+        ohm = (RAIL_SHARE["pull_up"] * timing["pull_up"] + RAIL_SHARE["pull_down"] * timing["pull_down"]) / 2
         lines.append(f"Aout_{names[bit]} [{node(bit)}] [o_{names[bit]}] {model}")
         lines.append(f"Rout_{names[bit]} o_{names[bit]} {names[bit]} {ohm:.0f}")
     lines += list(bridges.values())

@@ -80,8 +80,8 @@ def test_small_netlist_gate_for_gate(cells):
     assert "d_nand(rise_delay=30.0p fall_delay=40.0p)" in model_line(text, "logic_sg13g2_nand2b_1")
     assert "Aout_Y [d_Y] [o_Y] logic_out_sg13g2_inv_1" in text
     assert "Aout_Y_N [d_Y_N] [o_Y_N] logic_out_sg13g2_nand2b_1" in text
-    assert "Rout_Y o_Y Y 2164" in text
-    assert "Rout_Y_N o_Y_N Y_N 1443" in text
+    assert "Rout_Y o_Y Y 714" in text
+    assert "Rout_Y_N o_Y_N Y_N 505" in text
     assert "t_rise=100.0p t_fall=40.0p" in model_line(text, "logic_out_sg13g2_nand2b_1")
 
 
