@@ -1,6 +1,6 @@
 festoon-rx blocker bench: desired gain beside a blocker, and compression, at the guaranteed levels
 .include $ROOT/bench/lib/harness.spice
-.include $ROOT/build/rx_ctrl_logic.spice
+.include $ROOT/build/rx_ctrl.spice
 .options method=gear reltol=1e-3
 
 * Guaranteed levels in dBm: the worst corner of the linearity sweep less 1 dB,

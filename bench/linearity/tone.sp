@@ -1,6 +1,6 @@
 festoon-rx large-signal sweep: one tone at 27.00 GHz
 .include $ROOT/bench/lib/harness.spice
-.include $ROOT/build/rx_ctrl_logic.spice
+.include $ROOT/build/rx_ctrl.spice
 .options method=gear reltol=1e-3
 
 * level in dBm from the sweep
