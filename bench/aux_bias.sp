@@ -1,6 +1,7 @@
 festoon-rx auxiliary bias: auxiliary currents, bias lines and auxiliary shares in test mode
 .include $ROOT/bench/lib/harness.spice
-.options method=gear reltol=1e-4
+.include $ROOT/build/rx_ctrl_logic.spice
+.options method=gear reltol=1e-4 klu
 .param rf_on=0 lo_on=0 test_en=1
 
 .control

@@ -1,5 +1,6 @@
 festoon-rx MGTR bench: IF-chain IIP3 of the I path with auxiliary gates on, then held off
 .include $ROOT/bench/lib/harness.spice
+.include $ROOT/build/rx_ctrl_logic.spice
 .options method=gear reltol=1e-4 klu
 
 * IF1's and IF2's coupled main gates seeded against the offset that the tones'
