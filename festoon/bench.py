@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from festoon import MeasurementError
-from festoon.phasor import phasors, read_wrdata
+from festoon.phasor import phasors, phasors_on_points, read_wrdata
 from festoon.records import load_wrdata
 from festoon.rf import conversion_gain_db, s11_db
 
@@ -58,21 +58,23 @@ def two_tone_run(path, p_in_dbm, tester_ohm=100.0):
     """One two-tone run: columns if_p, if_n, test_p_emf, test_n_emf.
 
     Returns the output lines (f1, f2, low, high), the empty bins' phasors
-    (empty) and checks that the tester delivered the level asked for.
+    (empty) and checks that the tester delivered the level asked for. The
+    lines are read on the simulator's own points, since a resampled record
+    shows a floor about 90 dB under the tones on the empty bins.
     """
     low_hz = 2 * TONE_HZ[0] - TONE_HZ[1]
     high_hz = 2 * TONE_HZ[1] - TONE_HZ[0]
     time, (out_p, out_n, emf_p, emf_n) = read_wrdata(path, 4)
     start, stop = TWO_TONE_WINDOW
-    tones = phasors(time, emf_p - emf_n, list(TONE_HZ), start, stop)
+    tones = phasors_on_points(time, emf_p - emf_n, list(TONE_HZ), start, stop)
     expected = emf_of(p_in_dbm, tester_ohm)
     for value in tones:
         if abs(abs(value) - expected) > 0.02 * expected:
             raise MeasurementError(
                 f"{path}: tester tone {abs(value):.4g} V, expected {expected:.4g} V")
-    low, f1, f2, high = phasors(time, out_p - out_n, [low_hz, TONE_HZ[0], TONE_HZ[1], high_hz],
-                                start, stop)
-    empty = phasors(time, out_p - out_n, list(EMPTY_HZ), start, stop)
+    low, f1, f2, high = phasors_on_points(time, out_p - out_n,
+                                          [low_hz, TONE_HZ[0], TONE_HZ[1], high_hz], start, stop)
+    empty = phasors_on_points(time, out_p - out_n, list(EMPTY_HZ), start, stop)
     return {"low": low, "f1": f1, "f2": f2, "high": high, "empty": list(empty)}
 
 

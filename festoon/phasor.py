@@ -32,13 +32,8 @@ def check_whole_periods(frequencies, duration):
                 f"{frequency:.6g} Hz, not a whole number")
 
 
-def phasors(time, signal, frequencies, start, stop, points=None):
-    """Complex peak amplitudes of signal at each frequency over [start, stop].
-
-    The record is resampled onto a uniform grid first, because ngspice's
-    transient steps are not uniform. A cosine A cos(2 pi f t + p) gives
-    A exp(j p), with t the simulator's own time.
-    """
+def _windowed(time, signal, frequencies, start, stop):
+    """The record as arrays, refused unless the window lies inside it and holds whole periods."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.ndim != 1:
@@ -47,8 +42,19 @@ def phasors(time, signal, frequencies, start, stop, points=None):
         raise MeasurementError(
             f"window {start:.6g} to {stop:.6g} s lies outside the record "
             f"{time[0]:.6g} to {time[-1]:.6g} s")
+    check_whole_periods(frequencies, stop - start)
+    return time, signal
+
+
+def phasors(time, signal, frequencies, start, stop, points=None):
+    """Complex peak amplitudes of signal at each frequency over [start, stop].
+
+    The record is resampled onto a uniform grid first, because ngspice's
+    transient steps are not uniform. A cosine A cos(2 pi f t + p) gives
+    A exp(j p), with t the simulator's own time.
+    """
+    time, signal = _windowed(time, signal, frequencies, start, stop)
     duration = stop - start
-    check_whole_periods(frequencies, duration)
 
     inside = np.count_nonzero((time >= start) & (time <= stop))
     if points is None:
@@ -64,4 +70,37 @@ def phasors(time, signal, frequencies, start, stop, points=None):
     for frequency in frequencies:
         kernel = np.exp(-2j * np.pi * frequency * grid)
         result.append(2.0 * np.mean(samples * kernel))
+    return np.array(result)
+
+
+def phasors_on_points(time, signal, frequencies, start, stop):
+    """Complex peak amplitudes over [start, stop] from the record's own points.
+
+    The Fourier integral is taken by the trapezoid rule on the simulator's
+    points, with the window's ends interpolated, rather than on a resampled
+    grid. Resampling a record whose points sit slightly off the grid moves
+    the interpolation error slowly through the window, which leaves
+    sidebands about 90 dB under each tone one bin away, on the bins where a
+    two-tone run finds its floor.
+    """
+    time, signal = _windowed(time, signal, frequencies, start, stop)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("record's time does not rise")
+    duration = stop - start
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, signal)], signal[inside],
+                              [np.interp(stop, time, signal)]])
+    steps = np.diff(grid)
+    highest = max(frequencies)
+    if grid.size < 16 or np.max(steps) > 1.0 / (4.0 * highest):
+        raise MeasurementError(
+            f"{grid.size} points, {np.max(steps):.3g} s apart at most, cannot resolve "
+            f"{highest:.6g} Hz over {duration:.6g} s")
+    weights = np.concatenate([[steps[0]], steps[:-1] + steps[1:], [steps[-1]]]) / 2.0
+    result = []
+    for frequency in frequencies:
+        kernel = np.exp(-2j * np.pi * frequency * grid)
+        result.append(2.0 * np.sum(weights * samples * kernel) / duration)
     return np.array(result)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from festoon import MeasurementError
-from festoon.phasor import phasors, read_wrdata
+from festoon.phasor import phasors, phasors_on_points, read_wrdata
 
 CASES = "tests/cases"
 
@@ -80,3 +80,53 @@ def test_wrong_column_count_refused(tmp_path):
     np.savetxt(path, np.column_stack([np.arange(4.0), np.arange(4.0)]))
     with pytest.raises(MeasurementError, match="columns"):
         read_wrdata(path, 2)
+
+
+def simulator_like_time(stop, step=2e-12):
+    """Steps of 2 ps with one short step, as ngspice leaves at a breakpoint."""
+    time = np.arange(0.0, stop + step / 2, step)
+    return np.sort(np.concatenate([time, [1.0e-9 + 0.56e-12]]))
+
+
+def two_tones(time, product=1e-4):
+    return (0.1 * np.sin(2 * np.pi * 1.95e9 * time) + 0.1 * np.sin(2 * np.pi * 2.05e9 * time)
+            + product * np.cos(2 * np.pi * 1.85e9 * time + 0.4))
+
+
+def test_points_reader_amplitude_and_phase():
+    time = uneven_time(24e-9, 40000)
+    signal = 0.3 * np.cos(2 * np.pi * 2e9 * time + 0.7)
+    (value,) = phasors_on_points(time, signal, [2e9], 4e-9, 24e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_points_reader_leaves_empty_bins_empty():
+    # the resampling reader puts the tones' interpolation error one bin away
+    time = simulator_like_time(24e-9)
+    signal = two_tones(time)
+    bins = [1.85e9, 1.95e9, 2.0e9]
+    low, tone, empty = phasors_on_points(time, signal, bins, 4e-9, 24e-9)
+    assert abs(low) == pytest.approx(1e-4, rel=1e-3)
+    assert np.angle(low) == pytest.approx(0.4, abs=1e-3)
+    assert abs(tone) == pytest.approx(0.1, rel=1e-4)
+    assert abs(empty) < 1e-10
+    resampled = phasors(time, signal, bins, 4e-9, 24e-9)[2]
+    assert abs(resampled) > 100 * abs(empty)
+
+
+def test_points_reader_refusals():
+    time = simulator_like_time(24e-9)
+    signal = two_tones(time)
+    with pytest.raises(MeasurementError, match="outside"):
+        phasors_on_points(time, signal, [2e9], 10e-9, 30e-9)
+    with pytest.raises(MeasurementError, match="whole number"):
+        phasors_on_points(time, signal, [1.95e9], 4e-9, 14e-9)
+    repeated = time.copy()
+    repeated[5000] = repeated[4999]
+    with pytest.raises(MeasurementError, match="does not rise"):
+        phasors_on_points(repeated, signal, [2e9], 4e-9, 20e-9)
+    with pytest.raises(MeasurementError, match="cannot resolve"):
+        phasors_on_points(time[::200], signal[::200], [2e9], 4e-9, 20e-9)
+    with pytest.raises(MeasurementError, match="shape"):
+        phasors_on_points(time, signal[:-1], [2e9], 4e-9, 24e-9)
