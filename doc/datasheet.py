@@ -34,7 +34,7 @@ RF_LEVEL_DBM = -40.0
 
 # mgtr bench: auxiliaries on, then held off, each at two levels a tone
 AUX_STATES = (1, 0)
-TONE_LEVELS_DBM = (-40.0, -30.0)
+TONE_LEVELS_DBM = (-34.0, -30.0)
 
 # startup bench: the deck's wrdata columns, and each ramp's record and end
 BIASES = ["vbm", "vbm2", "vba1", "vba2", "vba3", "vbc", "vbmi", "vbmq"]

@@ -190,19 +190,19 @@ def write_two_tone(path, level, gain, low_dbc, high_dbc):
 
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_two_tone_known_intercept_either_product(tmp_path, worse):
-    # -70 dBc at -40 dBm is -5 dBm; -50 dBc at -30 dBm would give -5 too, so -30 gets -52 dBc
-    plan = {-40.0: (-80.0, -70.0), -30.0: (-62.0, -52.0)}
+    # -70 dBc at -34 dBm is +1 dBm; -62 dBc at -30 dBm would give +1 too, so -30 gets -64 dBc
+    plan = {-34.0: (-80.0, -70.0), -30.0: (-72.0, -64.0)}
     for aux in (1, 0):
         for level, (better, poorer) in plan.items():
             low, high = (poorer, better) if worse == "low" else (better, poorer)
             write_two_tone(tmp_path / f"aux{aux}_{-level:.0f}.txt", level, 20.0, low, high)
     tone = datasheet.two_tone_points(tmp_path)[1]
-    assert tone.product == worse and tone.anchor_dbm == -40.0
-    assert tone.iip3_dbm == pytest.approx(-5.0, abs=0.02)
+    assert tone.product == worse and tone.anchor_dbm == -34.0
+    assert tone.iip3_dbm == pytest.approx(1.0, abs=0.02)
     # each tone leaves 20 times its EMF across the 100 ohm load
-    fundamental = 10 * np.log10((20 * emf_of(-40.0, 100.0)) ** 2 / 200 / 1e-3)
+    fundamental = 10 * np.log10((20 * emf_of(-34.0, 100.0)) ** 2 / 200 / 1e-3)
     assert tone.fundamental_dbm[0] == pytest.approx(fundamental, abs=0.02)
-    assert tone.fundamental_dbm[1] == pytest.approx(fundamental + 10, abs=0.02)
+    assert tone.fundamental_dbm[1] == pytest.approx(fundamental + 4, abs=0.02)
     assert tone.im3_dbm[0] == pytest.approx(fundamental - 70, abs=0.05)
     assert tone.oip3_dbm == pytest.approx(fundamental + 35, abs=0.05)
 
