@@ -189,10 +189,15 @@ Conversion gain is 10 log(P_out/P_avail), with P_out the IF power in the
 100 ohm load and P_avail the available power of the RF source, at -40 dBm.
 The rf bench reads it at 24, 27 and 30 GHz, and the whole-IP row at 27 GHz.
 The IF-chain IIP3 is taken in test mode on each path from two tones at 1.95
-and 2.05 GHz, at -40 and -30 dBm a tone. The figure is the lowest over both
+and 2.05 GHz, at -34 and -30 dBm a tone. The figure is the lowest over both
 paths, both levels and both IM3 products, where each product is also
 referred through the chain's gain at its own frequency so that a narrow IF
-passband cannot flatter it. The MGTR improvement is the I path's IIP3 with
+passband cannot flatter it. A level counts only where both products stand
+at least 10 dB above the record's empty bins and their slope between the
+levels lies within 3 +/- 0.5, and a run where no level counts fails. Each
+path's runs start with the coupled gates of IF1 and IF2 seeded from a
+lead-in of the same tones, so that the coupling networks do not settle
+through the record. The MGTR improvement is the I path's IIP3 with
 AUX_EN at 1 less its IIP3 with AUX_EN at 0.
 
 The receiver's in-band IIP3 comes from the Verilog-A receiver model, which
@@ -355,9 +360,12 @@ a wanted signal at 27.00 GHz at most 1 dB of gain at every corner. Other
 frequencies and spacings in the band were not run. The guaranteed compression level is -4 dBm. Note
 that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies far
 above both, because the IM3 products are extrapolated from low levels and the
-stages compress long before the intercept. B1dB lies about 5 dB under P1dB,
-as a cubic stage gives, so a blocker costs a small signal more gain than a
-lone tone of the same level loses.
+stages compress long before the intercept. B1dB lies 4.6 to 5.1 dB under
+P1dB. A cubic stage would put it 3.0 dB under, since a blocker of amplitude
+B costs a small tone (3/2) a3 B^2 / a1 of its gain while a lone tone of
+amplitude A loses (3/4) a3 A^2 / a1. The extra 1.6 to 2.1 dB says the
+receiver is no longer a cubic stage at those levels: IF1's drains leave
+saturation on the blocker's peaks and IF2's gates near cut-off.
 
 The curve shows the gain of the -50 dBm tone against the blocker's level at
 each corner. The dotted lines lie 1 dB under each corner's gain without the

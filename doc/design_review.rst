@@ -8,7 +8,9 @@ and its blocks were run at crossed corners (X1). The finished receiver was
 read again as netlists, records and waveforms (G1 to G4), and the plan for
 the work beyond the specification was reviewed by hand arithmetic (H1 to
 H5, of which H4 and H5 belong to the image-rejection calibration, which is
-not built yet). Each finding below has the test or run that covers it. Where the part that
+not built yet). A later review of the run cost, the MGTR's guard and the
+settled runs gave J1 to J7, of which J4 to J6 belong to the linearity work
+that follows and are not covered yet. Each finding below has the test or run that covers it. Where the part that
 covers it is not built yet, the part is named and it stands on the pending
 list (signoff/pending) until it lands.
 
@@ -278,8 +280,7 @@ list (signoff/pending) until it lands.
        it made every bench about a third slower, and the sign-off run no
        longer fitted in CI's time. It was taken out again and stays on the
        pending list, with the row over mismatch.
-     - Not covered yet. The unit version's runs (supply, mismatch operating
-       points, rf at the four corners) are in the design notes.
+     - Covered since by J1: the unit version is back in the design.
    * - G4
      - Image rejection rests on the coupler cancelling the back end's
        imbalance, yet the locked corners always pair ss with wcs passives
@@ -319,3 +320,56 @@ list (signoff/pending) until it lands.
        simulates the merged extracted netlist, and the LO network's fault
        reruns the model bench at fast_cold alone.
      - The recorded CI wall time and bench times in the design notes.
+   * - J1
+     - The MGTR's guard against mismatch and supply (units, IF2's own
+       auxiliary lines) had been taken out to fit CI's time, and the row
+       holding the IF-chain IIP3 at every mismatch sample went with it.
+     - Serious
+     - The unit version is back, leaner: the bias generator's long-channel
+       mirrors and legs are one instance each and the short-channel
+       replicas two to four (259 MOS against 416), with the same supply and
+       mismatch figures. The row if_iip3_samples holds the IF-chain IIP3 at
+       every sample at slow_cold on the full bench.
+     - if_iip3_samples, the development runs of signoff/dev_aux_bias.toml
+       over supply and 30 and 60 samples recorded in the design notes, and
+       if_iip3 and mgtr at ss with 1.32 V and ff with 1.08 V.
+   * - J2
+     - Three quarters of every signal run went into blocks at DC: of the 479
+       MOS an rf run loaded, the bias generator held 223 and the controller
+       154, and every deck factored with Sparse 1.3.
+     - Serious
+     - KLU in every transient and AC deck (not .noise). The controller as a
+       logic view of its own gate netlist in the benches that only hold a
+       mode, its transistors kept in main, modes, startup, power and the
+       blocker bench. The bias generator stays transistors. Each step
+       checked against half of it, and power moved to 2 ps.
+     - Each bench's CPU before and after, the half-step table and the CI
+       wall time in the design notes, and ``tests/test_compare_views.py``
+       (both views over all 256 input codes). The steps of rf, the blocker
+       and the model's two-tone decks fail their half-step check and are on
+       the pending list.
+   * - J3
+     - if_iip3 took its least IIP3 over both levels with no check, and the
+       -40 dBm level sat on the record's floor, where the reading is a
+       guess.
+     - Serious
+     - A level counts only where both products stand 10 dB above the
+       record's empty bins and the slope to another such level lies within
+       3 +/- 0.5. The floor was traced to the tones' start on the coupled
+       gates and to the reader's resampling, so the runs are seeded and
+       read on the simulator's points, at -34 and -30 dBm a tone.
+     - if_iip3, mgtr and if_iip3_samples, which fail with the reason when
+       no level counts, ``tests/test_iip3_gate.py`` (a product on a floor, a
+       slope of 2, a clean cubic, both orders) and
+       ``tests/test_iip3_posts.py``.
+   * - J7
+     - The datasheet and the notes said that B1dB lies about 5 dB under
+       P1dB as a cubic stage gives. A cubic stage puts it 3.0 dB under,
+       since a blocker costs a small tone twice the gain that a lone tone
+       of the same level loses.
+     - Moderate
+     - Both corrected: the measured 4.6 to 5.1 dB is 1.6 to 2.1 dB more than
+       a cubic stage gives, from IF1's drains leaving saturation and IF2's
+       gates near cut-off.
+     - The datasheet's blocker section and the design notes' blocker
+       sweep, read again.

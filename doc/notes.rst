@@ -1014,31 +1014,93 @@ threshold move the current by about 10 %, one TRIM_AUX step. Each auxiliary
 device, each auxiliary replica and each PMOS leg that feeds one was a single
 instance, and IF2's auxiliaries sat at VDD while their replicas were diodes.
 This section covers the unit version and IF2's own auxiliary bias, which was
-built and measured in commits 5e3f3f2 to c5b4864 (merged in 4e18a0e) and
-then taken out of the design again in commit a57d3f5, for CI time.
+built and measured in commits 5e3f3f2 to c5b4864 (merged in 4e18a0e), taken
+out of the design again in commit a57d3f5 for CI time, and brought back,
+leaner, in commits 6e2545f to cff645e. The subsections after the first
+describe the unit version as first built; its bias generator has since been
+thinned as the first subsection says.
 
-Why the unit version is not in the design
-   The unit version has 416 MOS instances in the bias generator against 223
-   and 124 in the extracted core against 80. Every bench simulates the whole
-   bias generator, so every time point costs about a third more. The rf
-   bench's decks took about 21 min each in a clean-clone CI run of commit
-   25f7fe0 (stopped after its first wave) against about 16 min for the
-   design without units on the same machine (``signoff sim
-   signoff/dev_crossings.toml rf``, 960 s of CPU a deck), and the power
-   bench at tt took 196 s of CPU against 73 s in the CI run of commit
-   3f544c3, on a machine 1.6 to 1.9 times slower. With 24 rf decks, the model
-   bench at four corners and the added rows, the sign-off run of the unit
-   version would not have finished inside the two hours that CI allows on
-   this machine. The design went back to single auxiliary instances. The
-   if_iip3_short bench and its row over mismatch were taken out with it,
-   since their figure on the single-instance design was never run, and a
-   sample below -6 dBm there would have failed CI with no run to show it.
-   Both stay on the pending list.
+The unit version back, and leaner
+   The unit version was first taken out again for CI time (commit a57d3f5),
+   which made the design weaker to fit the budget. It came back in commit
+   6e2545f (a revert of a57d3f5 on the design of commit a02c409), with the
+   pull-down fault now flipping all six auxiliary pull-downs, and the cost
+   of a run fell instead (see "Cost of a run"). The bias generator was then
+   thinned where units buy nothing. The kit's mismatch draws a threshold
+   shift of 3.9 mV (N) and 2.2 mV (P) over sqrt(W L) with W the instance's
+   whole width, plus a length draw of 2 nm and a width draw of 4 nm for
+   each instance, unscaled. One instance of eight fingers therefore has the
+   threshold spread of eight one-finger units, and only the unscaled length
+   and width draws differ. A development deck (bench/length_draw.sp)
+   measured what +2 nm of length does:
 
-   The first wave of that CI run gave, for the unit version (extracted
-   core, nominal): cg 11.53, 10.60, 11.49 and 12.19 dB and irr 27.43,
-   24.91, 28.64 and 29.77 dB at tt, slow_hot, slow_cold and fast_cold, and
-   cg 11.18 to 11.44 dB and irr 26.32 to 27.53 dB over tt's samples 1 to 4.
+   ==================================  =======  =========  =========
+   device, +2 nm of L                  tt       slow_cold  fast_cold
+   ==================================  =======  =========  =========
+   aux at L 0.13 um, drain 0.3 V       +4.16 %  +6.35 %    +3.78 %
+   same, drain at VDD                  +3.05 %  +5.39 %    +2.71 %
+   NMOS diode, L 2 um, 25 uA           +0.05 mV +0.04 mV   +0.04 mV
+   PMOS diode, L 1 um, 25 uA           -0.18 mV -0.16 mV   -0.15 mV
+   PMOS diode, L 0.5 um, 25 uA         -0.28 mV -0.25 mV   -0.23 mV
+   ==================================  =======  =========  =========
+
+   At L 0.5 um and longer the length draw is a fraction of a mV against a
+   threshold draw of a few mV, so the long-channel mirrors, legs, diodes and
+   the master's cascode of the auxiliary path became one instance each, with
+   the same total width and fingers (commit bd8d3ab, 416 to 299 MOS). At
+   L 0.13 um one instance moves 5 to 6 % at slow_cold, so the replicas keep
+   two to four instances a copied device rather than one a finger (commit
+   cff645e, 299 to 259 MOS), since the replica's own threshold draw (about
+   3.1 mV for VB2A1's 1.56 um^2) is far larger than 6 % over the root of
+   four. The core keeps its 124 units, because they are drawn.
+
+   ====================================  ========  =======  ====
+   version                               commit    rx_bias  core
+   ====================================  ========  =======  ====
+   no units (the landed design)          a02c409   223      80
+   unit version as first built           6e2545f   416      124
+   long-channel groups as one instance   bd8d3ab   299      124
+   replicas one instance a device, kept  cff645e   259      124
+   ====================================  ========  =======  ====
+
+   The three unit versions print the same auxiliary currents and shares to
+   every printed digit over the supply at tt, slow_cold and fast_cold
+   (``signoff sim signoff/dev_aux_bias.toml aux_bias --corner
+   tt,slow_cold,fast_cold --schematic --samples 0 --at vdd=1.08,1.2,1.32``
+   on each commit), which repeat the table under "Auxiliary currents over
+   the supply" below. IF2's share holds within 0.4 % at tt, 0.9 % at
+   slow_cold and 0.1 % at fast_cold from 1.08 to 1.32 V. Thirty mismatch
+   samples at slow_cold (the same deck, ``--corner slow_cold --samples
+   30``, every sample converged) give, as sigma over mean for the I path's
+   P devices:
+
+   =========  ======  ======  ======  ======  ======  ======  =========  =========
+   version    IF1 1   IF1 2   IF1 3   IF2 1   IF2 2   IF2 3   IF1 share  IF2 share
+   =========  ======  ======  ======  ======  ======  ======  =========  =========
+   6e2545f    15.7 %  16.3 %  14.8 %  20.6 %  14.3 %  12.5 %  11.7 %     9.6 %
+   bd8d3ab    14.3 %  14.2 %  15.4 %  19.4 %  14.7 %  12.5 %  10.6 %     9.3 %
+   cff645e    10.5 %  16.5 %  15.3 %  17.9 %  14.4 %  13.2 %  8.3 %      10.2 %
+   =========  ======  ======  ======  ======  ======  ======  =========  =========
+
+   The core's draws are the same in every version for the same seed (the
+   N-to-P ratio of IF2's third auxiliary agrees to 0.1 % in samples 1 to
+   10), so the three rows differ in the bias lines alone, and they differ
+   by no more than two 30-sample sigmas of the same circuit do (6e2545f and
+   bd8d3ab have the same threshold spread by construction, yet VBA2's
+   sigma reads 3.77 and 2.16 mV). The largest single moves are whole-line
+   moves (6e2545f sample 24: VBA1 11 mV low, IF1's first auxiliary -46 %;
+   cff645e sample 7: VB2A1 7.7 mV low, IF2's first auxiliary -40 %), which
+   come from each line's replica against each device. Units cannot reduce
+   that, and only replica area can. Two leaner versions were weighed and not
+   built: IF2's three lines from one loop (lines 2 and 3 would then take
+   their offsets from diodes as well matched as today's replicas, saving
+   about 25 devices), and loops scaled by two (half the replica area, about
+   1.4 times each line's spread).
+
+   Power at tt is 18.443 mW on every unit version against 18.264 mW
+   without units. The power bench at tt took 114 s of CPU on commit
+   a02c409 and 151 s on commit cff645e (189 s on 6e2545f), with
+   ``rusage all`` added to the deck, on a machine shared with other runs.
 
 Unit instances
    Every auxiliary device is now split into units of whole 1 um fingers, so
@@ -1338,9 +1400,12 @@ Results
    refused run's two spans (1.05 and 1.18 dB) put it near -6.4 dBm, above
    slow_cold's. The worst B1dB is -7.93 dBm at slow_cold, so the guaranteed blocker level is
    -9 dBm, and the worst P1dB is -2.86 dBm at slow_cold, so the guaranteed
-   compression level is -4 dBm. B1dB lies 4.6 to 5.1 dB under P1dB,
-   near the 4.8 dB of a cubic stage, for which a blocker costs a small tone
-   twice the gain that a lone tone of the same level loses. The slow corners
+   compression level is -4 dBm. B1dB lies 4.6 to 5.1 dB under P1dB. A
+   cubic stage would put it 3.0 dB under (a blocker costs a small tone
+   twice the gain that a lone tone of the same level loses, so the same
+   1 dB comes at half the power), and the extra 1.6 to 2.1 dB comes from
+   IF1's drains leaving saturation and IF2's gates near cut-off, as the
+   stage losses below show. The slow corners
    are the worst although their gain is lower, because their IF stages have
    less headroom at 1.08 V. The ngspice analysis time was 104 to 305 s a tone
    run and 291 to 656 s a blocker run (the -3 dBm blocker at tt being the
@@ -1431,3 +1496,208 @@ CI bench
    because each case needs its own lead-in and the blocker case 15 ns of
    reading. Even with IF2's gates seeded, the desired gain at tt still rose
    by 0.055 dB between the two spans. slow_hot and fast_cold were not run.
+
+Cost of a run
+-------------
+
+Every signal bench simulates the whole IP, and each MOS instance costs about
+the same at every Newton iteration whether it carries the signal or sits at
+DC. Before this change one rf run at tt (27 GHz, 4 ns, one thread) took
+about 71 s of CPU in 4010 steps and 12,415 iterations, 56 s of it loading
+devices and 10 s factoring with Sparse 1.3, ngspice's default here
+(``rusage all`` in the baseline run below). Of the 479 MOS it loaded, the
+core held 80, the bias generator 223 and the controller's standard cells
+154.
+
+CPU of one run of each bench at tt on commit a02c409, before any change
+below (``/usr/bin/time signoff sim signoff/festoon_rx.toml BENCH --corner
+tt``, user and system time of ngspice and the post script, on a machine
+shared with other runs at a load of 8 to 20, so the figures are good to a
+few tens of per cent):
+
+======================================  =========  ==========================================
+bench                                   CPU        ngspice's own count (last analysis)
+======================================  =========  ==========================================
+rf, six runs                            452 s      4010 steps, 12,415 iterations a run
+if_iip3                                 1053 s     12,008 steps a two-tone run
+mgtr                                    1036 s     12,008 steps a two-tone run
+testgain                                254 s
+blocker                                 619 s      4011 steps, 13,355 iterations (compression)
+main                                    114 s      5010 steps, 15,335 iterations
+power                                   128 s      5010 steps, 15,395 iterations
+modes                                   66 s       7323 steps
+startup                                 47 s       8012 steps
+noise                                   19 s
+stability                               13 s
+model, mixer_27_both_24 and image_27    265 s      the two decks alone, one worker
+======================================  =========  ==========================================
+
+The rf figure is a run of the helper worktree of the same commit (the
+baseline's own rf run had its mismatch samples stopped part-way). The
+whole model bench was not run before the change.
+
+KLU
+   ``klu`` is on the ``.options`` line of every transient and AC deck, and
+   in the options that the model bench and the model sweep write, but not
+   in the noise bench, whose ``.noise`` KLU breaks. Every log of the runs
+   below prints ``Using KLU`` for every analysis. The figures of rf,
+   testgain, main, power, core_balance, stability, startup, modes and noise
+   at tt and slow_cold, and the phasors of the model's mixer_27_both_24 and
+   image_27 decks, are identical to the last printed digit. The blocker at
+   slow_cold moved by 0.018 dB in all three figures, because its reference
+   run took 4533 instead of 4535 steps where the step is set by truncation
+   error. KLU's own saving is in the factor time: 10.4 to 5.2 s an rf run,
+   10.3 to 3.9 s the blocker's compression run, 18.7 to 6.2 s a mixer deck.
+
+The controller's logic view
+   flow/logic_view.py turns the synthesised gate netlist (31 cells of
+   build/rx_ctrl.v) into 35 XSPICE gates, each cell's function and delays
+   from the kit's typical Liberty, with adc_bridge inputs at vdd/2 and
+   dac_bridge outputs at 0 and the corner's vdd, their edges the cells' own
+   transitions at 20 fF. It stops on any cell it cannot map. Two slips were
+   met:
+
+   - Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+     circuit, and a short power deck then took 45 % more iterations, more
+     than the transistor view (38.5 s against 34.7 s). The generated file
+     sets ``xtrtol=7``, which signoff keeps.
+   - Ideal bridge outputs hold the switch gates they drive at AC ground,
+     which the cells' channels do not. rf's S11 at 27 GHz at slow_cold moved
+     by 0.127 dB and if_iip3's -40 dBm figure by 0.196 dB. Each output now
+     leaves through the driving cell's resistance at the rail (1.3 to
+     3.1 kohm, from the Liberty's switching resistance scaled by a DC run of
+     inv_1: 971 ohm low, 1715 ohm high). These resistors belong to the
+     controller's behavioural view, not to the IP's analog blocks.
+
+   With the final view, against the baseline of commit a02c409: rf at tt
+   and slow_cold within 0.008 dB (irr), testgain identical, if_iip3 at tt
+   within 0.001 dB. The blocker bench moved by +0.022 dB at tt, because its
+   short read of the -50 dBm reference gain just after the LO starts feels
+   the controller's output impedance (+0.011, -0.041 and +0.022 dB over the
+   three views tried), so the blocker bench and the linearity sweep's tone
+   and blocker decks keep the transistor view, with main, power, modes and
+   startup. A deck loads 328 MOS with the logic view against 482 (before
+   the unit version's additions). Under equal load a short power deck took
+   23.7 s against 34.7 s with the transistors, the same power. The
+   comparison (flow/compare_views.py, in ``tests/test_compare_views.py``)
+   runs both views in one DC sweep over all 256 input codes at tt and finds
+   the 20 outputs equal and at a rail in every code. A netlist with a nand2
+   where the nor2 that drives MON_EN7 belongs makes it fail on MON_EN7
+   alone.
+
+Options set in the control block
+   ``reset`` drops options that a control block sets with ``option``. A
+   test deck took 2008 steps, 2155 after ``option method=gear
+   reltol=1e-5`` and 2008 again after ``reset``. The startup bench set gear
+   and reltol 1e-4 that way and reset before its 100 ns ramp, so that run
+   was solved with the trapezoidal rule at reltol 1e-3. Both startup and
+   modes now set their options on the ``.options`` line. The settle time
+   moved by 0.0002 us.
+
+Time steps
+   Each step was checked against a run at half of it (the deck that signoff
+   generated, with only its ``tran`` lines changed):
+
+   ===============================  ==============  ==============================================
+   deck, corner                     step, half      largest move
+   ===============================  ==============  ==============================================
+   rf, tt                           1 ps, 0.5 ps    cg at 30 GHz +0.042 dB, irr +0.30 dB
+   rf, slow_cold                    1 ps, 0.5 ps    cg at 30 GHz +0.060 dB
+   rf, tt                           0.5 ps, 0.25 ps cg +0.008 dB
+   main, tt                         1 ps, 0.5 ps    +0.006 dB
+   testgain, normal part, tt        1 ps, 0.5 ps    +0.005 dB
+   testgain, test part, tt          5 ps, 2.5 ps    0.009 dB
+   blocker, tt                      2 ps, 1 ps      reference gain +0.119 dB, losses 0.025 dB
+   blocker, slow_cold               2 ps, 1 ps      desired_loss -0.126 dB, compression -0.118 dB
+   power, tt and slow_cold          2 ps, 1 ps      0.008 % of power
+   model mixer deck, tt             2 ps, 1 ps      output tones +0.15 dB
+   model mixer deck, slow_cold      2 ps, 1 ps      output tones +0.19 dB, IM3 bin 0.43 dB
+   model mixer deck, tt             1 ps, 0.5 ps    output tones +0.023 dB
+   model iftone, tt                 2 ps, 1 ps      IIP3 amplitude 0.12 dB
+   model iftone, tt                 5 ps, 2 ps      IIP3 amplitude 0.41 dB
+   ===============================  ==============  ==============================================
+
+   main, testgain and power pass, and power now steps at 2 ps (87 s of CPU
+   at tt against 113 s at 1 ps with KLU). rf at 1 ps, the blocker at 2 ps
+   and the model's mixer and iftone decks at 2 ps do not pass. The finer
+   step costs 1.5 to 2 times the run (rf 908 s against 555 s at tt, the
+   blocker 925 s against 618 s, a mixer deck 261 s against 134 s), and would
+   take the sign-off run past CI's time with the unit version in, so the
+   steps stay as they were and the shortfall is on the pending list. S11
+   moves by up to 1.7 dB between 1 and 0.5 ps and by 0.31 dB between 0.5
+   and 0.25 ps at 30 GHz. That is 0.35 % of the incident wave in a -20 dB
+   reflection, so a tolerance in dB does not suit S11. The blocker's figures
+   read lower at 1 ps, so the 2 ps runs overstate the losses.
+
+Reading a 27 GHz record
+   festoon/phasor.py resamples a record by linear interpolation. Where
+   ngspice's points are not uniform a 27 GHz reading comes out low: the
+   model mixer deck's EMF reads -28.006 dBV at 1 ps and -28.063 dBV at
+   2 ps against an exact -27.98 dBV. The model's port and EMF readings at
+   RF carry that loss, and their ratios mostly cancel it. rf's runs step
+   uniformly at 1 ps (4010 points in 4 ns, none rejected). Its EMF reading
+   was not compared with the exact EMF here.
+
+IF-chain two-tone levels and their floor
+----------------------------------------
+
+if_iip3 took the lowest IIP3 over its two levels with no check, and the
+-40 dBm level sat on the record's floor. In the baseline run at tt (commit
+a02c409, the I path) the products at -40 dBm were -124.3 and -122.0 dBV
+and the strongest empty bin (2.00 GHz, midway between the tones) -120.6 dBV,
+so the figure there was a guess. A level now counts only where both
+products stand at least 10 dB above the strongest of the record's empty
+bins (1.80, 1.90, 2.00, 2.10 and 2.20 GHz, which no product of the tones
+reaches) and each product's slope to another such level lies within
+3 +/- 0.5. A path or an auxiliary setting with no such level fails the run
+and prints why (festoon/iip3.py, bench/if_iip3_post.py, bench/mgtr_post.py).
+
+The floor was then traced, on development decks of the I path at tt, one
+two-tone run each (``signoff sim`` of scratch decks on commit a02c409):
+
+- It is no numerical floor. A 1 ps step, and reltol 1e-5, left every
+  empty bin within 1 dB of the 2 ps, 1e-4 run.
+- It settles. In one 104 ns run at -30 dBm every empty bin fell about
+  1.85 dB every 10 ns (a time constant near 47 ns), from -104.3 dBV at
+  2.00 GHz in the 4 to 24 ns window to -118.6 dBV in the 84 to 104 ns one,
+  while the products held within 0.4 dB.
+- The coupled main gates carry it. A sine switched on through IF1's and
+  IF2's coupling networks (1.9 pF, 20 kohm, 38 ns) leaves a DC offset of
+  about A / (w tau) on each gate: -42 and +29 uV on IF1's gates and -100
+  and -111 uV on IF2's at -30 dBm, over the first 20 ns, decaying through
+  the whole record. Seeding only the IF nodes and IF2's gates from a
+  lead-in, as the blocker bench does, moved the floor by 1 dB. Seeding IF1's
+  and IF2's main gates at their operating point less the offset that a
+  20 ns lead-in of the same tones measured took the 2.00 GHz bin from
+  -104.3 to -115.0 dBV.
+- What was left at 2.00 GHz came from the reader. festoon/phasor.py
+  resampled the record onto a grid slightly off the simulator's 2 ps points,
+  which moves the interpolation error slowly through the window and leaves
+  sidebands one bin from each tone, about 90 dB under it, on 1.90, 2.00 and
+  2.10 GHz. The tester's own EMF, two pure sines, read -126.0 dBV at
+  2.00 GHz that way against tones of -35.0 dBV, and -197 dBV when the
+  integral is taken by the trapezoid rule on the simulator's own points.
+  Two-tone runs are now read that way (phasors_on_points).
+- A cosine start of the tones (a step at t = 0) raised the 2.00 GHz bin by
+  13 dB at -34 dBm. Settling 20 ns longer instead (the 24 to 44 ns window
+  of the 104 ns run) reached -107.7 dBV, against -115.0 dBV seeded, at
+  about the same cost. Neither was kept.
+
+if_iip3 and mgtr now run at -34 and -30 dBm a tone, where the slopes are
+near 3 at every corner run (at tt -30 to -26 dBm gave 2.80 and 3.55, and -26
+to -22 dBm 4.4, as IF2 nears cut-off). Each path (or auxiliary setting)
+first runs a 21 ns lead-in at -30 dBm, whose mean gate offsets over whole
+periods of both tones seed the four coupled main gates, scaled with the
+tones' amplitude for -34 dBm. The lead-in adds about 30 % to the bench. On
+the changed design (commit 773d9c1 for the decks, records read with
+commit 9cc00ca's reader):
+
+=================  ========  ==============  ===============  =============
+run                level     margin          slopes           IIP3, plain
+=================  ========  ==============  ===============  =============
+if_iip3 tt, I      -34 dBm   16.6 dB         3.02, 2.80       +5.52 dBm
+if_iip3 tt, I      -30 dBm   17.7 dB                          +5.49 dBm
+mgtr tt, aux on    -34 dBm   16.7 dB         3.02, 2.80       +5.52 dBm
+if_iip3 slow_cold  -34 dBm   30.1 dB         2.69, 2.69       -2.10 dBm
+if_iip3 slow_cold  -30 dBm   32.4 dB                          -1.49 dBm
+=================  ========  ==============  ===============  =============
