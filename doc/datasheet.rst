@@ -248,6 +248,19 @@ and at tt on commit 59bb861, and the blocker rows in "Blockers and compression" 
 bench now reads the last ns of 4 ns rather than of 5 ns, which moved its
 figures at tt by 0.03 dB or less.
 
+The table and the curves predate the auxiliary unit version, IF2's own
+auxiliary lines, the controller's logic view and the IF-chain runs at -34
+and -30 dBm from seeded gates. On that design the CI run of commit eb4f477
+gave a least conversion gain of 10.60 dB (slow_hot), 10.26 dB over the
+mismatch samples, an image rejection of 24.02 dB (slow_hot, sample 4), an
+IF-chain IIP3 of -2.83 dBm at slow_cold and +4.45 dBm at tt, an MGTR
+improvement of 7.95 dB, test-mode gain within 0.96 dB of the in-circuit
+gain, 18.44 mW at tt, S11 of -15.0 dB, a noise figure estimate of 10.3 dB,
+a least mu of 1.0012 and a start-up of 0.885 us. The five mismatch samples
+at slow_cold give an IF-chain IIP3 of -2.94 dBm at worst (``signoff sim
+... if_iip3 --corner slow_cold --samples 5`` on commit 649830d). The README
+holds the table of that run.
+
 Curves
 ------
 

@@ -1629,6 +1629,49 @@ Time steps
    reflection, so a tolerance in dB does not suit S11. The blocker's figures
    read lower at 1 ps, so the 2 ps runs overstate the losses.
 
+CPU after the changes
+   ngspice's own counts of the last analysis of each deck at tt in the CI
+   run of commit eb4f477 (``bash .ci/run`` in a clean clone, where signoff
+   ran up to 17 decks at once on the 8 cores), against the baseline runs of
+   commit a02c409 above (a load of 8 to 20). Both loads inflate CPU time,
+   so the load and factor times and the steps are the firmer comparison:
+
+   ======================  ======================  ======================  ==============
+   deck, last analysis     before                  after                   MOS change
+   ======================  ======================  ======================  ==============
+   rf, one 4 ns run        72.2 s, load 55.6 s,    54.1 s, load 46.4 s,    +80, -154
+                           factor 10.4 s           factor 2.6 s
+   main, 5 ns              167 s, factor 24.5 s    232 s, factor 10.6 s    +80
+   power                   5010 steps at 1 ps      2884 steps at 2 ps      +80
+   startup                 40.4 s, 8012 steps      101 s, 8093 steps       +36
+   ======================  ======================  ======================  ==============
+
+   The unit version adds 80 MOS to every deck that holds the core (44 in
+   the core, 36 in the bias generator), and the logic view takes the
+   controller's 154 out of rf's. rf's factor time fell by three quarters
+   with KLU. main and startup keep the transistors and
+   gained the unit version's devices, and the CI load took their runs above
+   the baseline's. The model bench's transistor runs took 3240 s of CPU at
+   tt (two rxtone decks of 1088 and 1084 s, twelve mixer decks of 165 to
+   285 s, two iftone decks, three image decks and one between, 196 to
+   271 s each) and 3550 s at slow_cold in the ``signoff sim`` run on commit
+   649830d, against 4562 s and 4916 s in the last landing's records.
+
+CI's time
+   ``bash .ci/run`` in a clean clone of commit eb4f477, with an empty HOME
+   and nothing else running, built everything, passed 387 tests in 75 s,
+   and gave SIGNOFF PASS for the core's configuration after about 5 min.
+   The receiver's configuration was still running after 63 min
+   when this was written. Over its run signoff started rf's 24 decks eight
+   at once (about 6 min of wall time a deck), then the IF-chain, test-gain
+   and model benches together, the model bench at three corners with four
+   workers each, so that the machine carried about 17 decks on 8 cores for
+   most of an hour. The aim is 60 minutes, and the unit version stays in
+   however long the run takes. The next lever is the model bench's mixer
+   fit, whose single-tone decks (two a frequency and corner, and the fault's
+   rerun at fast_cold) a settled two-tone run would not need, and after it
+   the rf bench's 24 decks.
+
 Reading a 27 GHz record
    festoon/phasor.py resamples a record by linear interpolation. Where
    ngspice's points are not uniform a 27 GHz reading comes out low: the
@@ -1683,14 +1726,15 @@ two-tone run each (``signoff sim`` of scratch decks on commit a02c409):
   of the 104 ns run) reached -107.7 dBV, against -115.0 dBV seeded, at
   about the same cost. Neither was kept.
 
-if_iip3 and mgtr now run at -34 and -30 dBm a tone, where the slopes are
-near 3 at every corner run (at tt -30 to -26 dBm gave 2.80 and 3.55, and -26
-to -22 dBm 4.4, as IF2 nears cut-off). Each path (or auxiliary setting)
-first runs a 21 ns lead-in at -30 dBm, whose mean gate offsets over whole
-periods of both tones seed the four coupled main gates, scaled with the
-tones' amplitude for -34 dBm. The lead-in adds about 30 % to the bench. On
-the changed design (commit 773d9c1 for the decks, records read with
-commit 9cc00ca's reader):
+if_iip3 and mgtr now run at -34 and -30 dBm a tone, where the slopes lie
+between 2.55 and 3.12 at the four corners and the samples (at tt, -30 to
+-26 dBm gave 2.80 and 3.55, and -26 to -22 dBm 4.4, as IF2 nears
+cut-off). Each path (or auxiliary setting) first runs a 21 ns lead-in at
+-30 dBm, whose mean gate offsets over whole periods of both tones seed the
+four coupled main gates, scaled with the tones' amplitude for -34 dBm. The
+lead-in adds about 40 % to the two-tone runs. On the changed design
+(commit 773d9c1 for the decks, records read with commit 9cc00ca's
+reader):
 
 =================  ========  ==============  ===============  =============
 run                level     margin          slopes           IIP3, plain
@@ -1701,3 +1745,49 @@ mgtr tt, aux on    -34 dBm   16.7 dB         3.02, 2.80       +5.52 dBm
 if_iip3 slow_cold  -34 dBm   30.1 dB         2.69, 2.69       -2.10 dBm
 if_iip3 slow_cold  -30 dBm   32.4 dB                          -1.49 dBm
 =================  ========  ==============  ===============  =============
+
+In the CI run of commit eb4f477 every level of if_iip3 at the four corners
+and of mgtr at tt counted, with margins of 12.5 to 32.4 dB (the least the Q
+path's -34 dBm products at tt) and slopes of 2.62 to 3.12.
+
+The IF-chain IIP3 over mismatch and at crossed supplies
+   The own row if_iip3_samples holds the IF-chain IIP3 at each of five
+   mismatch samples at slow_cold, on the full if_iip3 bench (``signoff sim
+   signoff/festoon_rx.toml if_iip3 --corner slow_cold --samples 5`` on
+   commit 649830d, 6931 s of CPU for the six runs on a machine shared with
+   other runs):
+
+   =========  ==========  ============  ============  ===========  ===========  =========  =========
+   run        iip3_dbm    I margin      Q margin      I slope      Q slope      IF1 share  IF2 share
+   =========  ==========  ============  ============  ===========  ===========  =========  =========
+   nominal    -2.833      30.1 dB       21.5 dB       2.69         2.62         1.109 %    0.762 %
+   sample 1   -1.997      28.4 dB       20.1 dB       2.71         2.59         1.208 %    0.970 %
+   sample 2   -2.943      30.6 dB       21.1 dB       2.70         2.65         1.136 %    0.631 %
+   sample 3   -2.209      28.4 dB       20.3 dB       2.63         2.55         1.181 %    0.896 %
+   sample 4   -2.458      28.7 dB       20.6 dB       2.69         2.59         1.341 %    0.860 %
+   sample 5   -2.823      29.3 dB       21.4 dB       2.66         2.63         1.053 %    0.943 %
+   =========  ==========  ============  ============  ===========  ===========  =========  =========
+
+   The margins are each path's weaker -34 dBm product over the record's
+   strongest empty bin, and the slopes those of the I path's lower IM3
+   product and the Q path's upper one between -34 and -30 dBm (the other
+   product of each path lies within 0.1 of it). Every level of every
+   sample counted. The worst sample is 3.06 dB over the row. The Q path's
+   upper product grows at 2.55 to 2.65 dB a dB at slow_cold, close to the
+   gate's lower edge.
+
+   At the crossed supplies (``signoff sim signoff/dev_crossings.toml
+   if_iip3 --corner ss_high_cold,ff_low_hot`` and the same for mgtr, on
+   commit 649830d):
+
+   - ff MOS at 1.08 V and 85 C: if_iip3 and mgtr count both levels (I path
+     margins 19.8 and 23.8 dB, slopes 3.26 and 3.08). The I path's IIP3 is
+     +3.37 and +3.21 dBm at -34 and -30 dBm, and mgtr's auxiliaries-on
+     figure +3.21 dBm.
+   - ss MOS at 1.32 V and -20 C: both benches refuse every level. The I
+     path's products stand 25.9 and 27.3 dB above the empty bins, but both
+     grow at 2.49 dB a dB between -34 and -30 dBm, under the gate's 2.5.
+     The plain readings are +0.56 and +1.58 dBm, far above the -6 dBm of
+     the row, but with a slope that far from 3 the chain is not a cubic
+     there, and the gate does not take an intercept from it. This case
+     stays on the pending list.

@@ -22,50 +22,46 @@ RF_IN -- coupler -+                                                          +--
 
 ## Results
 
-The figures of the first table come from one run, `bash .ci/run` in a clean
-clone of commit 10c328e, whose `signoff run` judged both configurations
-(SIGNOFF PASS for each). The design has not changed since, but the rf bench
-now reads its last ns of 4 ns rather than 5 ns, which moved its figures at tt
-by 0.03 dB or less, and the model bench's check moved between fit points. No
-whole CI run of the latest commit has been made yet, so the figures of the
-rows added since come from `signoff sim` runs of one corner each, in the
-second table. The core (mixers and IF stages) is the extracted layout in every
-bench, with the IF coils, coupler, LO network, hybrid, bias generator, test
-path and controller as schematics, which is how they stay in the chip. Each
-figure is the worst over the corners the row names (tt, slow_hot,
-slow_cold, fast_cold), and the rows with mismatch take the worst of five
-samples at each corner. doc/datasheet.rst has every corner.
+The figures below come from one run, `bash .ci/run` in a clean clone of
+commit eb4f477 with an empty HOME, whose `signoff run` judges both
+configurations. The core's configuration gave SIGNOFF PASS. The receiver's
+run was still going when these lines were written, so the table holds the
+benches it had finished, and the rest name the `signoff sim` run of this
+change that made them. The core (mixers and IF stages) is the extracted
+layout in every bench, with the IF coils, coupler, LO network, hybrid, bias
+generator, test path and controller as schematics, which is how they stay in
+the chip. Each figure is the worst over the corners the row names (tt,
+slow_hot, slow_cold, fast_cold), and the rows with mismatch take the worst
+of five samples at each corner. doc/datasheet.rst has every corner from the
+last landing's run.
 
-| figure | specification | result | where | view |
+| figure | specification | result | where | view, run |
 |---|---|---|---|---|
-| conversion gain, 24 to 30 GHz | at least 8 dB | 10.98 dB (11.79 at tt) | slow_hot, 30 GHz | extracted core |
-| conversion gain, every mismatch sample | at least 8 dB (own row) | 10.63 dB | slow_hot, sample 2 | extracted core, mismatch |
-| image rejection, 24 to 30 GHz | at least 20 dB | 23.66 dB | slow_hot, sample 2 | extracted core, mismatch |
-| IF-chain IIP3, test mode | at least -6 dBm | -3.49 dBm (+3.98 at tt) | slow_cold | extracted core |
-| MGTR improvement in IF-chain IIP3 | at least 6 dB | 7.53 dB | tt | extracted core |
-| test-mode gain against in-circuit IF gain | within 1.5 dB | 0.85 dB | slow_hot | extracted core |
-| receiver in-band IIP3, 24 to 30 GHz | at least -3 dBm | +3.17 dBm (+5.06 at tt) | slow_cold | model fitted on the extracted core |
-| model against transistors, conversion gain at 24, 27, 30 GHz | within 1 dB | 0.48 dB | slow_cold | model and extracted core |
-| model against the whole-receiver two-tone at 27 GHz (own row, since moved to 28.5 GHz) | within 1 dB | 0.06 dB (transistors +5.19 dBm) | tt | model and extracted core |
-| controller, vector bench and reset test | no failure, no unknown | 0 and 0 | | RTL, Verilator and Icarus |
-| controller, routed with the stock OpenROAD flow | no violation, no negative slack | 0 violations, slack 4.55 ns slow, 4.35 ns fast | | routed gates, 5 % derate |
-| DC power | at most 20 mW | 18.26 mW | tt | extracted core |
-| S11 with the LO on (stretch) | at most -10 dB | -15.0 dB | slow_cold | extracted core |
-| DSB noise figure, estimate (stretch) | at most 15 dB | 10.3 dB | slow_hot | extracted core, estimate |
-| whole IP from its pins, 27 GHz | at least 8 dB | 11.35 dB (12.05 at tt) | slow_hot | extracted core |
-| IF1 stability, least mu from 0.1 to 316 GHz | at least 1 | 1.0013 at 298.5 GHz | slow_hot | extracted core |
-| bias start-up, settle after the supply ramp (100 ns and 10 us) | at most 10 us | 0.88 us | slow_cold | schematic |
-| core balance, worst I/Q or P/N share (own row of the core) | at most 0.01 | 0.00082 | slow_cold | extracted core, one device a finger |
-
-| figure added | limit | result | corner | run, view |
-|---|---|---|---|---|
-| model against the whole-receiver two-tone at 28.50 and 28.60 GHz (own row) | within 1 dB | 0.18 dB at tt (transistors +4.82 dBm, guard 21.6 dB), 0.17 dB at slow_cold (+3.31 dBm, guard 21.0 dB) | tt and slow_cold | `signoff sim ... model`, commits 59bb861 (tt) and 55b501a (slow_cold); model and extracted core |
-| model against transistors, conversion gain at 24, 27, 28.5, 30 GHz | within 1 dB | 0.48 dB (0.38 at tt) | slow_cold | the same runs |
-| receiver in-band IIP3 | at least -3 dBm | +3.17 dBm (+5.05 at tt) | slow_cold | the same runs; model |
-| desired tone's gain loss, blocker at 27.20 GHz at -9 dBm (own row) | within 1 dB | 0.768 dB | slow_cold (worst of four) | `signoff sim ... blocker`, commits fe1a225 and 55b501a; extracted core |
-| gain loss of a tone at -4 dBm, 27.00 GHz (own row) | within 1 dB | 0.712 dB | slow_cold (worst of four) | the same runs |
-| input P1dB, 27.00 GHz | none (recorded) | -2.86 dBm | slow_cold | `make linearity`, commit 93e6716; extracted core |
+| conversion gain, 24 to 30 GHz | at least 8 dB | 10.60 dB (11.52 at tt) | slow_hot | extracted core, CI run of eb4f477 |
+| conversion gain, every mismatch sample | at least 8 dB (own row) | 10.26 dB | slow_hot, sample 1 | extracted core, mismatch, the same run |
+| image rejection, 24 to 30 GHz | at least 20 dB | 24.02 dB | slow_hot, sample 4 | extracted core, mismatch, the same run |
+| IF-chain IIP3, test mode | at least -6 dBm | -2.83 dBm (+4.45 at tt) | slow_cold | extracted core, the same run |
+| IF-chain IIP3, every mismatch sample at slow_cold | at least -6 dBm (own row) | -2.94 dBm | sample 2 | extracted core, `signoff sim ... if_iip3 --corner slow_cold --samples 5` on 649830d |
+| MGTR improvement in IF-chain IIP3 | at least 6 dB | 7.95 dB (on +5.49, off -2.47 dBm) | tt | extracted core, CI run of eb4f477 |
+| test-mode gain against in-circuit IF gain | within 1.5 dB | 0.96 dB | slow_hot | extracted core, the same run |
+| receiver in-band IIP3, 24 to 30 GHz | at least -3 dBm | +3.29 dBm (+5.22 at tt) | slow_cold | model fitted on the extracted core; tt from the CI run, slow_cold from `signoff sim ... model --corner slow_cold` on 649830d |
+| model against transistors, conversion gain at 24, 27, 28.5, 30 GHz | within 1 dB | 0.47 dB (0.37 at tt) | slow_cold | model and extracted core, the same runs |
+| model against the whole-receiver two-tone at 28.50 and 28.60 GHz (own row) | within 1 dB | 0.06 dB at tt (transistors +5.08 dBm, guard 22.2 dB), 0.15 dB at slow_cold (+3.43 dBm, guard 21.8 dB) | tt and slow_cold | the same runs |
+| DC power | at most 20 mW | 18.44 mW | tt | extracted core, CI run of eb4f477 |
+| S11 with the LO on (stretch) | at most -10 dB | -15.0 dB | slow_cold | extracted core, the same run |
+| DSB noise figure, estimate (stretch) | at most 15 dB | 10.3 dB | slow_hot | extracted core, estimate, the same run |
+| whole IP from its pins, 27 GHz | at least 8 dB | 10.98 dB (11.79 at tt) | slow_hot | extracted core, the same run |
+| IF1 stability, least mu from 0.1 to 316 GHz | at least 1 | 1.0012 | slow_hot | extracted core, the same run |
+| bias start-up, settle after the supply ramp (100 ns and 10 us) | at most 10 us | 0.885 us | slow_cold | schematic, the same run |
+| core balance, worst I/Q or P/N share (own row of the core) | at most 0.01 | 0.0009 | tt | extracted core, the same run (core's configuration) |
+| desired tone's gain loss, blocker at 27.20 GHz at -9 dBm (own row) | within 1 dB | 0.718 dB | slow_cold | extracted core, `signoff sim ... blocker --corner slow_cold` on 649830d |
+| gain loss of a tone at -4 dBm, 27.00 GHz (own row) | within 1 dB | 0.681 dB | slow_cold | the same run |
+| input P1dB, 27.00 GHz | none (recorded) | -2.86 dBm | slow_cold | `make linearity` on 93e6716, before the unit version |
 | B1dB, blocker at 27.20 GHz, -50 dBm tone at 27.00 GHz | none (recorded) | -7.93 dBm | slow_cold | the same sweep |
+
+The controller's vector bench, reset test and routed flow are unchanged
+since the last landing's run (0 failures, 0 unknowns, 0 violations, slack
+4.55 ns slow and 4.35 ns fast).
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is the `.noise` figure of the IF chain in test mode, where the
@@ -74,16 +70,16 @@ and the mixer's on-resistance, plus 10 log(pi^2/8) for the noise that a
 50 % duty switching mixer folds from the odd LO harmonics, plus the
 coupler's loss from an AC run into 50 ohm.
 
-Four planted faults are checked by `signoff run`: the auxiliary pull-downs
-driven from AUX_ON (the mode walk's errors), the MON_SEL decode off by one (logic bench), the
-LO shunt inductor written 68 pH for 680 pH (the model's receiver IIP3, by
-its own row at fast_cold, so that the fault reruns the model bench at one
-corner), and, in the core's own configuration, the IF2 outputs drawn without
-their shield (core balance). signoff/pending lists the design figure still
-outside its budget, the IF node's capacitance, and the parts of the
-linearity work that are not done yet: the model's mixer fit still takes
-single-tone runs out of its two-tone runs, and the whole-receiver two-tone
-sweep and an attempt to raise B1dB have not been run.
+Four planted faults are checked by `signoff run`: the six auxiliary
+pull-downs driven from AUX_ON (the mode walk's errors), the MON_SEL decode
+off by one (logic bench), the LO shunt inductor written 68 pH for 680 pH
+(the model's receiver IIP3, by its own row at fast_cold, so that the fault
+reruns the model bench at one corner), and, in the core's own
+configuration, the IF2 outputs drawn without their shield (core balance).
+signoff/pending lists what is not met or not built yet: the IF node's
+capacitance against its budget, the time steps that fail their half-step
+check, the IF-chain runs at ss with 1.32 V, where the IM3 slope falls under
+the gate, CI's time, and the open parts of the linearity work.
 
 ## Design notes
 
