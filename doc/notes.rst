@@ -1661,8 +1661,14 @@ CI's time
    ``bash .ci/run`` in a clean clone of commit eb4f477, with an empty HOME
    and nothing else running, built everything, passed 387 tests in 75 s,
    and gave SIGNOFF PASS for the core's configuration after about 5 min.
-   The receiver's configuration was still running after 63 min
-   when this was written. Over its run signoff started rf's 24 decks eight
+   The whole run took 5375 s (90 min). The receiver's configuration ended
+   in SIGNOFF FAIL: the model bench at fast_cold refused its mixer fit,
+   because on the unit version the receiver's IM3 at 24 GHz rises
+   3.42 dB/dB between -24 and -18 dBm a tone, outside the bench's own
+   3 +/- 0.4, so rx_iip3, rx_iip3_fast_cold and model_agreement had no
+   figure there, and the LO network's fault, aimed at rx_iip3_fast_cold,
+   could not be judged. Every other row was met. These rows are on the
+   pending list until the mixer fit is read from a settled start. Over its run signoff started rf's 24 decks eight
    at once (about 6 min of wall time a deck), then the IF-chain, test-gain
    and model benches together, the model bench at three corners with four
    workers each, so that the machine carried about 17 decks on 8 cores for

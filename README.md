@@ -24,10 +24,14 @@ RF_IN -- coupler -+                                                          +--
 
 The figures below come from one run, `bash .ci/run` in a clean clone of
 commit eb4f477 with an empty HOME, whose `signoff run` judges both
-configurations. The core's configuration gave SIGNOFF PASS. The receiver's
-run was still going when these lines were written, so the table holds the
-benches it had finished, and the rest name the `signoff sim` run of this
-change that made them. The core (mixers and IF stages) is the extracted
+configurations. It took 5375 s. The core's configuration gave SIGNOFF
+PASS. The receiver's gave SIGNOFF FAIL, because the model bench at
+fast_cold refused its mixer fit (the receiver's IM3 at 24 GHz rose
+3.42 dB/dB, outside the bench's 3 +/- 0.4), which left the receiver IIP3
+and the model's gain agreement without a figure at fast_cold and the LO
+network's fault unjudged. Those rows are on the pending list. Every other
+row was met. The rows the table names from a `signoff sim` run of this
+change were written before the CI run had finished them. The core (mixers and IF stages) is the extracted
 layout in every bench, with the IF coils, coupler, LO network, hybrid, bias
 generator, test path and controller as schematics, which is how they stay in
 the chip. Each figure is the worst over the corners the row names (tt,
