@@ -179,8 +179,17 @@ The trims step the bias generator. TRIM_MAIN steps the main current,
 TRIM_AUX steps the three auxiliary currents together, and TRIM_MIXI and
 TRIM_MIXQ each step one mixer's gate bias. Their design steps are 6 % and
 15 % of the current and 20 mV of the bias a code. No sign-off bench walks
-the codes, so these steps are design values, not results. MON can be used to
-read each bias line against its code.
+the codes, so these steps are design values, not results.
+
+MON connects the selected bias line to the pin through a transmission gate
+with no buffer, so it reads the line as the pin's 1 Mohm loads it. The
+monitor row of the results table compares MON with the line under that load.
+The load itself pulls VB_CAS, VB_MIXI and VB_MIXQ, which come from high
+impedances (VB_CAS from its rppd, each mixer line from 4 uA into its diode
+and trim string), by more than those 2 mV, so their readings are not the
+lines' values with the monitor open. MON_SEL must be held at 0 while
+receiving, because a selected mixer line moves that path's gain and the
+image rejection.
 
 Results
 -------
@@ -198,7 +207,11 @@ levels lies within 3 +/- 0.5, and a run where no level counts fails. Each
 path's runs start with the coupled gates of IF1 and IF2 seeded from a
 lead-in of the same tones, so that the coupling networks do not settle
 through the record. The MGTR improvement is the I path's IIP3 with
-AUX_EN at 1 less its IIP3 with AUX_EN at 0.
+AUX_EN at 1 less its IIP3 with AUX_EN at 0. The test-mode gain is the
+differential IF output voltage over the tester's open-circuit differential
+voltage with one path selected, and the in-circuit IF gain is the
+differential IF output voltage over that path's differential IF node
+voltage, solved from the desired and image runs at 27 GHz in normal mode.
 
 The receiver's in-band IIP3 comes from the Verilog-A receiver model, which
 the model bench fits at each corner from transistor runs of that corner: the
@@ -314,7 +327,7 @@ table, whose runs are read before IF1's couplings have settled.
      - slow_cold
      - fast_cold
      - Worst
-     - Guaranteed
+     - Guaranteed for gain
    * - gain of the -50 dBm tone at 27.00 GHz, settled
      - 12.44 dB
      - 11.60 dB
@@ -367,16 +380,26 @@ blocker_desense and blocker_compression), with one run a corner. Those runs
      - 0.349 dB
      - 1 dB
 
-The usable blocker level is -9 dBm at RF_IN, 1 dB under the worst
+The guaranteed blocker level is -9 dBm at RF_IN, 1 dB under the worst
 corner's B1dB rounded down. A blocker up to that level at 27.20 GHz costs
 a wanted signal at 27.00 GHz at most 1 dB of gain at every corner. Other
-frequencies and spacings in the band were not run. The guaranteed compression level is -4 dBm. Note
-that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies far
-above both, because the IM3 products are extrapolated from low levels and the
-stages compress long before the intercept. B1dB lies 4.6 to 5.1 dB under
-P1dB. A cubic stage would put it 3.0 dB under, since a blocker of amplitude
-B costs a small tone (3/2) a3 B^2 / a1 of its gain while a lone tone of
-amplitude A loses (3/4) a3 A^2 / a1. The extra 1.6 to 2.1 dB says the
+frequencies and spacings in the band were not run. The guaranteed
+compression level is -4 dBm.
+
+Both are levels for gain, not safe levels for lasting input. IF2's drains
+sit at VDD through their chokes and its sources at VSS, so a large signal
+swings the drain-source voltage above VDD. The kit rates sg13_lv MOS at
+1.6 V between any two terminals (VDS_MAX, VGD_MAX and VGS_MAX in its MOS
+model parameters). A -4 dBm tone swings IF2's drains past that rating even
+at slow_cold with 1.08 V, and a -9 dBm blocker does at fast_cold with
+1.32 V.
+
+Note that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies
+far above both levels, because the IM3 products are extrapolated from low
+levels and the stages compress long before the intercept. B1dB lies 4.6
+to 5.1 dB under P1dB. A cubic stage would put it 3.0 dB under, since a
+blocker of amplitude B costs a small tone (3/2) a3 B^2 / a1 of its gain
+while a lone tone of amplitude A loses (3/4) a3 A^2 / a1. The extra 1.6 to 2.1 dB says the
 receiver is no longer a cubic stage at those levels: IF1's drains leave
 saturation on the blocker's peaks and IF2's gates near cut-off.
 
