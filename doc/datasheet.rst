@@ -189,7 +189,10 @@ impedances (VB_CAS from its rppd, each mixer line from 4 uA into its diode
 and trim string), by more than those 2 mV, so their readings are not the
 lines' values with the monitor open. MON_SEL must be held at 0 while
 receiving, because a selected mixer line moves that path's gain and the
-image rejection.
+image rejection. The pull was read from operating points of the whole IP
+(extracted core) at tt over MON_SEL 0 to 7, each line selected against
+open, on commit f713b18, outside the sign-off run. Other corners were not
+run.
 
 Results
 -------
@@ -392,16 +395,20 @@ swings the drain-source voltage above VDD. The kit rates sg13_lv MOS at
 1.6 V between any two terminals (VDS_MAX, VGD_MAX and VGS_MAX in its MOS
 model parameters). A -4 dBm tone swings IF2's drains past that rating even
 at slow_cold with 1.08 V, and a -9 dBm blocker does at fast_cold with
-1.32 V.
+1.32 V. This was read from the blocker bench's blocker and compression
+cases rerun with IF2's four drains saved (extracted core, commit f713b18,
+tt, slow_cold and fast_cold), outside the sign-off run. No sign-off row
+checks it, and the ff corner at 1.32 V and 85 C was not run.
 
 Note that the receiver's IIP3 (+3.17 dBm at slow_cold, from the model) lies
 far above both levels, because the IM3 products are extrapolated from low
 levels and the stages compress long before the intercept. B1dB lies 4.6
 to 5.1 dB under P1dB. A cubic stage would put it 3.0 dB under, since a
 blocker of amplitude B costs a small tone (3/2) a3 B^2 / a1 of its gain
-while a lone tone of amplitude A loses (3/4) a3 A^2 / a1. The extra 1.6 to 2.1 dB says the
-receiver is no longer a cubic stage at those levels: IF1's drains leave
-saturation on the blocker's peaks and IF2's gates near cut-off.
+while a lone tone of amplitude A loses (3/4) a3 A^2 / a1. The extra 1.6
+to 2.1 dB says the receiver is no longer a cubic stage at those levels:
+IF1's drains leave saturation on the blocker's peaks and IF2's gates near
+cut-off.
 
 The curve shows the gain of the -50 dBm tone against the blocker's level at
 each corner. The dotted lines lie 1 dB under each corner's gain without the
