@@ -1678,6 +1678,12 @@ CI's time
    rerun at fast_cold) a settled two-tone run would not need, and after it
    the rf bench's 24 decks.
 
+   The same run in a clean clone of commit 30fecb8, which changes only the
+   datasheet's text, took 3691 s (62 min), with the same verdicts: the
+   core's SIGNOFF PASS and the receiver's SIGNOFF OPEN on the pending rows
+   above, 387 tests passed. Its circuits and benches are those of eb4f477.
+   Why it ran 28 min shorter was not traced.
+
 Reading a 27 GHz record
    festoon/phasor.py resamples a record by linear interpolation. Where
    ngspice's points are not uniform a 27 GHz reading comes out low: the
