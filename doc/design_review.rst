@@ -181,7 +181,7 @@ list (signoff/pending) until it lands.
        lossless.
      - Not a fault
      - Sweep to 316 GHz on the whole core with rx_ifload and rx_hybrid as its
-       loads, printing where the least mu sits and |S21| there.
+       loads, printing where the least mu sits and \|S21\| there.
      - stability (mu_min_ghz, mu_min_s21_db).
    * - F6
      - A normal-mode two-tone run reads a slow gain drift as IM3.

@@ -81,7 +81,7 @@ Coupler detuned by its odd-mode loss
 Coupler balance with the mixers on its ports
    The coupler fitted for 50 ohm loads gave 1.2 to 1.7 dB of I/Q amplitude
    error once the mixers were on (image share 0.042 to 0.047 at 20 GHz),
-   because the mixers reflect strongly (|Gamma| about 0.52) and the through
+   because the mixers reflect strongly (\|Gamma\| about 0.52) and the through
    to coupled isolation is only about -17 dB. It was refitted with the
    mixers' measured RF and image-band impedances as its loads. In 50 ohm it
    is now unbalanced by design (95 to 105 degrees), so a model of the
@@ -491,7 +491,7 @@ ff_wcs_passives  12.18    0.55 dB   567 fF  18.0 mW  0.86 us    0.09 mV   1.0014
 
 Every block works at each crossing and every row that these benches carry is
 met there (the mode walks had no errors in 16 steps, and each least mu sits
-at 298.5 GHz with |S21| under -63 dB). Nothing needed mending, so no crossing
+at 298.5 GHz with \|S21\| under -63 dB). Nothing needed mending, so no crossing
 is kept as a row. The IF node's capacitance is over its 0.5 pF budget at
 every crossing, as at the locked corners, while the test-mode gain stays
 within 0.76 dB of the in-circuit gain. The same benches on the first cut
@@ -734,7 +734,7 @@ IF passband
 
 Thin margins
    In the same CI run the least image rejection is 23.66 dB (slow_hot,
-   sample 2), the least mu 1.0013 at 298.5 GHz, where |S21| is under
+   sample 2), the least mu 1.0013 at 298.5 GHz, where \|S21\| is under
    -63 dB and the stage is nearly lossless, and the IF-chain IIP3 at
    slow_cold -3.49 dBm. The layout fault lifts core_balance's share to
    between 0.0102 and 0.0118 at slow_hot, slow_cold and fast_cold, just over
@@ -1034,15 +1034,15 @@ The unit version back, and leaner
    and width draws differ. A development deck (bench/length_draw.sp)
    measured what +2 nm of length does:
 
-   ==================================  =======  =========  =========
-   device, +2 nm of L                  tt       slow_cold  fast_cold
-   ==================================  =======  =========  =========
-   aux at L 0.13 um, drain 0.3 V       +4.16 %  +6.35 %    +3.78 %
-   same, drain at VDD                  +3.05 %  +5.39 %    +2.71 %
-   NMOS diode, L 2 um, 25 uA           +0.05 mV +0.04 mV   +0.04 mV
-   PMOS diode, L 1 um, 25 uA           -0.18 mV -0.16 mV   -0.15 mV
-   PMOS diode, L 0.5 um, 25 uA         -0.28 mV -0.25 mV   -0.23 mV
-   ==================================  =======  =========  =========
+   ==================================  ========  =========  =========
+   device, +2 nm of L                  tt        slow_cold  fast_cold
+   ==================================  ========  =========  =========
+   aux at L 0.13 um, drain 0.3 V       +4.16 %   +6.35 %    +3.78 %
+   same, drain at VDD                  +3.05 %   +5.39 %    +2.71 %
+   NMOS diode, L 2 um, 25 uA           +0.05 mV  +0.04 mV   +0.04 mV
+   PMOS diode, L 1 um, 25 uA           -0.18 mV  -0.16 mV   -0.15 mV
+   PMOS diode, L 0.5 um, 25 uA         -0.28 mV  -0.25 mV   -0.23 mV
+   ==================================  ========  =========  =========
 
    At L 0.5 um and longer the length draw is a fraction of a mV against a
    threshold draw of a few mV, so the long-channel mirrors, legs, diodes and
@@ -1598,24 +1598,24 @@ Time steps
    Each step was checked against a run at half of it (the deck that signoff
    generated, with only its ``tran`` lines changed):
 
-   ===============================  ==============  ==============================================
-   deck, corner                     step, half      largest move
-   ===============================  ==============  ==============================================
-   rf, tt                           1 ps, 0.5 ps    cg at 30 GHz +0.042 dB, irr +0.30 dB
-   rf, slow_cold                    1 ps, 0.5 ps    cg at 30 GHz +0.060 dB
-   rf, tt                           0.5 ps, 0.25 ps cg +0.008 dB
-   main, tt                         1 ps, 0.5 ps    +0.006 dB
-   testgain, normal part, tt        1 ps, 0.5 ps    +0.005 dB
-   testgain, test part, tt          5 ps, 2.5 ps    0.009 dB
-   blocker, tt                      2 ps, 1 ps      reference gain +0.119 dB, losses 0.025 dB
-   blocker, slow_cold               2 ps, 1 ps      desired_loss -0.126 dB, compression -0.118 dB
-   power, tt and slow_cold          2 ps, 1 ps      0.008 % of power
-   model mixer deck, tt             2 ps, 1 ps      output tones +0.15 dB
-   model mixer deck, slow_cold      2 ps, 1 ps      output tones +0.19 dB, IM3 bin 0.43 dB
-   model mixer deck, tt             1 ps, 0.5 ps    output tones +0.023 dB
-   model iftone, tt                 2 ps, 1 ps      IIP3 amplitude 0.12 dB
-   model iftone, tt                 5 ps, 2 ps      IIP3 amplitude 0.41 dB
-   ===============================  ==============  ==============================================
+   ===============================  ===============  ==============================================
+   deck, corner                     step, half       largest move
+   ===============================  ===============  ==============================================
+   rf, tt                           1 ps, 0.5 ps     cg at 30 GHz +0.042 dB, irr +0.30 dB
+   rf, slow_cold                    1 ps, 0.5 ps     cg at 30 GHz +0.060 dB
+   rf, tt                           0.5 ps, 0.25 ps  cg +0.008 dB
+   main, tt                         1 ps, 0.5 ps     +0.006 dB
+   testgain, normal part, tt        1 ps, 0.5 ps     +0.005 dB
+   testgain, test part, tt          5 ps, 2.5 ps     0.009 dB
+   blocker, tt                      2 ps, 1 ps       reference gain +0.119 dB, losses 0.025 dB
+   blocker, slow_cold               2 ps, 1 ps       desired_loss -0.126 dB, compression -0.118 dB
+   power, tt and slow_cold          2 ps, 1 ps       0.008 % of power
+   model mixer deck, tt             2 ps, 1 ps       output tones +0.15 dB
+   model mixer deck, slow_cold      2 ps, 1 ps       output tones +0.19 dB, IM3 bin 0.43 dB
+   model mixer deck, tt             1 ps, 0.5 ps     output tones +0.023 dB
+   model iftone, tt                 2 ps, 1 ps       IIP3 amplitude 0.12 dB
+   model iftone, tt                 5 ps, 2 ps       IIP3 amplitude 0.41 dB
+   ===============================  ===============  ==============================================
 
    main, testgain and power pass, and power now steps at 2 ps (87 s of CPU
    at tt against 113 s at 1 ps with KLU). rf at 1 ps, the blocker at 2 ps
